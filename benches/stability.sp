@@ -1,0 +1,36 @@
+PGA offset-loop stability, loop broken at both sense inputs
+.include spice/pga.spice
+.include benches/frame.spice
+.include benches/codes.spice
+
+vdd vdd 0 {vdd}
+vsp sp 0 0.9
+vsn sn 0 0.9
+xdut vdd 0 inp inn outp outn g4 g3 g2 g1 g0 ibias sensep sensen pga_core
+
+* loop break
+* The inductors close the loop at DC, so the operating point is the closed
+* loop's, and the capacitors inject the differential test signal from 1 mHz up.
+* The sweep starts that low because the integrator's own pole, set by the OTA's
+* output resistance, lies near 10 Hz.
+lbreakp outp sensep 1e9
+lbreakn outn sensen 1e9
+cinjp injp sensep 1e3
+cinjn injn sensen 1e3
+vinjp injp 0 dc 0 ac 0.5
+vinjn injn 0 dc 0 ac 0.5 180
+
+.control
+set num_threads=1
+set appendwrite
+set wr_singlescale
+foreach code 0 31
+  alterparam code = $code
+  reset
+  ac dec 10 1e-3 1e9
+  let returned = v(outp) - v(outn)
+  let injected = v(sensep) - v(sensen)
+  wrdata loop_gain.txt returned injected
+end
+.endc
+.end

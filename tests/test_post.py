@@ -1,0 +1,169 @@
+import math
+
+import numpy as np
+import pytest
+
+from pga import post
+from pga.measure import MeasureError
+
+
+def write_ac(path, freq, out, into=None, append=False):
+    into = np.ones_like(out) if into is None else into
+    with open(path, "a" if append else "w") as handle:
+        for f, o, i in zip(freq, out, into):
+            handle.write(f"{f:.9e} {o.real:.9e} {o.imag:.9e} {i.real:.9e} {i.imag:.9e}\n")
+
+
+def write_real(path, time, *columns, append=False):
+    with open(path, "a" if append else "w") as handle:
+        for row in zip(time, *columns):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def highpass(freq, corner, gain=1.0):
+    s = 1j * freq / corner
+    return gain * s / (1 + s)
+
+
+# GAIN
+
+def test_gain_reads_codes_relative_to_code_zero(tmp_path):
+    codes = np.arange(32)
+    gains = 0.5 * 10 ** (codes / 20)
+    gains[16] *= 10 ** (0.3 / 20)
+    write_ac(tmp_path / "gain_codes.txt", np.full(32, 1e6), gains.astype(complex), np.full(32, 0.5 + 0j))
+    figures = post.gain(tmp_path)
+    assert figures["gain_code00_db"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["gain_code31_db"] == pytest.approx(31.0, abs=1e-6)
+    assert figures["step_max_db"] == pytest.approx(1.3, abs=1e-6)
+    assert figures["step_min_db"] == pytest.approx(0.7, abs=1e-6)
+    assert figures["gain_error_max_db"] == pytest.approx(0.3, abs=1e-6)
+
+
+def test_gain_divides_by_the_input(tmp_path):
+    write_ac(tmp_path / "gain_codes.txt", np.full(32, 1e6), np.full(32, 2 + 0j), np.full(32, 1 + 0j))
+    assert post.gain(tmp_path)["gain_code05_db"] == pytest.approx(20 * math.log10(2), abs=1e-6)
+
+
+def test_gain_refuses_a_short_record(tmp_path):
+    write_ac(tmp_path / "gain_codes.txt", np.full(31, 1e6), np.ones(31, complex))
+    with pytest.raises(MeasureError):
+        post.gain(tmp_path)
+
+
+def test_gain_refuses_a_missing_record(tmp_path):
+    with pytest.raises(MeasureError):
+        post.gain(tmp_path)
+
+
+# HIGH-PASS
+
+def hp_record(path, corners):
+    freq = np.logspace(1, 9, 161)
+    for number, corner in enumerate(corners):
+        write_ac(path, freq, highpass(freq, corner), append=number > 0)
+
+
+@pytest.mark.parametrize("worst_code", [3, 31])
+def test_hp_takes_the_highest_corner_wherever_it_lies(tmp_path, worst_code):
+    corners = np.full(32, 5e3)
+    corners[worst_code] = 120e3
+    hp_record(tmp_path / "hp_codes.txt", corners)
+    figures = post.hp(tmp_path)
+    assert figures["hp_corner_hz"] == pytest.approx(120e3, rel=0.02)
+    assert figures["hp_corner_code"] == worst_code
+    assert figures["peaking_db"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_hp_refuses_a_missing_code(tmp_path):
+    hp_record(tmp_path / "hp_codes.txt", np.full(31, 5e3))
+    with pytest.raises(MeasureError):
+        post.hp(tmp_path)
+
+
+# STABILITY
+
+def loop_record(path, gains):
+    freq = np.logspace(1, 9, 161)
+    for number, loop_gain in enumerate(gains):
+        # the deck writes the returned signal, which is minus the loop gain
+        write_ac(path, freq, -loop_gain(freq), append=number > 0)
+
+
+def one_pole(freq):
+    return 100 / (1 + 1j * freq / 1e3)
+
+
+def two_pole(freq):
+    # equal poles at 1 MHz, DC gain set for exactly 45 deg of margin
+    gain = 1 + math.tan(math.radians(67.5)) ** 2
+    return gain / (1 + 1j * freq / 1e6) ** 2
+
+
+@pytest.mark.parametrize("order", [(one_pole, two_pole), (two_pole, one_pole)])
+def test_stability_takes_the_smaller_margin(tmp_path, order):
+    loop_record(tmp_path / "loop_gain.txt", order)
+    figures = post.stability(tmp_path)
+    assert figures["phase_margin_deg"] == pytest.approx(45.0, abs=0.5)
+    assert max(figures["phase_margin_code0_deg"], figures["phase_margin_code31_deg"]) == pytest.approx(90.0, abs=1)
+
+
+def test_stability_reports_an_inverted_loop(tmp_path):
+    loop_record(tmp_path / "loop_gain.txt", (one_pole, lambda f: -one_pole(f)))
+    figures = post.stability(tmp_path)
+    assert figures["phase_margin_deg"] == -180.0
+    assert figures["dc_loop_gain_code31"] == pytest.approx(-100, rel=1e-3)
+
+
+# OFFSET
+
+@pytest.mark.parametrize("residuals", [(3e-3, -7e-3), (-7e-3, 3e-3)])
+def test_offset_keeps_the_larger_magnitude_with_its_sign(tmp_path, residuals):
+    time = np.linspace(0, 60e-6, 601)
+    for number, residual in enumerate(residuals):
+        settling = residual + 0.5 * np.exp(-time / 5e-6)
+        write_real(tmp_path / "offset_runs.txt", time, settling, append=number > 0)
+    figures = post.offset(tmp_path)
+    assert figures["offset_v"] == pytest.approx(-7e-3, abs=1e-4)
+    assert figures["offset_positive_v"] == pytest.approx(residuals[0], abs=1e-4)
+
+
+def test_offset_refuses_a_single_polarity(tmp_path):
+    time = np.linspace(0, 60e-6, 601)
+    write_real(tmp_path / "offset_runs.txt", time, np.zeros_like(time))
+    with pytest.raises(MeasureError):
+        post.offset(tmp_path)
+
+
+# FUNCTION
+
+def function_record(path, before, after):
+    time = np.linspace(0, 460e-6, 92001)
+    tone = np.sin(2 * math.pi * 1e6 * time)
+    vout = np.where(time < 420e-6, before * tone, after * tone) + 0.01
+    current = 100e-6 * (1 - np.exp(-time / 4e-6))
+    write_real(path, time, vout, current, current * 1.2)
+
+
+def test_function_gain_is_code_31_over_code_0(tmp_path):
+    function_record(tmp_path / "function.txt", 0.01, 0.01 * 10 ** (31 / 20))
+    figures = post.function(tmp_path)
+    assert figures["tran_gain_db"] == pytest.approx(31.0, abs=0.01)
+    assert figures["follower_start_s"] == pytest.approx(4e-6 * math.log(10), rel=0.02)
+
+
+def test_function_gain_keeps_its_sign(tmp_path):
+    function_record(tmp_path / "function.txt", 0.02, 0.01)
+    assert post.function(tmp_path)["tran_gain_db"] == pytest.approx(-6.02, abs=0.01)
+
+
+# COMMAND
+
+def test_command_fails_on_a_missing_record(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "offset"]) == 1
+    assert "offset" in capsys.readouterr().err
+
+
+def test_command_refuses_an_unknown_bench(capsys):
+    assert post.main(["post", "nobench"]) == 2

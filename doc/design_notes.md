@@ -1,0 +1,35 @@
+# Design notes
+
+Each entry is a failure met while designing, with its cause and the fix. Figures are from the schematic unless an entry says otherwise, and each names the deck that made it.
+
+## Gain stages
+
+- **Steps of 0.91 to 1.69 dB with the plan's unit counts.** The first cut used k0 : m of 5 : 8, 12 : 7 and 14 : 7 and the stage ranges came out 16.34, 7.78 and 6.87 dB (benches/blocks/gain_stages.sp, tt). The input units' output conductance and the loads' body effect move each stage's range away from the ideal ratio. We now set k0 per stage from the simulated range, and allow a fractional k0: the fixed input and load devices are k0 unit widths wide and their tail carries 2 k0 I_u. Whole units would have forced load units under the minimum width at the chosen current.
+- **Code 31 lower than nominal.** The plan allowed either cascoded input units or ratios set from the simulated ranges. We chose the ratios, because a cascode spends the headroom that slow_cold lacks and adds a pole. The code-31 error then spreads from -0.25 to -0.05 dB over the four corners (benches/blocks/gain_stages.sp), within the 0.3 dB allowed for that correction.
+- **Three-stage bandwidth of 97 MHz.** gain16's output pole sat at 140 MHz, loaded by oversized gain8 input units (gm/Id of 12) and by 20 um source switches. gain8 and fine inputs now run at a gm/Id of 10, the output switches are sized to their current, and gain16 uses fewer, larger units. The three stages reach 137 MHz at tt and 122 MHz at fast_hot.
+- **Sources 3 to 5% and bleeds 1.5 to 3% high.** Their drains sit near 2 V while the IB diode sits at 0.7 V, and drain-voltage sensitivity did the rest, so gain16's high-state load current was 3 to 6% low. IB now ends in a two-diode stack whose upper diode biases cascodes on the PMOS reference feeder and on the bleeds.
+- **The 15-to-16 step moves by about 0.15 dB over corners.** gain8's and fine's ranges move together with the corner (lowest at fast_hot), so their errors add on that step. It stays inside the limits. Cascoded input units would remove it if the margin is needed later.
+- **gain16's high-state gain spreads 0.042 dB (1 sigma) over 20 samples.** That is about 1% of the load current, twice the node-error budget. The likely cause is the small PMOS reference feeder (320 um2 at 20 uA in gain16, 5 uA feeders in gain8 and fine). The gain mismatch rows still pass at tt (gain bench, 20 samples). About four times the feeder and PMOS diode area is the planned fix.
+
+## Offset loop and bias
+
+- **GN's branch closed a loop of its own.** With GN taken from the OTA's diode node through a low-pass like GP's, the GN branch alone had a flat loop gain near 0.5 at code 31, the code-31 corner was 377 kHz at tt and 511 kHz at fast_hot, and the 1 MHz gain lay 1.0 to 1.3 dB under the 10 MHz gain (exploratory decks with a linear stand-in for the chain). A slower GN low-pass (30 kHz) brought the corner under 200 kHz, but the whole chain then settled from power-up with a slow doublet tail: 12 mV of output offset was still left after 60 us at tt (offset bench). GN is now taken from a replica of the OTA's mirror diode at its balanced current, through the same filter. The GN branch carries no loop signal, the P trim alone integrates the correction, and the residual offset is 0.25 mV after 100 us at tt (offset bench, nominal).
+- **Peaking of 1.17 dB.** The GP low-pass (100 kohm) and the mirror pole near 1 MHz added phase lag near the crossover. GP's resistor is now 10 kohm and the mirror 7/18 um in place of 10/25 um, which brought the peaking to 0.26 dB at tt.
+- **Start-up of 61 us at slow_cold.** The GN capacitor was too large at 10 pF. It is 5 pF now.
+- **Correction failed near -30 mV at slow_cold.** With an output common mode of 2.8 V at that corner, the OTA output fell into the triode region of the pair device. The real output common mode there is 2.44 V, where the correction reaches -100 mV. A chain whose slow_cold output common mode rises above about 2.7 V would fail again.
+- **OTA Gm of 1.3 uS, not 1.7 uS.** The pair's body effect (source near 1.7 V, body at VSS) scales the degeneration by about 1.25. The corner and margins still meet their targets, so the size was kept.
+- **Trim devices as exact copies would be 8800 um2 and 20 pF per gate.** The trim devices use L of 5 um with a scaled width. Their current ratio against the mirror moves a little over corners, which does no harm because GP is set by the loop and GN follows its replica.
+- **OTA offset of 2.8 mV (1 sigma) against a 2 mV aim** (30 samples of the OTA alone, tt). Mirror and rhigh mismatch are multiplied by I/Gm, about 0.77 V. A larger mirror lowers its pole and costs 1 MHz flatness, so the size was kept while the offset row has margin.
+- **Slow settling from power-up at code 31.** The OTA slews C_I at its 2 uA tail current (0.1 V/us), so GP takes about 30 us to reach its level and the output offset settles after about 60 us at tt, against the 20 us hoped for. The offset testbench runs for 100 us and prints the drift over its last 10 us (offset_drift_v).
+- **Power-up at code 0 takes about 430 us at slow_cold.** C_I starts at VDD, so the P trim is off until GP has fallen by the trim device's overdrive. At code 0 the chain gain is near 1 and the OTA sees only about 36 mV, so it moves GP at under 2 mV/us, and the loop corner there is near 2 kHz anyway. The function testbench at slow_cold first missed its row (25.0 dB) because code 31 was set while the P trim was still off and the output sat at -0.67 V. The testbench now waits 400 us at code 0 before the tone, and the code-31 gain is 31.7 dB there. The followers reach 90% of their current after 429 us at slow_cold (follower_start_s), which misses the 50 us aim and stays listed. A start-up aid that brings GP to its natural level at power-up is the fix to design.
+
+## Output buffer
+
+- **A 150 um follower gives 2.4 mS, not 3 mS.** At L = 0.4 um and 300 uA it runs at a Vsg of 0.79 V at tt. The follower is 300 um wide and gives 3.25 mS at tt and 2.88 mS at slow_hot, where the bandwidth is still 252 MHz (benches/blocks/output_buffer.sp).
+- **Peaking with L = 0.6 um.** A 450/0.6 um follower, meant to keep the gate within 2.5 V, raised Cgs from the 1 kohm source and peaked 0.16 to 0.56 dB. The follower stays at L = 0.4 um. Its gate-drain voltage reaches 2.33 V DC at fast_cold and about 2.5 to 2.6 V at the peaks of a 0.25 V signal per side at the fast corners.
+- **Peaking grows with the source impedance.** At slow_cold a 2 kohm source gives 0.74 dB and 3 kohm gives 1.5 dB. The fine stage's output impedance must stay near 1 kohm.
+
+## Whole chain
+
+- **Gain expansion before compression.** At code 31 and 10 MHz the gain rises about 3 dB above its small-signal value between 0.3 and 0.9 V peak differential output before the output clips near 1 V (p1db bench, tt). The diode loads of the high-gain states carry less current than the input units, so a large swing starves the loads on one side and their impedance rises. The 1 dB compression row is a stretch row, and the expansion is listed for the linearity work.
+- **Stability read -180 deg on a correctly wired loop.** The integrator's own pole, set by the OTA's output resistance, lies near 10 Hz, so the loop gain at the first point of a sweep from 10 Hz was no longer real. The stability sweep now starts at 1 mHz with the loop broken by a 1e9 H inductor and fed through a 1e3 F capacitor.
