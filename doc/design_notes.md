@@ -33,3 +33,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **Gain expansion before compression.** At code 31 and 10 MHz the gain rises about 3 dB above its small-signal value between 0.3 and 0.9 V peak differential output before the output clips near 1 V (p1db bench, tt). The diode loads of the high-gain states carry less current than the input units, so a large swing starves the loads on one side and their impedance rises. The 1 dB compression row is a stretch row, and the expansion is listed for the linearity work.
 - **Stability read -180 deg on a correctly wired loop.** The integrator's own pole, set by the OTA's output resistance, lies near 10 Hz, so the loop gain at the first point of a sweep from 10 Hz was no longer real. The stability sweep now starts at 1 mHz with the loop broken by a 1e9 H inductor and fed through a 1e3 F capacitor.
+
+## Kit checks
+
+- The kit's rhigh gives thermal noise in .noise: one 79 kohm piece of the GN filter (1 x 56 um) reads 37 nV/rtHz at 1 kHz, as 4kTR expects. Its capacitance is simulated and rolls that piece off by 3 dB near 500 MHz into an open load (a deck of the resistor alone at tt).
