@@ -26,11 +26,11 @@ vg0 g0s 0 pwl(0 0 {code_change} 0 {code_change + 1n} {vdd})
 set num_threads=1
 set wr_singlescale
 option method=gear
-save outp outn @n.xdut.xcore.xin.xm8.nsg13_hv_pmos[ids] @n.xdut.xcore.xin.xm9.nsg13_hv_pmos[ids]
+save outp outn g4 @n.xdut.xcore.xin.xm8.nsg13_hv_pmos[ids] @n.xdut.xcore.xin.xm9.nsg13_hv_pmos[ids]
 tran 5n 460u uic
 let vout = v(outp) - v(outn)
 let follower_p = @n.xdut.xcore.xin.xm8.nsg13_hv_pmos[ids]
 let follower_n = @n.xdut.xcore.xin.xm9.nsg13_hv_pmos[ids]
-wrdata function.txt vout follower_p follower_n
+wrdata function.txt vout follower_p follower_n v(g4)
 .endc
 .end

@@ -11,10 +11,6 @@ from pga.measure import MeasureError
 CODES = 32
 P1DB_STEPS = 10
 
-# function testbench timing, as in its deck
-TONE_START = 400e-6
-CODE_CHANGE = 420e-6
-
 
 # READING
 
@@ -114,9 +110,12 @@ def offset(folder):
 
 
 def function(folder):
-    time, (vout, current_p, current_n) = measure.read_wrdata(folder / "function.txt", 3)
-    before = (time >= TONE_START + 10e-6) & (time <= CODE_CHANGE)
-    after = (time >= CODE_CHANGE + 30e-6) & (time <= CODE_CHANGE + 40e-6)
+    time, (vout, current_p, current_n, pin) = measure.read_wrdata(folder / "function.txt", 4)
+
+    # The code change is read off the gain pin, so the deck alone sets the timing.
+    change = measure.first_reach(time, pin, 0.5 * pin[-1])
+    before = (time >= change - 10e-6) & (time <= change)
+    after = (time >= change + 30e-6) & (time <= change + 40e-6)
     amplitude_0, _ = measure.tone_amplitude(time[before], vout[before], 1e6, 8)
     amplitude_31, _ = measure.tone_amplitude(time[after], vout[after], 1e6, 8)
     # Both followers against their currents at the end of the run, where code 31

@@ -137,12 +137,13 @@ def test_offset_refuses_a_single_polarity(tmp_path):
 
 # FUNCTION
 
-def function_record(path, before, after):
-    time = np.linspace(0, 460e-6, 92001)
+def function_record(path, before, after, change=420e-6):
+    time = np.linspace(0, change + 40e-6, int((change + 40e-6) / 5e-9) + 1)
     tone = np.sin(2 * math.pi * 1e6 * time)
-    vout = np.where(time < 420e-6, before * tone, after * tone) + 0.01
+    vout = np.where(time < change, before * tone, after * tone) + 0.01
     current = 100e-6 * (1 - np.exp(-time / 4e-6))
-    write_real(path, time, vout, current, current * 1.2)
+    pin = np.interp(time, [0, change, change + 1e-9, 1], [0, 0, 3.3, 3.3])
+    write_real(path, time, vout, current, current * 1.2, pin)
 
 
 def test_function_gain_is_code_31_over_code_0(tmp_path):
@@ -150,6 +151,12 @@ def test_function_gain_is_code_31_over_code_0(tmp_path):
     figures = post.function(tmp_path)
     assert figures["tran_gain_db"] == pytest.approx(31.0, abs=0.01)
     assert figures["follower_start_s"] == pytest.approx(4e-6 * math.log(10), rel=0.02)
+
+
+def test_function_follows_the_code_change_of_the_record(tmp_path):
+    # the code change sits earlier than in the deck, so fixed windows would miss it
+    function_record(tmp_path / "function.txt", 0.01, 0.02, change=300e-6)
+    assert post.function(tmp_path)["tran_gain_db"] == pytest.approx(6.02, abs=0.01)
 
 
 def test_function_gain_keeps_its_sign(tmp_path):
