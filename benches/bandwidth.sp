@@ -4,8 +4,8 @@ PGA bandwidth at code 31
 .include benches/codes.spice
 
 vdd vdd 0 {vdd}
-vsp sp 0 dc 0.9 ac 0.5
-vsn sn 0 dc 0.9 ac 0.5 180
+vsp sp 0 dc {vicm} ac 0.5
+vsn sn 0 dc {vicm} ac 0.5 180
 xdut vdd 0 inp inn outp outn g4 g3 g2 g1 g0 ibias pga
 
 .control

@@ -1,5 +1,8 @@
 * Testbench surroundings shared by the PGA decks
 
+* input common mode, 0.6 to 1.2 V
+.param vicm=0.9
+
 * bias from the bench
 ibias vdd ibias 10u
 

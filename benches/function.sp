@@ -9,8 +9,8 @@ PGA whole-chain transient from power-up, code 0 then code 31
 .param tone_start=400u
 .param code_change=420u
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
-vsp sp 0 dc 0.91 sin(0.91 2.5m 1e6 {tone_start} 0 0)
-vsn sn 0 dc 0.89 sin(0.89 2.5m 1e6 {tone_start} 0 180)
+vsp sp 0 dc {vicm + 10m} sin({vicm + 10m} 2.5m 1e6 {tone_start} 0 0)
+vsn sn 0 dc {vicm - 10m} sin({vicm - 10m} 2.5m 1e6 {tone_start} 0 180)
 xdut vdd 0 inp inn outp outn g4 g3 g2 g1 g0 ibias pga
 
 * code 0, then code 31 with 1 ns edges

@@ -3,11 +3,11 @@ PGA input-referred noise at 10 MHz, code 31
 .include benches/frame.spice
 .include benches/codes.spice
 
-* One differential source for .noise, split around the 0.9 V common mode;
+* One differential source for .noise, split around the input common mode;
 * the two 50 ohm resistors of the frame are the source's noise.
 vdd vdd 0 {vdd}
 vdiff d 0 dc 0 ac 1
-vcm cm 0 0.9
+vcm cm 0 {vicm}
 esp sp cm d 0 0.5
 esn sn cm d 0 -0.5
 xdut vdd 0 inp inn outp outn g4 g3 g2 g1 g0 ibias pga

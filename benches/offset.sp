@@ -6,8 +6,8 @@ PGA residual output offset at code 31 with 20 mV differential input offset
 .param offset=20m
 .param ramp=2u
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
-vsp sp 0 {0.9 + offset/2}
-vsn sn 0 {0.9 - offset/2}
+vsp sp 0 {vicm + offset/2}
+vsn sn 0 {vicm - offset/2}
 xdut vdd 0 inp inn outp outn g4 g3 g2 g1 g0 ibias pga
 
 * code 31, pins rising with the supply

@@ -4,8 +4,8 @@ PGA supply current at code 31
 .include benches/codes.spice
 
 vdd vdd 0 {vdd}
-vsp sp 0 0.9
-vsn sn 0 0.9
+vsp sp 0 {vicm}
+vsn sn 0 {vicm}
 xdut vdd 0 inp inn outp outn g4 g3 g2 g1 g0 ibias pga
 
 * The operating point is only the start: the figure is the mean supply current

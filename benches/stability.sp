@@ -4,8 +4,8 @@ PGA offset-loop stability, loop broken at both sense inputs
 .include benches/codes.spice
 
 vdd vdd 0 {vdd}
-vsp sp 0 0.9
-vsn sn 0 0.9
+vsp sp 0 {vicm}
+vsn sn 0 {vicm}
 xdut vdd 0 inp inn outp outn g4 g3 g2 g1 g0 ibias sensep sensen pga_core
 
 * loop break
