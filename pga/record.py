@@ -1,0 +1,146 @@
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from pga.measure import MeasureError
+
+FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s+=\s+(\S+)\s*$")
+SAMPLE = re.compile(r"^(?P<where>.+)_sample_(?P<number>\d+)$")
+LOGS = ("run.log", "post.log")
+
+
+# READING
+
+def figures(text):
+    """Every 'name = number' line of a log; a name that carries no number fails."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise MeasureError(f"{name} = {value} is not a number") from None
+    return found
+
+
+def split_where(folder_name):
+    """Run folder name into its corner and sweep point, and its sample number (0 for nominal)."""
+    match = SAMPLE.match(folder_name)
+    if match:
+        return match["where"], int(match["number"])
+    return folder_name, 0
+
+
+def collect(spec_folder):
+    """bench -> where -> sample -> figures, from the run folders that signoff sim leaves."""
+    spec_folder = Path(spec_folder)
+    if not spec_folder.is_dir():
+        raise MeasureError(f"{spec_folder}: no such run folder")
+    runs = {}
+    for bench_folder in sorted(path for path in spec_folder.iterdir() if path.is_dir()):
+        for run_folder in sorted(path for path in bench_folder.iterdir() if path.is_dir()):
+            logs = [run_folder / name for name in LOGS if (run_folder / name).is_file()]
+            if not logs:
+                raise MeasureError(f"{run_folder}: no log")
+            found = {}
+            for log in logs:
+                found.update(figures(log.read_text(errors="replace")))
+            if not found:
+                raise MeasureError(f"{run_folder}: no figure printed")
+            where, sample = split_where(run_folder.name)
+            runs.setdefault(bench_folder.name, {}).setdefault(where, {})[sample] = found
+    if not runs:
+        raise MeasureError(f"{spec_folder}: no runs")
+    return runs
+
+
+# SUMMARY
+
+def summary(samples):
+    """Nominal value, and mean, sigma, least and greatest over the mismatch samples."""
+    nominal = samples.get(0)
+    drawn = [value for number, value in sorted(samples.items()) if number > 0]
+    result = {"nominal": nominal}
+    if drawn:
+        values = np.array(drawn, dtype=float)
+        result.update(
+            mean=float(values.mean()),
+            sigma=float(values.std(ddof=1)) if values.size > 1 else math.nan,
+            least=float(values.min()),
+            greatest=float(values.max()),
+            count=int(values.size),
+        )
+    return result
+
+
+def number(value):
+    if value is None or (isinstance(value, float) and math.isnan(value)):
+        return ""
+    return f"{value:.4g}"
+
+
+def bench_table(bench, wheres):
+    names = sorted({name for samples in wheres.values() for run in samples.values() for name in run})
+    columns = sorted(wheres)
+    drawn = any(number > 0 for samples in wheres.values() for number in samples)
+    lines = [f"### {bench}", ""]
+    if drawn:
+        lines.append("Each cell holds the nominal value, then the mean, sigma, least and greatest over the samples.")
+        lines.append("")
+    lines.append("| Figure | " + " | ".join(columns) + " |")
+    lines.append("|---|" + "---|" * len(columns))
+    for name in names:
+        cells = []
+        for where in columns:
+            values = {number: run[name] for number, run in wheres[where].items() if name in run}
+            result = summary(values)
+            text = number(result["nominal"])
+            if "mean" in result:
+                text += (f" ({number(result['mean'])}, {number(result['sigma'])}, "
+                         f"{number(result['least'])} to {number(result['greatest'])}, n = {result['count']})")
+            cells.append(text.strip())
+        lines.append(f"| {name} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def record(title, command, out_folder, status):
+    spec_folder = Path(out_folder) / "spec"
+    runs = collect(spec_folder)
+    table = spec_folder / "table.md"
+    revision = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
+    lines = [
+        f"## {title}",
+        "",
+        f"Made by `{command}` at revision {revision or 'unknown'}, which exited with status {status}. "
+        "Figures are from the netlists that signoff simulated (the table's last column says which).",
+        "",
+    ]
+    if table.is_file():
+        lines += ["Rows as signoff judged them:", "", table.read_text().strip(), ""]
+    for bench, wheres in sorted(runs.items()):
+        lines += bench_table(bench, wheres) + [""]
+    return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) != 5:
+        print("usage: python3 -m pga.record TITLE COMMAND OUT_FOLDER STATUS", file=sys.stderr)
+        return 2
+    title, command, out_folder, status = argv[1:]
+    try:
+        print(record(title, command, out_folder, status))
+    except MeasureError as error:
+        print(f"record: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,79 @@
+import math
+
+import pytest
+
+from pga.measure import MeasureError
+from pga.record import collect, figures, split_where, summary
+
+
+def write_run(folder, bench, where, run_log="", post_log=None):
+    run = folder / "spec" / bench / where
+    run.mkdir(parents=True)
+    (run / "run.log").write_text(run_log)
+    if post_log is not None:
+        (run / "post.log").write_text(post_log)
+    return run
+
+
+# LOG LINES
+
+def test_figures_reads_name_number_lines_only():
+    text = "Circuit: * run at tt\nbw_hz = 1.25e+08\n  peaking_db = -0.5\nNo. of Data Rows : 1\nx=3\n"
+    assert figures(text) == {"bw_hz": 1.25e8, "peaking_db": -0.5}
+
+
+def test_figures_keeps_the_sign():
+    assert figures("offset_v = -0.013\n")["offset_v"] == -0.013
+
+
+def test_figures_fails_on_a_name_without_a_number():
+    with pytest.raises(MeasureError):
+        figures("bw_hz = failed\n")
+
+
+# RUN FOLDERS
+
+def test_split_where_sample_and_sweep():
+    assert split_where("slow_cold_sample_12") == ("slow_cold", 12)
+    assert split_where("fast_hot_vicm_0.6") == ("fast_hot_vicm_0.6", 0)
+    assert split_where("tt") == ("tt", 0)
+
+
+def test_summary_of_samples_in_both_orders():
+    for drawn in ({1: 1.0, 2: 3.0}, {1: 3.0, 2: 1.0}):
+        result = summary({0: 2.5, **drawn})
+        assert result["nominal"] == 2.5
+        assert result["mean"] == pytest.approx(2.0)
+        assert result["sigma"] == pytest.approx(math.sqrt(2.0))
+        assert result["least"] == 1.0
+        assert result["greatest"] == 3.0
+        assert result["count"] == 2
+
+
+def test_summary_nominal_only():
+    assert summary({0: 7.0}) == {"nominal": 7.0}
+
+
+def test_collect_reads_both_logs(tmp_path):
+    write_run(tmp_path, "gain", "tt", "step_min_db = 0.9\n", "gain_code00_db = -0.2\n")
+    write_run(tmp_path, "gain", "tt_sample_1", "step_min_db = 0.8\n")
+    runs = collect(tmp_path / "spec")
+    assert runs["gain"]["tt"][0] == {"step_min_db": 0.9, "gain_code00_db": -0.2}
+    assert runs["gain"]["tt"][1] == {"step_min_db": 0.8}
+
+
+def test_collect_fails_on_a_missing_folder(tmp_path):
+    with pytest.raises(MeasureError):
+        collect(tmp_path / "spec")
+
+
+def test_collect_fails_on_a_run_without_figures(tmp_path):
+    write_run(tmp_path, "gain", "tt", "Circuit: * run at tt\n")
+    with pytest.raises(MeasureError):
+        collect(tmp_path / "spec")
+
+
+def test_collect_fails_on_a_run_without_logs(tmp_path):
+    (tmp_path / "spec" / "gain" / "tt").mkdir(parents=True)
+    with pytest.raises(MeasureError):
+        collect(tmp_path / "spec")
