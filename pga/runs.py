@@ -1,0 +1,164 @@
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from pga import measure
+from pga.measure import MeasureError
+from pga.post import sweeps
+
+STEP_BAND_V = 1e-3
+TONE_STEPS = 5
+GATE_LIMITS = ("Vgs", "Vgd", "Vgb")
+JUNCTION_LIMITS = ("Vds", "Vdb", "Vsb")
+SOA_LINE = re.compile(
+    r"OSDI\(debug\) (?P<device>\S+): \S+: (?P<quantity>V[a-z]{2})=(?P<value>\S+) has exceeded V[a-z]{2}_max=(?P<limit>\S+)"
+)
+
+
+# MEASURES
+
+def band_settle_time(time, signal, start, band, final):
+    """Time from `start` until the signal stays within `band` of `final`."""
+    times, values = measure._waveform(time, signal)
+    begin = measure._scalar(start, "start")
+    width = measure._scalar(band, "band")
+    target = measure._scalar(final, "final")
+    if width <= 0:
+        raise MeasureError("band must be positive")
+    if not times[0] <= begin < times[-1]:
+        raise MeasureError(f"start {begin:g} lies outside the record")
+    after = times >= begin
+    outside = np.nonzero(np.abs(values[after] - target) > width)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    span = times[after]
+    if last == span.size - 1:
+        raise MeasureError("the signal ends outside the band")
+    return float(span[last + 1] - begin)
+
+
+def gain_codes(pins):
+    """Code on the gain pins (G4 first), each pin high above half of its largest value."""
+    if len(pins) != 5:
+        raise MeasureError(f"{len(pins)} gain pins, expected 5")
+    arrays = [measure._real(pin, "pin", minimum_length=2) for pin in pins]
+    high = max(float(np.max(pin)) for pin in arrays)
+    if high <= 0:
+        raise MeasureError("the gain pins never rise")
+    weights = (16, 8, 4, 2, 1)
+    return sum(weight * (pin > high / 2) for weight, pin in zip(weights, arrays)).astype(int)
+
+
+def soa_report(text):
+    """Worst value past its rating for each device and quantity that the kit's check reports."""
+    worst = {}
+    for line in text.splitlines():
+        if "has exceeded" not in line:
+            continue
+        match = SOA_LINE.search(line)
+        if not match:
+            raise MeasureError(f"unread check line: {line.strip()}")
+        key = (match["device"], match["quantity"])
+        value, limit = float(match["value"]), float(match["limit"])
+        if key not in worst or abs(value) > abs(worst[key][0]):
+            worst[key] = (value, limit)
+    return worst
+
+
+# BENCHES
+
+def steps(folder):
+    time, (vout, tail16, tail8, tailfine, *pins) = measure.read_wrdata(folder / "steps.txt", 9)
+    codes = gain_codes(pins)
+    changes = np.nonzero(np.diff(codes) != 0)[0] + 1
+    # Pin edges cross half the supply at slightly different times, so a code
+    # held for under 1 us is a passing state and not a step.
+    edges = [0] + list(changes) + [time.size]
+    segments = []
+    for begin, end in zip(edges[:-1], edges[1:]):
+        if time[end - 1] - time[begin] >= 1e-6:
+            segments.append((begin, end))
+    if len(segments) < 2:
+        raise MeasureError("fewer than two held codes in the record")
+
+    figures = {}
+    settles = []
+    for (before_begin, before_end), (begin, end) in zip(segments[:-1], segments[1:]):
+        code_from, code_to = int(codes[before_begin]), int(codes[begin])
+        start = time[begin]
+        window = (time >= start) & (time < time[end - 1])
+        final = measure.settled_mean(time[window], vout[window], time[end - 1] - 5e-6)
+        name = f"step_{code_from:02d}_{code_to:02d}"
+        settle = band_settle_time(time[window], vout[window], start, STEP_BAND_V, final)
+        figures[f"{name}_settle_s"] = settle
+        figures[f"{name}_kick_v"] = float(np.max(np.abs(vout[window] - final)))
+        for stage, tail in (("gain16", tail16), ("gain8", tail8), ("fine", tailfine)):
+            held = measure.settled_mean(time[before_begin:before_end], tail[before_begin:before_end],
+                                        time[before_end - 1] - 5e-6)
+            if held <= 0:
+                raise MeasureError(f"{stage} tail carries no current before {name}")
+            figures[f"{name}_{stage}_tail_min_ratio"] = float(np.min(tail[window]) / held)
+        settles.append(settle)
+    figures["step_settle_max_s"] = max(settles)
+    return figures
+
+
+def tone(folder):
+    outputs, means = [], []
+    for time, (vout, _vin) in sweeps(folder / "tone_runs.txt", 2, TONE_STEPS, complex_values=False):
+        amplitude, mean = measure.tone_amplitude(time, vout, 1e6, 5)
+        outputs.append(amplitude)
+        means.append(mean)
+    figures = {}
+    for amplitude, mean in zip(outputs, means):
+        figures[f"shift_at_{amplitude * 1e3:.0f}mv_v"] = mean - means[0]
+    figures["tone_output_max_v"] = max(outputs)
+    figures["tone_shift_v"] = measure.worst([mean - means[0] for mean in means])
+    return figures
+
+
+def soa(folder):
+    log = folder / "run.log"
+    if not log.is_file():
+        raise MeasureError(f"{log}: missing")
+    worst = soa_report(log.read_text(errors="replace"))
+    lines = [f"{device} {quantity} {value:.3f} {limit:g}" for (device, quantity), (value, limit) in sorted(worst.items())]
+    (folder / "soa_devices.txt").write_text("\n".join(lines) + "\n")
+    gate = {device for device, quantity in worst if quantity in GATE_LIMITS}
+    junction = {device for device, quantity in worst if quantity in JUNCTION_LIMITS}
+    gate_values = [abs(value) for (device, quantity), (value, _) in worst.items() if quantity in GATE_LIMITS]
+    return {
+        "soa_gate_devices": float(len(gate)),
+        "soa_junction_devices": float(len(junction)),
+        "soa_gate_max_v": max(gate_values) if gate_values else 0.0,
+    }
+
+
+BENCHES = {"steps": steps, "tone": tone, "soa": soa}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m pga.runs {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"runs {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"runs {argv[1]}: {name} is not a number", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,159 @@
+import math
+
+import numpy as np
+import pytest
+
+from pga import runs
+from pga.measure import MeasureError
+
+
+def write_real(path, time, *columns, append=False):
+    with open(path, "a" if append else "w") as handle:
+        for row in zip(time, *columns):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def pins_for(codes):
+    return [np.array([3.3 * ((code >> bit) & 1) for code in codes]) for bit in (4, 3, 2, 1, 0)]
+
+
+# SETTLING IN A BAND
+
+def test_band_settle_time_of_an_exponential():
+    time = np.linspace(0, 100e-6, 100001)
+    signal = 10e-3 * np.exp(-time / 5e-6)
+    settle = runs.band_settle_time(time, signal, 0.0, 1e-3, 0.0)
+    assert settle == pytest.approx(5e-6 * math.log(10), rel=0.01)
+
+
+def test_band_settle_time_from_below_and_above():
+    time = np.linspace(0, 100e-6, 100001)
+    for sign in (1, -1):
+        signal = 0.5 + sign * 4e-3 * np.exp(-time / 2e-6)
+        settle = runs.band_settle_time(time, signal, 0.0, 1e-3, 0.5)
+        assert settle == pytest.approx(2e-6 * math.log(4), rel=0.01)
+
+
+def test_band_settle_time_counts_from_the_start_given():
+    time = np.linspace(0, 100e-6, 100001)
+    signal = np.where(time < 20e-6, 0.0, 10e-3 * np.exp(-(time - 20e-6) / 5e-6))
+    assert runs.band_settle_time(time, signal, 20e-6, 1e-3, 0.0) == pytest.approx(5e-6 * math.log(10), rel=0.01)
+
+
+def test_band_settle_time_fails_when_the_signal_ends_outside():
+    time = np.linspace(0, 10e-6, 1001)
+    with pytest.raises(MeasureError):
+        runs.band_settle_time(time, np.full_like(time, 5e-3), 0.0, 1e-3, 0.0)
+
+
+def test_band_settle_time_refuses_a_negative_band():
+    time = np.linspace(0, 10e-6, 1001)
+    with pytest.raises(MeasureError):
+        runs.band_settle_time(time, np.zeros_like(time), 0.0, -1e-3, 0.0)
+
+
+# GAIN PINS
+
+def test_gain_codes_weights_g4_first():
+    assert list(runs.gain_codes(pins_for([5, 16, 31, 0]))) == [5, 16, 31, 0]
+
+
+def test_gain_codes_needs_five_pins():
+    with pytest.raises(MeasureError):
+        runs.gain_codes(pins_for([1, 2])[:4])
+
+
+# STEPS
+
+def steps_record(path, dip=0.9):
+    # codes 15, 16 and 7, with an output that settles exponentially after each step
+    time = np.linspace(0, 150e-6, 150001)
+    changes = (50e-6, 100e-6)
+    codes = np.where(time < changes[0], 15, np.where(time < changes[1], 16, 7))
+    vout = np.zeros_like(time)
+    for change, kick, tau in ((changes[0], 20e-3, 2e-6), (changes[1], -5e-3, 4e-6)):
+        after = time >= change
+        vout[after] = kick * np.exp(-(time[after] - change) / tau)
+    tail = np.full_like(time, 100e-6)
+    tail[(time > changes[0]) & (time < changes[0] + 1e-6)] = dip * 100e-6
+    write_real(path, time, vout, tail, tail, np.full_like(time, 100e-6), *pins_for(codes))
+
+
+def test_steps_settling_kick_and_tail_dip(tmp_path):
+    steps_record(tmp_path / "steps.txt")
+    figures = runs.steps(tmp_path)
+    assert figures["step_15_16_settle_s"] == pytest.approx(2e-6 * math.log(20), rel=0.02)
+    assert figures["step_16_07_settle_s"] == pytest.approx(4e-6 * math.log(5), rel=0.02)
+    assert figures["step_15_16_kick_v"] == pytest.approx(20e-3, rel=0.01)
+    assert figures["step_15_16_gain16_tail_min_ratio"] == pytest.approx(0.9, rel=1e-6)
+    assert figures["step_15_16_fine_tail_min_ratio"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["step_settle_max_s"] == pytest.approx(4e-6 * math.log(5), rel=0.02)
+
+
+def test_steps_refuses_a_record_without_steps(tmp_path):
+    time = np.linspace(0, 10e-6, 1001)
+    write_real(tmp_path / "steps.txt", time, np.zeros_like(time), *(np.ones_like(time),) * 3,
+               *pins_for(np.full(time.size, 31)))
+    with pytest.raises(MeasureError):
+        runs.steps(tmp_path)
+
+
+def test_steps_refuses_a_missing_record(tmp_path):
+    with pytest.raises(MeasureError):
+        runs.steps(tmp_path)
+
+
+# TONE
+
+def test_tone_shift_against_the_smallest_tone(tmp_path):
+    time = np.linspace(0, 20e-6, 4001)
+    means = [0.0, 0.001, -0.004, 0.002, 0.003]
+    for index, (amplitude, mean) in enumerate(zip([0.05, 0.1, 0.2, 0.35, 0.5], means)):
+        vout = mean + amplitude * np.sin(2 * math.pi * 1e6 * time)
+        write_real(tmp_path / "tone_runs.txt", time, vout, vout / 35, append=index > 0)
+    figures = runs.tone(tmp_path)
+    assert figures["tone_shift_v"] == pytest.approx(-0.004, abs=1e-5)
+    assert figures["tone_output_max_v"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["shift_at_350mv_v"] == pytest.approx(0.002, abs=1e-5)
+
+
+def test_tone_refuses_a_missing_step(tmp_path):
+    time = np.linspace(0, 20e-6, 4001)
+    for index in range(4):
+        write_real(tmp_path / "tone_runs.txt", time, np.sin(2e6 * math.pi * time), time, append=index > 0)
+    with pytest.raises(MeasureError):
+        runs.tone(tmp_path)
+
+
+# SAFE OPERATING AREA
+
+SOA_LOG = """\
+OSDI(debug) n.xdut.xcore.xfine.xmng22.nsg13_hv_nmos: PSP103VA: Vgs=3.2 has exceeded Vgs_max=3
+OSDI(debug) n.xdut.xcore.xfine.xmng22.nsg13_hv_nmos: PSP103VA: Vgs=3.6 has exceeded Vgs_max=3
+OSDI(debug) n.xdut.xcore.xg8.xmtf.nsg13_hv_nmos: PSP103VA: Vdb=2.1 has exceeded Vdb_max=1.6
+Note: Simulation executed from .control section
+"""
+
+
+def test_soa_report_keeps_the_worst_in_either_order():
+    for text in (SOA_LOG, "\n".join(reversed(SOA_LOG.splitlines()))):
+        worst = runs.soa_report(text)
+        assert worst[("n.xdut.xcore.xfine.xmng22.nsg13_hv_nmos", "Vgs")] == (3.6, 3.0)
+        assert len(worst) == 2
+
+
+def test_soa_report_fails_on_an_unread_line():
+    with pytest.raises(MeasureError):
+        runs.soa_report("OSDI(debug) garbled: Vgs has exceeded\n")
+
+
+def test_soa_counts_gate_and_junction_devices(tmp_path):
+    (tmp_path / "run.log").write_text(SOA_LOG)
+    figures = runs.soa(tmp_path)
+    assert figures == {"soa_gate_devices": 1.0, "soa_junction_devices": 1.0, "soa_gate_max_v": 3.6}
+    assert "xmng22" in (tmp_path / "soa_devices.txt").read_text()
+
+
+def test_soa_refuses_a_missing_log(tmp_path):
+    with pytest.raises(MeasureError):
+        runs.soa(tmp_path)
