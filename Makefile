@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/pga.toml
 
-.PHONY: all netlists typical blocks test check clean
+.PHONY: all netlists layout layout-png typical blocks test check clean
 
 all: netlists typical
 
@@ -17,6 +17,20 @@ build/xschem/%.spice: xschem/%.sch
 	  -o $(CURDIR)/build/xschem --netlist_filename $*.spice $<
 	sed -i 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' $@
 	grep -q '^\.subckt $* ' $@
+
+# fine-stage layout, from the repository root so that the script's paths are relative
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/pga_fine.gds
+
+build/layout/pga_fine.gds: layout/pga_fine.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pga_fine.tcl < /dev/null > $(@D)/magic.log 2>&1
+	@if grep -q '^Error' $(@D)/magic.log || [ ! -s $@ ]; then tail -20 $(@D)/magic.log; rm -f $@; exit 1; fi
+
+layout-png: build/layout/pga_fine.gds
+	$(or $(PYTHON_EXE),python3) layout/png.py $< doc/pga_fine_layout.png
 
 # typical whole-chain run
 typical: netlists

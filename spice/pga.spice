@@ -25,6 +25,7 @@ xout VDD VSS finep finen OUTP OUTN ib_out pga_output_buffer
 * Estimates for routing between blocks: 0.2 fF/um of metal 2 to 3 over the block
 * spacing of the floorplan (about 100 um between blocks, 300 um to the loop and
 * from the bias block).
+* The fine stage's extracted layout holds only the wiring inside it, so every estimate stays.
 cw_bufp bufp VSS 20f
 cw_bufn bufn VSS 20f
 cw_g16p g16p VSS 20f
