@@ -31,9 +31,14 @@ set rail_diode {0.5 8}
 set inverter {2 1 0.6}              ;# PMOS w, NMOS w, l
 
 set finger_max 2.5                  ;# widest finger of a split device
-set mirror_row 32                   ;# mirror units per row
+set pmos_rows 13                    ;# unit rows of the mirror arrays
+set nmos_rows 26
 
 set ports {VDD VSS INP INN OUTP OUTN G2 G1 G0 IB}
+
+# Spines nearest the rows, for the nets that the signal sees: the source drains are in series
+# with the outputs through their switches.
+set near {PDG2P PDG2N PDG1P PDG1N PDG0P PDG0N OUTP OUTN INP INN}
 
 # RULES
 set grid 0.005
@@ -108,126 +113,93 @@ device MRS p $wp $lp $rail_source RAIL PB VDD
 device MRD n [lindex $rail_diode 0] [lindex $rail_diode 1] 1 RAIL RAIL VSS
 
 # ARRANGEMENTS
-# Each returns a list of device names, one entry per unit.
+# Each takes a dict of names and counts and returns a list with one name per place.
 
-# Units spread evenly: each step takes the device furthest behind its share.
-proc spread {names} {
-    set total 0
-    foreach name $names {
-        set count($name) [lindex $::dev($name) 3]
-        set placed($name) 0
-        incr total $count($name)
-    }
+# Spread evenly: each step takes the name furthest behind its share.
+proc spread {counts} {
+    set total [tcl::mathop::+ {*}[dict values $counts]]
+    set placed [dict map {name n} $counts {expr 0}]
     set sequence {}
     for {set k 0} {$k < $total} {incr k} {
         set best ""
-        foreach name $names {
-            set lag [expr {$count($name) * ($k + 1.0) / $total - $placed($name)}]
+        dict for {name n} $counts {
+            set lag [expr {$n * ($k + 1.0) / $total - [dict get $placed $name]}]
             if {$best eq "" || $lag > $best_lag + 1e-9} {
                 set best $name
                 set best_lag $lag
             }
         }
         lappend sequence $best
-        incr placed($best)
+        dict incr placed $best
     }
     return $sequence
 }
 
-# Mirror-symmetric about the centre, so that every device has its centroid there.
-proc centroid {names} {
-    set half {}
+# Mirror-symmetric about the centre, so that every name has its centroid there.
+proc centroid {counts} {
+    set half [dict filter [dict map {name n} $counts {expr {$n / 2}}] value {[1-9]*}]
     set middle {}
-    foreach name $names {
-        set units [lindex $::dev($name) 3]
-        for {set k 0} {$k < $units / 2} {incr k} {lappend half $name}
-        if {$units % 2} {lappend middle $name}
-    }
-    set left {}
-    set counts {}
-    foreach name $names {
-        set n [llength [lsearch -all $half $name]]
-        if {$n} {dict set counts $name $n}
-    }
-    set left [spread_counts $counts]
+    dict for {name n} $counts {if {$n % 2} {lappend middle $name}}
+    set left [spread $half]
     return [concat $left $middle [lreverse $left]]
 }
 
-proc spread_counts {counts} {
-    set names [dict keys $counts]
-    set saved {}
-    foreach name $names {
-        lappend saved $name $::dev($name)
-        set ::dev($name) [lreplace $::dev($name) 3 3 [dict get $counts $name]]
-    }
-    set sequence [spread $names]
-    foreach {name value} $saved {set ::dev($name) $value}
-    return $sequence
+proc unit_counts {names} {
+    set counts {}
+    foreach name $names {dict set counts $name [lindex $::dev($name) 3]}
+    return $counts
 }
 
-proc plain {names} {
+proc in_order {names} {
     set sequence {}
-    foreach name $names {
-        for {set k 0} {$k < [lindex $::dev($name) 3]} {incr k} {lappend sequence $name}
-    }
+    dict for {name n} [unit_counts $names] {lappend sequence {*}[lrepeat $n $name]}
     return $sequence
 }
 
-proc chop {sequence size} {
-    set rows [expr {int(ceil([llength $sequence] / double($size)))}]
-    set size [expr {int(ceil([llength $sequence] / double($rows)))}]
-    set out {}
-    for {set k 0} {$k < [llength $sequence]} {incr k $size} {
-        lappend out [lrange $sequence $k [expr {$k + $size - 1}]]
+# Columns of an array: each device fills whole columns, its last one topped up with dummies.
+proc columns {names rows} {
+    set counts {}
+    foreach name $names {
+        dict set counts $name [expr {int(ceil([lindex $::dev($name) 3] / double($rows)))}]
     }
-    return $out
+    return [centroid $counts]
 }
 
 # FLOORPLAN
-# Rows from top to bottom; each row is a list of device names, one per unit.
+# Rows from top to bottom: {row KIND NAMES} with one name per unit, or
+# {array KIND ROWS COLUMNS} with one name per column.
 set pmos_mirror {}
-foreach bit {G2 G1 G0} {lappend pmos_mirror MS${bit}P MS${bit}N}
-lappend pmos_mirror MPD MRS
-set tail_group {MTF MTG2 MTG1 MTG0 MBD MFD}
-set bleed_group {}
-foreach bit {G2 G1 G0} {lappend bleed_group MB${bit}P MB${bit}N}
+set nmos_mirror {MTF MTG2 MTG1 MTG0}
+foreach bit {G2 G1 G0} {
+    lappend pmos_mirror MS${bit}P MS${bit}N
+    lappend nmos_mirror MB${bit}P MB${bit}N
+}
+lappend pmos_mirror MPD
+lappend nmos_mirror MBD MFD
 
 set pmos_switches {}
+set pmos_inverters {}
 set nmos_switches {}
+set nmos_inverters {}
 set cascodes {}
 foreach bit {G2 G1 G0} {
-    lappend pmos_switches MSS${bit}P MPI${bit}0 MPI${bit}1 MPI${bit}2 MSS${bit}N
-    lappend nmos_switches MBS${bit}P MNI${bit}0 MNI${bit}1 MNI${bit}2 MBS${bit}N
+    lappend pmos_switches MSS${bit}P MSS${bit}N
+    lappend nmos_switches MBS${bit}P MBS${bit}N
+    lappend pmos_inverters MPI${bit}0 MPI${bit}1 MPI${bit}2
+    lappend nmos_inverters MNI${bit}0 MNI${bit}1 MNI${bit}2
     lappend cascodes MBC${bit}P MBC${bit}N
 }
 lappend cascodes MBC MFC MRD
-set tail_switches {MSWG2 MSWG1 MSWF MSWG0}
 
 set rows {}
-foreach row [chop [spread $pmos_mirror] $mirror_row] {lappend rows [list p $row]}
-lappend rows [list p [plain $pmos_switches]]
-lappend rows [list n [plain $nmos_switches]]
-foreach side {P N} {lappend rows [list n [centroid [list MLF$side MLG2$side MLG1$side MLG0$side]]]}
-foreach side {P N} {lappend rows [list n [centroid [list MIF$side MIG2$side MIG1$side MIG0$side]]]}
-lappend rows [list n [plain $tail_switches]]
-lappend rows [list n [plain $cascodes]]
-
-# Bleed rows are spread among the tail rows, so both groups share one centroid.
-set tail_rows [chop [spread $tail_group] $mirror_row]
-set bleed_rows [chop [spread $bleed_group] $mirror_row]
-set nt [llength $tail_rows]
-set nb [llength $bleed_rows]
-set it 0
-set ib 0
-for {set k 0} {$k < $nt + $nb} {incr k} {
-    if {$ib < $nb && ($ib + 0.5) / $nb <= ($it + 0.5) / $nt} {
-        lappend rows [list n [lindex $bleed_rows $ib]]
-        incr ib
-    } else {
-        lappend rows [list n [lindex $tail_rows $it]]
-        incr it
-    }
-}
+lappend rows [list array p $pmos_rows [columns $pmos_mirror $pmos_rows]]
+lappend rows [list row p [in_order [concat $pmos_switches MRS $pmos_inverters]]]
+lappend rows [list row n [in_order [concat $nmos_switches $nmos_inverters]]]
+foreach side {P N} {lappend rows [list row n [centroid [unit_counts [list MLF$side MLG2$side MLG1$side MLG0$side]]]]}
+foreach side {P N} {lappend rows [list row n [centroid [unit_counts [list MIF$side MIG2$side MIG1$side MIG0$side]]]]}
+lappend rows [list row n [in_order {MSWG2 MSWG1 MSWF MSWG0}]]
+lappend rows [list row n [in_order $cascodes]]
+lappend rows [list array n $nmos_rows [columns $nmos_mirror $nmos_rows]]
 
 # DRAWING HELPERS
 proc snap {v} {format %.3f [expr {round($v / $::grid) * $::grid}]}
@@ -242,40 +214,11 @@ proc square {layer x y} {
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-# One generated cell per kind and size, with vias to metal 2 on every terminal.
-proc unit_cell {kind w l} {
-    set name unit_${kind}_[string map {. p} [snap $w]]_[string map {. p} [snap $l]]
-    if {[lsearch [cellname list allcells] $name] < 0} {
-        load $name
-        box values 0 0 0 0
-        set params [dict create w [snap $w] l [snap $l] nf 1 m 1 guard 0 topc 1 botc 0 doports 0]
-        if {$kind eq "p"} {
-            sg13g2::sg13_hv_pmos_draw [dict merge [sg13g2::sg13_hv_pmos_defaults] $params]
-        } else {
-            sg13g2::sg13_hv_nmos_draw [dict merge [sg13g2::sg13_hv_nmos_defaults] $params]
-        }
-        load pga_fine_units
-    }
-    return $name
-}
-
-# Finger widths go on the 10 nm grid, so that the generator keeps both edges on the 5 nm one.
-proc finger {w} {
-    set f [expr {round($w / 0.01) * 0.01}]
-    return [format %.2f $f]
-}
-
-# DRAWING HELPERS
-proc snap {v} {format %.3f [expr {round($v / $::grid) * $::grid}]}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    paint $layer
-}
-
-proc square {layer x y} {
-    set h [expr {$::via_w / 2}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+# From a unit's metal 2 pad up to a metal 4 strap.
+proc stack {x y} {
+    square via2 $x $y
+    rect m3 [expr {$x - 0.13}] [expr {$y - 0.3}] [expr {$x + 0.13}] [expr {$y + 0.3}]
+    square via3 $x $y
 }
 
 # Finger widths go on the 10 nm grid, so that the generator keeps both edges on the 5 nm one.
@@ -303,96 +246,181 @@ proc unit_cell {kind w l} {
     return $name
 }
 
-proc add_track {net y x1 x2} {
-    dict lappend ::tracks $net [list $y $x1 $x2]
+proc place {kind w l x y} {
+    set cell [unit_cell $kind $w $l]
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    getcell $cell child 0 0
+}
+
+# Substrate or well tie along a row, tied up to metal 2 at the given places.
+proc tie {kind x1 x2 y places} {
+    set diffusion [expr {$kind eq "p" ? "hvnsd" : "hvpsd"}]
+    set contact [expr {$kind eq "p" ? "hvnsc" : "hvpsc"}]
+    rect $diffusion $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    rect $contact [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
+    rect m1 [expr {$x1 + 0.02}] [expr {$y - 0.15}] [expr {$x2 - 0.02}] [expr {$y + 0.15}]
+    foreach x $places {
+        square via1 $x $y
+        rect m2 [expr {$x - 0.13}] [expr {$y - 0.3}] [expr {$x + 0.13}] [expr {$y + 0.3}]
+    }
 }
 
 # ROWS
 # Each row has its gate channel above it, then the units, the tie and the source and drain
-# channel below. Every terminal drops a metal 2 stub to its net's metal 3 track.
+# channel below. Every terminal drops a stub to its net's metal 3 track: metal 2 from a row,
+# metal 4 from an array's column straps.
 load pga_fine_units
 set tracks [dict create]
 set y 0.0
 set x0 0.0
-set xmax 0.0
 set nwell {}
 
 for {set r 0} {$r < [llength $rows]} {incr r} {
-    lassign [lindex $rows $r] kind names
+    set row [lindex $rows $r]
+    lassign $row form kind
     set supply [expr {$kind eq "p" ? "VDD" : "VSS"}]
-
-    # units, with a dummy at either end
-    set units {}
-    set first [lindex $names 0]
-    set last [lindex $names end]
-    foreach name [concat $first $names $last] role [concat dummy [lrepeat [llength $names] unit] dummy] {
-        lassign $::dev($name) k w l n d g s
-        if {$role eq "dummy"} {lassign [list $supply $supply $supply] d g s}
-        lappend units [list $k [finger $name] $l $d $g $s]
-    }
-
-    set top 0
+    set terminals {}
     set gate_nets {}
     set sd_nets [list $supply]
-    foreach u $units {
-        lassign $u k w l d g s
-        set top [expr {max($top, $w / 2.0 + 0.275)}]
-        if {$g ni $gate_nets} {lappend gate_nets $g}
-        foreach net [list $d $s] {
-            if {$net ni $sd_nets} {lappend sd_nets $net}
+
+    if {$form eq "row"} {
+        # units, with a dummy at either end
+        set names [lindex $row 2]
+        set units {}
+        foreach name [concat [lindex $names 0] $names [lindex $names end]] \
+                role [concat dummy [lrepeat [llength $names] unit] dummy] {
+            lassign $::dev($name) k w l n d g s
+            if {$role eq "dummy"} {lassign [list $supply $supply $supply] d g s}
+            lappend units [list $k [finger $name] $l $d $g $s]
         }
-    }
+        set top 0
+        foreach u $units {
+            lassign $u k w l d g s
+            set top [expr {max($top, $w / 2.0 + 0.275)}]
+            if {$g ni $gate_nets} {lappend gate_nets $g}
+            foreach net [list $d $s] {if {$net ni $sd_nets} {lappend sd_nets $net}}
+        }
 
-    # gate channel
-    set gate_y {}
-    foreach net $gate_nets {
-        set y [expr {$y - $pitch}]
-        dict set gate_y $net $y
-    }
-    set yc [expr {$y - $track_w / 2 - 0.25 - $top}]
-    set row_top [expr {$yc + $top}]
+        # gate channel
+        set gate_y {}
+        foreach net $gate_nets {
+            set y [expr {$y - $pitch}]
+            dict set gate_y $net $y
+        }
+        set yc [expr {$y - $track_w / 2 - 0.25 - $top}]
+        set row_top [expr {$yc + $top}]
 
-    # units left to right
-    set x $x0
-    set terminals {}
-    foreach u $units {
-        lassign $u k w l d g s
-        set dx [expr {$l + 0.68}]
-        set x [expr {$x + $dx / 2}]
-        set cell [unit_cell $k $w $l]
-        box values [snap $x]um [snap $yc]um [snap $x]um [snap $yc]um
-        getcell $cell child 0 0
-        set yd [expr {$yc - 0.095}]
-        set yg [expr {$yc + $w / 2.0 + 0.125}]
-        set xd [expr {$x - $l / 2.0 - 0.19}]
-        set xs [expr {$x + $l / 2.0 + 0.19}]
-        lappend terminals [list down $xd $yd $d] [list up $x $yg $g] [list down $xs $yd $s]
+        set x $x0
+        foreach u $units {
+            lassign $u k w l d g s
+            set dx [expr {$l + 0.68}]
+            set x [expr {$x + $dx / 2}]
+            place $k $w $l $x $yc
+            set yd [expr {$yc - 0.095}]
+            set xd [expr {$x - $l / 2.0 - 0.19}]
+            set xs [expr {$x + $l / 2.0 + 0.19}]
+            lappend terminals [list m2 $xd $yd $d] [list up $x [expr {$yc + $w / 2.0 + 0.125}] $g] \
+                [list m2 $xs $yd $s]
 
-        # The generator's contact metal of a narrow unit is under the minimum area.
-        if {$w < 1.0} {
-            foreach xt [list $xd $xs] {
-                rect m1 [expr {$xt - 0.15}] [expr {$yd - 0.4}] [expr {$xt + 0.15}] [expr {$yd + 0.05}]
+            # The generator's contact metal of a narrow unit is under the minimum area.
+            if {$w < 1.0} {
+                foreach xt [list $xd $xs] {
+                    rect m1 [expr {$xt - 0.15}] [expr {$yd - 0.4}] [expr {$xt + 0.15}] [expr {$yd + 0.05}]
+                }
+            }
+            set x [expr {$x + $dx / 2 + $unit_gap}]
+        }
+        set x_end [expr {$x - $unit_gap}]
+        set ytap [expr {$yc - $top - 0.65}]
+        set bottom $ytap
+    } else {
+        # array: unit rows bottom up, a dummy row at top and bottom, dummy columns at the ends
+        lassign $row form kind rows_used names
+        set names [concat [list ""] $names [list ""]]
+        lassign [lindex $::dev([lindex $names 1]) ] k
+        lassign $::dev([lindex $names 1]) k w l
+        set w [finger [lindex $names 1]]
+        set dx [expr {$l + 0.68 + $unit_gap}]
+        set row_pitch [expr {$w + 0.85}]
+        set levels {}
+        set yl [expr {$y - 0.5}]
+        set ties [list $yl]
+        set yl [expr {$yl - 0.75 - ($w / 2.0 + 0.275)}]
+        for {set j [expr {$rows_used + 1}]} {$j >= 0} {incr j -1} {
+            lappend levels $yl
+            if {$j > 0 && $j % 6 == 0} {
+                set yl [expr {$yl - $row_pitch / 2 - 0.45}]
+                lappend ties $yl
+                set yl [expr {$yl - $row_pitch / 2 - 0.45}]
+            } else {
+                set yl [expr {$yl - $row_pitch}]
             }
         }
-        set x [expr {$x + $dx / 2 + $unit_gap}]
-    }
-    set x_end [expr {$x - $unit_gap}]
-    set xmax [expr {max($xmax, $x_end)}]
+        set levels [lreverse $levels]
+        set ybottom [expr {[lindex $levels 0] - ($w / 2.0 + 0.275) - 0.65}]
+        lappend ties $ybottom
+        set row_top [expr {[lindex $ties 0] + 0.3}]
 
-    # substrate or well tie
-    set ytap [expr {$yc - $top - 0.65}]
+        # fill the columns of each device from the bottom
+        set left [dict create]
+        foreach name $names {if {$name ne ""} {dict set left $name [lindex $::dev($name) 3]}}
+        set x [expr {$x0 + $dx / 2 - $unit_gap / 2}]
+        set strap_x {}
+        foreach name $names {
+            set xd [expr {$x - $l / 2.0 - 0.19}]
+            set xs [expr {$x + $l / 2.0 + 0.19}]
+            set used 0
+            if {$name ne ""} {
+                set used [expr {min($rows_used, [dict get $left $name])}]
+                dict incr left $name -$used
+                lassign $::dev($name) k w_ l_ n d g s
+            }
+            for {set j 0} {$j < $rows_used + 2} {incr j} {
+                set yc [lindex $levels $j]
+                set yd [expr {$yc - 0.095}]
+                set yg [expr {$yc + $w / 2.0 + 0.125}]
+                place $kind $w $l $x $yc
+                stack $xs $yd
+                if {$j >= 1 && $j <= $used} {
+                    stack $xd $yd
+                    stack $x $yg
+                } else {
+                    rect m2 $xd [expr {$yd - 0.1}] $xs [expr {$yd + 0.1}]
+                    rect m2 [expr {$x + $l / 2.0 - 0.2}] [expr {$yg - 0.145}] [expr {$xs + 0.1}] [expr {$yg + 0.145}]
+                    rect m2 [expr {$xs - 0.1}] $yd [expr {$xs + 0.1}] [expr {$yg + 0.145}]
+                }
+            }
+            lappend terminals [list m4 $xs $row_top $supply]
+            lappend strap_x $xs
+            if {$used > 0} {
+                set ytop [lindex $levels $used]
+                lappend terminals [list m4 $xd [expr {$ytop - 0.095 + 0.3}] $d] \
+                    [list m4 $x [expr {$ytop + $w / 2.0 + 0.125 + 0.3}] $g]
+            }
+            set x [expr {$x + $dx}]
+        }
+        set x_end [expr {$x - $dx / 2 + $unit_gap / 2}]
+
+        # ties inside the array, stacked up to the supply straps
+        foreach yt [lrange $ties 0 end-1] {
+            tie $kind [expr {$x0 - 0.8}] [expr {$x_end + 0.8}] $yt $strap_x
+            foreach xt $strap_x {stack $xt $yt}
+        }
+        set ytap $ybottom
+        set bottom $ybottom
+    }
+
+    # tie below the row, joined to the supply track at both ends
     set tx1 [expr {$x0 - 0.8}]
     set tx2 [expr {$x_end + 0.8}]
-    set diffusion [expr {$kind eq "p" ? "hvnsd" : "hvpsd"}]
-    set contact [expr {$kind eq "p" ? "hvnsc" : "hvpsc"}]
-    rect $diffusion $tx1 [expr {$ytap - 0.2}] $tx2 [expr {$ytap + 0.2}]
-    rect $contact [expr {$tx1 + 0.07}] [expr {$ytap - 0.08}] [expr {$tx2 - 0.07}] [expr {$ytap + 0.08}]
-    rect m1 [expr {$tx1 + 0.02}] [expr {$ytap - 0.15}] [expr {$tx2 - 0.02}] [expr {$ytap + 0.15}]
-    foreach xt [list [expr {$tx1 + 0.3}] [expr {$tx2 - 0.3}]] {
-        square via1 $xt $ytap
-        lappend terminals [list down $xt [expr {$ytap + 0.15}] $supply]
-    }
+    set ends [list [expr {$tx1 + 0.3}] [expr {$tx2 - 0.3}]]
+    tie $kind $tx1 $tx2 $ytap $ends
+    foreach xt $ends {lappend terminals [list m2 $xt [expr {$ytap + 0.15}] $supply]}
     if {$kind eq "p"} {lappend nwell [list [expr {$tx1 - 0.8}] [expr {$ytap - 0.9}] [expr {$tx2 + 0.8}] [expr {$row_top + 0.9}]]}
+    foreach t $terminals {
+        set net [lindex $t 3]
+        if {[lindex $t 0] ne "up" && $net ni $sd_nets} {lappend sd_nets $net}
+    }
 
     # source and drain channel
     set y [expr {$ytap - 0.7 + $pitch}]
@@ -405,16 +433,21 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
     # stubs and vias
     set spans [dict create]
     foreach t $terminals {
-        lassign $t dir xt yt net
+        lassign $t how xt yt net
         set h [expr {$stub_w / 2}]
-        if {$dir eq "up"} {
+        if {$how eq "up"} {
             set ytrack [dict get $gate_y $net]
             rect m2 [expr {$xt - $h}] $yt [expr {$xt + $h}] [expr {$ytrack + 0.15}]
-        } else {
+            square via2 $xt $ytrack
+        } elseif {$how eq "m2"} {
             set ytrack [dict get $sd_y $net]
             rect m2 [expr {$xt - $h}] [expr {$ytrack - 0.15}] [expr {$xt + $h}] $yt
+            square via2 $xt $ytrack
+        } else {
+            set ytrack [dict get $sd_y $net]
+            rect m4 [expr {$xt - 0.13}] [expr {$ytrack - 0.15}] [expr {$xt + 0.13}] $yt
+            square via3 $xt $ytrack
         }
-        square via2 $xt $ytrack
         set key "$net $ytrack"
         if {[dict exists $spans $key]} {
             lassign [dict get $spans $key] a b
@@ -423,37 +456,35 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
             dict set spans $key [list $xt $xt]
         }
     }
-    dict for {key span} $spans {
-        add_track [lindex $key 0] [lindex $key 1] {*}$span
-    }
+    dict for {key span} $spans {dict lappend tracks [lindex $key 0] [list [lindex $key 1] {*}$span]}
 
     # The well edge needs room before the first NMOS row.
     set y [expr {$y - 0.3}]
-    if {$kind eq "p" && [lindex $rows [expr {$r + 1}] 0] ne "p"} {set y [expr {$y - 3.0}]}
+    if {$kind eq "p" && [lindex $rows [expr {$r + 1}] 1] ne "p"} {set y [expr {$y - 3.0}]}
 }
 
 # n-well over the PMOS rows
-set wx1 [lindex $nwell 0 0]
-set wy1 [lindex $nwell end 1]
-set wx2 $wx1
-set wy2 [lindex $nwell 0 3]
-foreach w $nwell {set wx2 [expr {max($wx2, [lindex $w 2])}]}
+set wx1 [tcl::mathfunc::min {*}[lmap w $nwell {lindex $w 0}]]
+set wy1 [tcl::mathfunc::min {*}[lmap w $nwell {lindex $w 1}]]
+set wx2 [tcl::mathfunc::max {*}[lmap w $nwell {lindex $w 2}]]
+set wy2 [tcl::mathfunc::max {*}[lmap w $nwell {lindex $w 3}]]
 rect nwell $wx1 $wy1 $wx2 $wy2
 
 # SPINES
 # Nets that reach more than one channel, and every port, get a metal 4 spine left of the rows.
 set spine_nets {}
-dict for {net list} $tracks {
-    if {[llength $list] > 1 && $net ni $ports} {lappend spine_nets $net}
+foreach net [concat $near $ports] {
+    if {$net ni $spine_nets && ([dict exists $tracks $net] || $net in $ports)} {lappend spine_nets $net}
 }
-set spine_nets [concat $spine_nets [lreverse $ports]]
+dict for {net list} $tracks {
+    if {[llength $list] > 1 && $net ni $spine_nets} {lappend spine_nets $net}
+}
 set spine_x [dict create]
 set k 0
 foreach net $spine_nets {
     dict set spine_x $net [expr {$x0 - 2.0 - $k * $pitch}]
     incr k
 }
-set xleft [expr {$x0 - 2.0 - $k * $pitch - 1.0}]
 
 set h [expr {$track_w / 2}]
 dict for {net list} $tracks {
@@ -471,10 +502,8 @@ dict for {net list} $tracks {
     }
     if {[dict exists $spine_x $net]} {
         set xs [dict get $spine_x $net]
-        set y1 [expr {min(-2.0 + [tcl::mathfunc::min {*}$ys], [tcl::mathfunc::max {*}$ys] - 2.0)}]
         set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
-        set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.15}]
-        if {$y2 - $y1 < 2.0} {set y1 [expr {$y2 - 2.0}]}
+        set y1 [expr {min([tcl::mathfunc::min {*}$ys] - 0.15, $y2 - 2.0)}]
         rect m4 [expr {$xs - $h}] $y1 [expr {$xs + $h}] $y2
         if {$net in $ports} {
             box values [snap [expr {$xs - $h}]]um [snap [expr {$y2 - 1.0}]]um [snap [expr {$xs + $h}]]um [snap $y2]um
