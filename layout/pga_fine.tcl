@@ -241,7 +241,7 @@ proc unit_cell {kind w l} {
         } else {
             sg13g2::sg13_hv_nmos_draw [dict merge [sg13g2::sg13_hv_nmos_defaults] $params]
         }
-        load pga_fine_units
+        load pga_fine
     }
     return $name
 }
@@ -269,7 +269,7 @@ proc tie {kind x1 x2 y places} {
 # Each row has its gate channel above it, then the units, the tie and the source and drain
 # channel below. Every terminal drops a stub to its net's metal 3 track: metal 2 from a row,
 # metal 4 from an array's column straps.
-load pga_fine_units
+load pga_fine
 set tracks [dict create]
 set y 0.0
 set x0 0.0
@@ -514,10 +514,6 @@ dict for {net list} $tracks {
 }
 
 # OUTPUT
-# The flat copy lets the thick-oxide and implant layers of neighbouring units merge.
-select top cell
-flatten pga_fine
-load pga_fine
 file mkdir build/layout
 gds write build/layout/pga_fine.gds
 quit -noprompt
