@@ -246,6 +246,10 @@ proc unit_cell {kind w l} {
     return $name
 }
 
+# Gate edge to contact centre; the generator moves the contacts out on units narrower than
+# a contact with its diffusion surround.
+proc reach {w} {expr {$w < 0.3 ? 0.22 : 0.19}}
+
 proc place {kind w l x y} {
     set cell [unit_cell $kind $w $l]
     box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
@@ -313,12 +317,12 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
         set x $x0
         foreach u $units {
             lassign $u k w l d g s
-            set dx [expr {$l + 0.68}]
+            set dx [expr {$l + 2 * [reach $w] + 0.3}]
             set x [expr {$x + $dx / 2}]
             place $k $w $l $x $yc
             set yd [expr {$yc - 0.095}]
-            set xd [expr {$x - $l / 2.0 - 0.19}]
-            set xs [expr {$x + $l / 2.0 + 0.19}]
+            set xd [expr {$x - $l / 2.0 - [reach $w]}]
+            set xs [expr {$x + $l / 2.0 + [reach $w]}]
             lappend terminals [list m2 $xd $yd $d] [list up $x [expr {$yc + $w / 2.0 + 0.125}] $g] \
                 [list m2 $xs $yd $s]
 
@@ -340,7 +344,7 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
         lassign [lindex $::dev([lindex $names 1]) ] k
         lassign $::dev([lindex $names 1]) k w l
         set w [finger [lindex $names 1]]
-        set dx [expr {$l + 0.68 + $unit_gap}]
+        set dx [expr {$l + 2 * [reach $w] + 0.3 + $unit_gap}]
         set row_pitch [expr {$w + 0.85}]
         set levels {}
         set yl [expr {$y - 0.5}]
@@ -367,8 +371,8 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
         set x [expr {$x0 + $dx / 2 - $unit_gap / 2}]
         set strap_x {}
         foreach name $names {
-            set xd [expr {$x - $l / 2.0 - 0.19}]
-            set xs [expr {$x + $l / 2.0 + 0.19}]
+            set xd [expr {$x - $l / 2.0 - [reach $w]}]
+            set xs [expr {$x + $l / 2.0 + [reach $w]}]
             set used 0
             if {$name ne ""} {
                 set used [expr {min($rows_used, [dict get $left $name])}]
