@@ -483,11 +483,24 @@ foreach net [concat $near $ports] {
 dict for {net list} $tracks {
     if {[llength $list] > 1 && $net ni $spine_nets} {lappend spine_nets $net}
 }
+
+# Spines whose spans do not overlap share a column, the nearest one free.
 set spine_x [dict create]
-set k 0
+set taken {}
 foreach net $spine_nets {
+    set ys [lmap t [dict get $tracks $net] {lindex $t 0}]
+    set top [expr {[tcl::mathfunc::max {*}$ys] + 0.65}]
+    set bottom [expr {min([tcl::mathfunc::min {*}$ys] - 0.65, $top - 2.5)}]
+    for {set k 0} {1} {incr k} {
+        set free 1
+        foreach span [lindex $taken $k] {
+            if {$bottom < [lindex $span 1] && $top > [lindex $span 0]} {set free 0}
+        }
+        if {$free} break
+    }
+    while {[llength $taken] <= $k} {lappend taken {}}
+    lset taken $k [concat [lindex $taken $k] [list [list $bottom $top]]]
     dict set spine_x $net [expr {$x0 - 2.0 - $k * $pitch}]
-    incr k
 }
 
 set h [expr {$track_w / 2}]
