@@ -135,7 +135,8 @@ proc spread {counts} {
     return $sequence
 }
 
-# Mirror-symmetric about the centre, so that every name has its centroid there.
+# Mirror-symmetric about the centre, so that every name has its centroid there. Units left
+# over from odd counts go in the middle, which is exact for one odd count only.
 proc centroid {counts} {
     set half [dict filter [dict map {name n} $counts {expr {$n / 2}}] value {[1-9]*}]
     set middle {}
@@ -336,12 +337,10 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
         }
         set x_end [expr {$x - $unit_gap}]
         set ytap [expr {$yc - $top - 0.65}]
-        set bottom $ytap
     } else {
         # array: unit rows bottom up, a dummy row at top and bottom, dummy columns at the ends
         lassign $row form kind rows_used names
         set names [concat [list ""] $names [list ""]]
-        lassign [lindex $::dev([lindex $names 1]) ] k
         lassign $::dev([lindex $names 1]) k w l
         set w [finger [lindex $names 1]]
         set dx [expr {$l + 2 * [reach $w] + 0.3 + $unit_gap}]
@@ -377,7 +376,8 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
             if {$name ne ""} {
                 set used [expr {min($rows_used, [dict get $left $name])}]
                 dict incr left $name -$used
-                lassign $::dev($name) k w_ l_ n d g s
+                lassign $::dev($name) k unit_w unit_l n d g s
+                if {[finger $name] != $w || $unit_l != $l} {error "$name: an array holds one unit size"}
             }
             for {set j 0} {$j < $rows_used + 2} {incr j} {
                 set yc [lindex $levels $j]
@@ -411,7 +411,6 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
             foreach xt $strap_x {stack $xt $yt}
         }
         set ytap $ybottom
-        set bottom $ybottom
     }
 
     # tie below the row, joined to the supply track at both ends
