@@ -1,8 +1,9 @@
 # SIZES
 # Widths and lengths in um. Bit lists run G2 G1 G0; mirror counts are unit devices.
-set l_pair 0.6                      ;# input and load units
-set w_input 2.3
+set w_input 2.3                     ;# input and load units, w l
+set l_input 0.6
 set w_load 0.4
+set l_load 0.6
 set input_fixed {31.05 14}          ;# total width, fingers
 set load_fixed {5.4 12}
 set bit_units {4 2 1}               ;# input and load units per side
@@ -64,13 +65,13 @@ proc fingered {name kind w l d g s} {
 
 # pairs and loads
 foreach side {P N} in {INP INN} drain {OUTN OUTP} out {OUTP OUTN} {
-    device MIF$side n [expr {[lindex $input_fixed 0] / [lindex $input_fixed 1]}] $l_pair \
+    device MIF$side n [expr {[lindex $input_fixed 0] / [lindex $input_fixed 1]}] $l_input \
         [lindex $input_fixed 1] $drain $in CSF
-    device MLF$side n [expr {[lindex $load_fixed 0] / [lindex $load_fixed 1]}] $l_pair \
+    device MLF$side n [expr {[lindex $load_fixed 0] / [lindex $load_fixed 1]}] $l_load \
         [lindex $load_fixed 1] VDD VDD $out
     foreach bit {G2 G1 G0} units $bit_units {
-        device MI$bit$side n $w_input $l_pair $units $drain $in CS$bit
-        device ML$bit$side n $w_load $l_pair $units VDD LG$bit $out
+        device MI$bit$side n $w_input $l_input $units $drain $in CS$bit
+        device ML$bit$side n $w_load $l_load $units VDD LG$bit $out
     }
 }
 
