@@ -428,10 +428,13 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
 
     # source and drain channel
     set y [expr {$ytap - 0.7 + $pitch}]
+    # Output tracks go first, each a free track away from the next.
     set sd_y {}
-    foreach net $sd_nets {
+    set outputs [lmap net $sd_nets {expr {$net in {OUTP OUTN} ? $net : [continue]}}]
+    foreach net [concat $outputs [lmap net $sd_nets {expr {$net in $outputs ? [continue] : $net}}]] {
         set y [expr {$y - $pitch}]
         dict set sd_y $net $y
+        if {$net in $outputs} {set y [expr {$y - $pitch}]}
     }
 
     # stubs and vias
