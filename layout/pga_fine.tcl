@@ -1,39 +1,39 @@
 # SIZES
 # Widths and lengths in um. Bit lists run G2 G1 G0; mirror counts are unit devices.
-set w_input 2.3                     ;# input and load units, w l
-set l_input 0.6
-set w_load 0.4
-set l_load 0.6
-set input_fixed {31.05 14}          ;# total width, fingers
-set load_fixed {5.4 12}
-set bit_units {4 2 1}               ;# input and load units per side
+set w_input 1.2                     ;# input and load units, w l
+set l_input 1
+set w_load 0.5
+set l_load 2.6
+set input_fixed {32.4 27}           ;# total width, fingers
+set load_fixed {13.5 27}
+set bit_units {8 4 2}               ;# input and load units per side
 
-set mirror_n {2 4}                  ;# NMOS mirror unit, w l
+set mirror_n {2 8}                  ;# NMOS mirror unit, w l
 set mirror_p {1 4}                  ;# PMOS mirror unit, w l
-set tail_fixed 351
-set bit_tails {104 52 26}
-set bit_sources {52 26 13}          ;# per side
-set bit_bleeds {52 26 13}           ;# per side
-set reference_n 20                  ;# NB diode
-set feeder_n 10                     ;# PB feeder
-set reference_p 10                  ;# PB diode
+set tail_fixed 216
+set bit_tails {64 32 16}
+set bit_sources {64 32 16}          ;# per side
+set bit_bleeds {32 16 8}            ;# per side
+set reference_n 5                   ;# NB diode
+set feeder_n 3                      ;# PB feeder
+set reference_p 6                   ;# PB diode
 set rail_source 1
 
 set l_switch 0.6
-set w_tail_switch_fixed 21.9
-set bit_tail_switch {6.5 3.2 2}
-set bit_bleed_switch {0.7 0.5 0.5}
-set bit_source_switch {1.3 1 1}
+set w_tail_switch_fixed 54
+set bit_tail_switch {16 8 4}
+set bit_bleed_switch {1.7 0.9 0.5}
+set bit_source_switch {3.2 1.6 1}
 set l_cascode 1
-set bit_cascode {26 13 6.5}
+set bit_cascode {64 32 16}
 set w_bias_cascode 10
-set w_feeder_cascode 5
+set w_feeder_cascode 6
 set rail_diode {0.5 8}
 set inverter {2 1 0.6}              ;# PMOS w, NMOS w, l
 
 set finger_max 2.5                  ;# widest finger of a split device
-set pmos_rows 13                    ;# unit rows of the mirror arrays
-set nmos_rows 26
+set pmos_rows 16                    ;# unit rows of the mirror arrays
+set nmos_rows 32
 
 set ports {VDD VSS INP INN OUTP OUTN G2 G1 G0 IB}
 
