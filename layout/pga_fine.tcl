@@ -31,7 +31,7 @@ set w_feeder_cascode 6
 set rail_diode {0.5 8}
 set inverter {2 1 0.6}              ;# PMOS w, NMOS w, l
 
-set finger_max 2.5                  ;# widest finger of a split device
+set finger_max 5                    ;# widest finger of a split device
 set pmos_rows 16                    ;# unit rows of the mirror arrays
 set nmos_rows 32
 
