@@ -37,3 +37,11 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 ## Kit checks
 
 - The kit's rhigh gives thermal noise in .noise: one 79 kohm piece of the GN filter (1 x 56 um) reads 37 nV/rtHz at 1 kHz, as 4kTR expects. Its capacitance is simulated and rolls that piece off by 3 dB near 500 MHz into an open load (a deck of the resistor alone at tt).
+
+## Fine-stage layout
+
+- **Bandwidth halved on the first extraction.** The chain fell from 128.8 MHz on the schematic to 60.7 MHz at tt with the fine stage extracted. The mirror units were interleaved over seven rows, so each source drain net (PDG2P and the others) ran along every row and reached 255 to 315 fF, and at high codes those nets hang on the outputs through the closed source switches. The mirrors are now drawn as column-strapped unit arrays, which leaves 36 to 83 fF on each source drain net. Routing the output tracks first in each channel, one free track apart, took the outputs from 86 to 72 fF. The chain now reaches 98.4 MHz at tt (bandwidth testbench, fine stage extracted, 115.8 MHz on the schematic).
+- **LVS found 143 nets against 49.** Tcl divided integers, so with `l = 1` the expression `$l / 2` gave 0 and the stubs of the 1 um cascodes missed their contacts. Every division in the script is now in floating point.
+- **Dummies with a gate on a bias line stay in LVS.** Such a dummy counts as an extra device. Every terminal of a dummy is now on a supply.
+- **Procedure names broke the kit's generator.** Script procedures named `split` or `units` replaced commands that the generator calls (`units internal`). They were renamed.
+- **NW.e1, M1.d, M2.c1, M2.d, M2.b, M4.c1 and M4.d.** The n-well stopped 0.5 um past the ends of the well ties (0.62 um needed, now 0.8 um). The generator's contact metal is under the Metal1 area rule on units narrower than 1 um, so extra Metal1 is drawn on each source and drain. The tie vias had Metal2 on one side only. The dummy tie bars left notches against the 0.29 um gate pads, and the supply straps stopped short of the top tie's via.
