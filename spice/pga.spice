@@ -11,7 +11,7 @@ xbias VDD VSS IBIAS ib_in ib_dcoc ib_g16 ib_g8 ib_fine ib_out pga_bias
 
 * input buffer and offset loop
 xin VDD VSS INP INN bufp bufn gp gn ib_in pga_input_buffer
-xdcoc VDD VSS SENSEP SENSEN gp gn ib_dcoc pga_dcoc
+xdcoc VDD VSS SENSEP SENSEN gp gn G4 ib_dcoc pga_dcoc
 
 * gain stages
 xg16 VDD VSS bufp bufn g16p g16n G4 ib_g16 pga_gain16

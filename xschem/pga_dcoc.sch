@@ -10,107 +10,128 @@ C {iopin.sym} -200 -520 0 0 {name=p3 lab=SENSEP}
 C {iopin.sym} -200 -480 0 0 {name=p4 lab=SENSEN}
 C {iopin.sym} -200 -440 0 0 {name=p5 lab=GP}
 C {iopin.sym} -200 -400 0 0 {name=p6 lab=GN}
-C {iopin.sym} -200 -360 0 0 {name=p7 lab=IB}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=M1 l=4u w=1u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 270 0 1 {name=l1 lab=IB}
-C {lab_pin.sym} -20 300 0 0 {name=l2 lab=IB}
-C {lab_pin.sym} 20 330 0 1 {name=l3 lab=VSS}
-C {lab_pin.sym} 20 300 0 1 {name=l4 lab=VSS}
-T {IB diode} 90 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 300 0 0 {name=M2 l=4u w=1u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 270 0 1 {name=l5 lab=TAIL}
-C {lab_pin.sym} 280 300 0 0 {name=l6 lab=IB}
-C {lab_pin.sym} 320 330 0 1 {name=l7 lab=VSS}
-C {lab_pin.sym} 320 300 0 1 {name=l8 lab=VSS}
-T {tail, 2 uA} 390 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=M3 l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 -30 0 1 {name=l9 lab=DIODE}
-C {lab_pin.sym} 180 0 0 0 {name=l10 lab=SENSEP}
-C {lab_pin.sym} 220 30 0 1 {name=l11 lab=SP}
-C {lab_pin.sym} 220 0 0 1 {name=l12 lab=VSS}
-T {100 um2 for 1 mV of pair offset} 290 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=M4 l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=l13 lab=INT}
-C {lab_pin.sym} 580 0 0 0 {name=l14 lab=SENSEN}
-C {lab_pin.sym} 620 30 0 1 {name=l15 lab=SN}
-C {lab_pin.sym} 620 0 0 1 {name=l16 lab=VSS}
-T {100 um2 for 1 mV of pair offset} 690 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 220 150 0 0 {name=R1 w=2e-6 l=800e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 220 120 0 1 {name=l17 lab=SP}
-C {lab_pin.sym} 220 180 0 1 {name=l18 lab=TAIL}
-T {555 kohm sets Gm near 1.7 uS, 2 um wide for matching} 310 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 620 150 0 0 {name=R2 w=2e-6 l=800e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 620 120 0 1 {name=l19 lab=SN}
-C {lab_pin.sym} 620 180 0 1 {name=l20 lab=TAIL}
-T {555 kohm sets Gm near 1.7 uS, 2 um wide for matching} 710 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -200 0 0 {name=M5 l=18u w=7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 -230 0 1 {name=l21 lab=VDD}
-C {lab_pin.sym} 180 -200 0 0 {name=l22 lab=DIODE}
-C {lab_pin.sym} 220 -170 0 1 {name=l23 lab=DIODE}
-C {lab_pin.sym} 220 -200 0 1 {name=l24 lab=VDD}
-T {1 uA at 0.4 V overdrive, area for offset} 290 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -200 0 0 {name=M6 l=18u w=7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -230 0 1 {name=l25 lab=VDD}
-C {lab_pin.sym} 580 -200 0 0 {name=l26 lab=DIODE}
-C {lab_pin.sym} 620 -170 0 1 {name=l27 lab=INT}
-C {lab_pin.sym} 620 -200 0 1 {name=l28 lab=VDD}
-T {1 uA at 0.4 V overdrive, area for offset} 690 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 -200 0 0 {name=C1 model=cap_cmim w=57.7e-6 l=57.7e-6 m=4 spiceprefix=X}
-C {lab_pin.sym} 1000 -230 0 1 {name=l29 lab=VDD}
-C {lab_pin.sym} 1000 -170 0 1 {name=l30 lab=INT}
-T {C_I, 20 pF, the dominant pole} 1090 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1000 0 0 0 {name=R3 w=1e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 -30 0 1 {name=l31 lab=INT}
-C {lab_pin.sym} 1000 30 0 1 {name=l32 lab=GP}
-T {GP pole near 6 MHz} 1090 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=C2 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 170 0 1 {name=l33 lab=VDD}
-C {lab_pin.sym} 1000 230 0 1 {name=l34 lab=GP}
-T {1 pF beside the trim gate} 1090 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1400 0 0 0 {name=R4 w=1e-6 l=56e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1400 -30 0 1 {name=l35 lab=REPLICA}
-C {lab_pin.sym} 1400 30 0 1 {name=l36 lab=NET1}
-T {GN filter, 10 x 79 kohm} 1490 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1560 0 0 0 {name=R5 w=1e-6 l=56e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1560 -30 0 1 {name=l37 lab=NET1}
-C {lab_pin.sym} 1560 30 0 1 {name=l38 lab=NET2}
-C {sg13g2_pr/rhigh.sym} 1720 0 0 0 {name=R6 w=1e-6 l=56e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1720 -30 0 1 {name=l39 lab=NET2}
-C {lab_pin.sym} 1720 30 0 1 {name=l40 lab=NET3}
-C {sg13g2_pr/rhigh.sym} 1880 0 0 0 {name=R7 w=1e-6 l=56e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1880 -30 0 1 {name=l41 lab=NET3}
-C {lab_pin.sym} 1880 30 0 1 {name=l42 lab=NET4}
-C {sg13g2_pr/rhigh.sym} 2040 0 0 0 {name=R8 w=1e-6 l=56e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2040 -30 0 1 {name=l43 lab=NET4}
-C {lab_pin.sym} 2040 30 0 1 {name=l44 lab=NET5}
-C {sg13g2_pr/rhigh.sym} 2200 0 0 0 {name=R9 w=1e-6 l=56e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2200 -30 0 1 {name=l45 lab=NET5}
-C {lab_pin.sym} 2200 30 0 1 {name=l46 lab=NET6}
-C {sg13g2_pr/rhigh.sym} 2360 0 0 0 {name=R10 w=1e-6 l=56e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2360 -30 0 1 {name=l47 lab=NET6}
-C {lab_pin.sym} 2360 30 0 1 {name=l48 lab=NET7}
-C {sg13g2_pr/rhigh.sym} 2520 0 0 0 {name=R11 w=1e-6 l=56e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2520 -30 0 1 {name=l49 lab=NET7}
-C {lab_pin.sym} 2520 30 0 1 {name=l50 lab=NET8}
-C {sg13g2_pr/rhigh.sym} 2680 0 0 0 {name=R12 w=1e-6 l=56e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2680 -30 0 1 {name=l51 lab=NET8}
-C {lab_pin.sym} 2680 30 0 1 {name=l52 lab=NET9}
-C {sg13g2_pr/rhigh.sym} 2840 0 0 0 {name=R13 w=1e-6 l=56e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2840 -30 0 1 {name=l53 lab=NET9}
-C {lab_pin.sym} 2840 30 0 1 {name=l54 lab=GN}
-C {sg13g2_pr/cap_cmim.sym} 1400 200 0 0 {name=C3 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 170 0 1 {name=l55 lab=VDD}
-C {lab_pin.sym} 1400 230 0 1 {name=l56 lab=GN}
-T {5 pF, GN corner near 30 kHz, filters the replica's noise} 1490 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -400 0 0 {name=M7 l=18u w=7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 -430 0 1 {name=l57 lab=VDD}
-C {lab_pin.sym} 1380 -400 0 0 {name=l58 lab=REPLICA}
-C {lab_pin.sym} 1420 -370 0 1 {name=l59 lab=REPLICA}
-C {lab_pin.sym} 1420 -400 0 1 {name=l60 lab=VDD}
-T {replica of M5 at its balanced 1 uA, so GN carries no loop signal} 1490 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 500 0 0 {name=M8 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 470 0 1 {name=l61 lab=REPLICA}
-C {lab_pin.sym} 1380 500 0 0 {name=l62 lab=IB}
-C {lab_pin.sym} 1420 530 0 1 {name=l63 lab=VSS}
-C {lab_pin.sym} 1420 500 0 1 {name=l64 lab=VSS}
-T {half the tail, 1 uA} 1490 480 0 0 0.2 0.2 {}
+C {iopin.sym} -200 -360 0 0 {name=p7 lab=G4}
+C {iopin.sym} -200 -320 0 0 {name=p8 lab=IB}
+T {PAIR AND MIRROR} 0 -480 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -400 0 0 {name=M5 l=18u w=7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -430 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} 180 -400 0 0 {name=l2 lab=DIODE}
+C {lab_pin.sym} 220 -370 0 1 {name=l3 lab=DIODE}
+C {lab_pin.sym} 220 -400 0 1 {name=l4 lab=VDD}
+T {1 uA at 0.4 V overdrive, 3 uA at 0.75 V while G4 is low, area for offset} 290 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -400 0 0 {name=M6 l=18u w=7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -430 0 1 {name=l5 lab=VDD}
+C {lab_pin.sym} 580 -400 0 0 {name=l6 lab=DIODE}
+C {lab_pin.sym} 620 -370 0 1 {name=l7 lab=INT}
+C {lab_pin.sym} 620 -400 0 1 {name=l8 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -200 0 0 {name=M3 l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -230 0 1 {name=l9 lab=DIODE}
+C {lab_pin.sym} 180 -200 0 0 {name=l10 lab=SENSEP}
+C {lab_pin.sym} 220 -170 0 1 {name=l11 lab=SP}
+C {lab_pin.sym} 220 -200 0 1 {name=l12 lab=VSS}
+T {100 um2 for 1 mV of pair offset} 290 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -200 0 0 {name=M4 l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -230 0 1 {name=l13 lab=INT}
+C {lab_pin.sym} 580 -200 0 0 {name=l14 lab=SENSEN}
+C {lab_pin.sym} 620 -170 0 1 {name=l15 lab=SN}
+C {lab_pin.sym} 620 -200 0 1 {name=l16 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 220 -20 0 0 {name=R1 w=2e-6 l=240e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 220 -50 0 1 {name=l17 lab=SP}
+C {lab_pin.sym} 220 10 0 1 {name=l18 lab=DP}
+T {167 kohm, always in} 310 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 620 -20 0 0 {name=R2 w=2e-6 l=240e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 620 -50 0 1 {name=l19 lab=SN}
+C {lab_pin.sym} 620 10 0 1 {name=l20 lab=DN}
+C {sg13g2_pr/rhigh.sym} 220 140 0 0 {name=R3 w=2e-6 l=560e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 220 110 0 1 {name=l21 lab=DP}
+C {lab_pin.sym} 220 170 0 1 {name=l22 lab=TAIL}
+T {389 kohm, bypassed while G4 is low} 310 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 620 140 0 0 {name=R4 w=2e-6 l=560e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 620 110 0 1 {name=l23 lab=DN}
+C {lab_pin.sym} 620 170 0 1 {name=l24 lab=TAIL}
+T {555 kohm at G4 high give 1.3 uS, not 1/R, because the pair's body effect scales the degeneration. 2 um wide for matching.} 0 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 140 0 0 {name=M7 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 110 0 1 {name=l25 lab=DP}
+C {lab_pin.sym} 980 140 0 0 {name=l26 lab=FAST}
+C {lab_pin.sym} 1020 170 0 1 {name=l27 lab=TAIL}
+C {lab_pin.sym} 1020 140 0 1 {name=l28 lab=VSS}
+T {bypass, 1.4 kohm against 389 kohm} 1090 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 140 0 0 {name=M8 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 110 0 1 {name=l29 lab=DN}
+C {lab_pin.sym} 1380 140 0 0 {name=l30 lab=FAST}
+C {lab_pin.sym} 1420 170 0 1 {name=l31 lab=TAIL}
+C {lab_pin.sym} 1420 140 0 1 {name=l32 lab=VSS}
+T {TAIL} 0 320 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=M1 l=4u w=1u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 1 {name=l33 lab=IB}
+C {lab_pin.sym} -20 400 0 0 {name=l34 lab=IB}
+C {lab_pin.sym} 20 430 0 1 {name=l35 lab=VSS}
+C {lab_pin.sym} 20 400 0 1 {name=l36 lab=VSS}
+T {IB diode, 1 uA units} 90 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 400 0 0 {name=M2 l=4u w=1u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 370 0 1 {name=l37 lab=TAIL}
+C {lab_pin.sym} 380 400 0 0 {name=l38 lab=IB}
+C {lab_pin.sym} 420 430 0 1 {name=l39 lab=VSS}
+C {lab_pin.sym} 420 400 0 1 {name=l40 lab=VSS}
+T {2 uA, always on} 490 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 400 0 0 {name=M9 l=4u w=1u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 370 0 1 {name=l41 lab=TAILX}
+C {lab_pin.sym} 780 400 0 0 {name=l42 lab=IB}
+C {lab_pin.sym} 820 430 0 1 {name=l43 lab=VSS}
+C {lab_pin.sym} 820 400 0 1 {name=l44 lab=VSS}
+T {4 uA more while G4 is low, gate stays on IB} 890 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 560 0 0 {name=M10 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 530 0 1 {name=l45 lab=TAIL}
+C {lab_pin.sym} 780 560 0 0 {name=l46 lab=FAST}
+C {lab_pin.sym} 820 590 0 1 {name=l47 lab=TAILX}
+C {lab_pin.sym} 820 560 0 1 {name=l48 lab=VSS}
+T {drain switch} 890 540 0 0 0.2 0.2 {}
+T {While G4 is low the tail is three times larger and the degeneration a third, so Gm is three times higher and I_tail R_s, which sets the linear range, stays.} 0 640 0 0 0.2 0.2 {}
+T {MODE} 0 720 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=M11 l=0.6u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 770 0 1 {name=l49 lab=VDD}
+C {lab_pin.sym} -20 800 0 0 {name=l50 lab=G4}
+C {lab_pin.sym} 20 830 0 1 {name=l51 lab=FAST}
+C {lab_pin.sym} 20 800 0 1 {name=l52 lab=VDD}
+T {FAST is high while G4 is low} 90 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 960 0 0 {name=M12 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 930 0 1 {name=l53 lab=FAST}
+C {lab_pin.sym} -20 960 0 0 {name=l54 lab=G4}
+C {lab_pin.sym} 20 990 0 1 {name=l55 lab=VSS}
+C {lab_pin.sym} 20 960 0 1 {name=l56 lab=VSS}
+T {full supply on the gate} 90 940 0 0 0.2 0.2 {}
+T {INTEGRATOR AND GP FILTER} 1800 -480 0 0 0.35 0.35 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 -400 0 0 {name=C1 model=cap_cmim w=57.7e-6 l=57.7e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 1800 -430 0 1 {name=l57 lab=INT}
+C {lab_pin.sym} 1800 -370 0 1 {name=l58 lab=GN}
+T {C_I, 20 pF, the dominant pole, returned to GN so that the trims start balanced} 1890 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1800 -200 0 0 {name=R5 w=1e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 -230 0 1 {name=l59 lab=INT}
+C {lab_pin.sym} 1800 -170 0 1 {name=l60 lab=GP}
+T {GP pole near 14 MHz} 1890 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 0 0 0 {name=C2 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 -30 0 1 {name=l61 lab=GP}
+C {lab_pin.sym} 1800 30 0 1 {name=l62 lab=GN}
+T {1 pF beside the trim gate, returned to GN as C_I is} 1890 -20 0 0 0.2 0.2 {}
+T {GN REFERENCE} 1800 320 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 400 0 0 {name=M13 l=18u w=7u ng=1 m=24 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 370 0 1 {name=l63 lab=VDD}
+C {lab_pin.sym} 1780 400 0 0 {name=l64 lab=REPLICA}
+C {lab_pin.sym} 1820 430 0 1 {name=l65 lab=REPLICA}
+C {lab_pin.sym} 1820 400 0 1 {name=l66 lab=VDD}
+T {24 copies of M5 at 24 times its current, the natural level at 9 kohm} 1890 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 560 0 0 {name=M14 l=4u w=1u ng=1 m=24 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 530 0 1 {name=l67 lab=REPLICA}
+C {lab_pin.sym} 1780 560 0 0 {name=l68 lab=IB}
+C {lab_pin.sym} 1820 590 0 1 {name=l69 lab=VSS}
+C {lab_pin.sym} 1820 560 0 1 {name=l70 lab=VSS}
+T {25 uA, slews C_GN by 1.2 V in about 2 us} 1890 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1800 720 0 0 {name=R6 w=1e-6 l=18.4e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 690 0 1 {name=l71 lab=REPLICA}
+C {lab_pin.sym} 1800 750 0 1 {name=l72 lab=GN}
+T {26 kohm} 1890 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 880 0 0 {name=C3 model=cap_cmim w=57.7e-6 l=57.7e-6 m=8 spiceprefix=X}
+C {lab_pin.sym} 1800 850 0 1 {name=l73 lab=GN}
+C {lab_pin.sym} 1800 910 0 1 {name=l74 lab=VDD}
+T {C_GN, 40 pF, twice C_I} 1890 860 0 0 0.2 0.2 {}
+T {The OTA current returns through C_I into GN. GN stays low-impedance up to about 1 MHz, so unequal trim gains at an input offset leave the loop's phase alone.} 1800 960 0 0 0.2 0.2 {}

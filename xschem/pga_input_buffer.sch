@@ -43,18 +43,18 @@ C {lab_pin.sym} 780 -300 0 0 {name=l18 lab=PB}
 C {lab_pin.sym} 820 -270 0 1 {name=l19 lab=OUTN}
 C {lab_pin.sym} 820 -300 0 1 {name=l20 lab=VDD}
 T {fixed part, 13 x 10 uA, 65% of the follower} 890 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -100 0 0 {name=M6 l=5u w=138u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -100 0 0 {name=M6 l=1.1u w=25.7u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -130 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 380 -100 0 0 {name=l22 lab=GP}
 C {lab_pin.sym} 420 -70 0 1 {name=l23 lab=OUTP}
 C {lab_pin.sym} 420 -100 0 1 {name=l24 lab=VDD}
-T {trim part, 70 uA at the loop mirror level, L cut to 5 um for gate area} 490 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -100 0 0 {name=M7 l=5u w=138u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {trim part, 76 uA at the natural level, 28 um2 so that its gate holds GP back by under 5 mV} 490 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -100 0 0 {name=M7 l=1.1u w=25.7u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -130 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} 780 -100 0 0 {name=l26 lab=GN}
 C {lab_pin.sym} 820 -70 0 1 {name=l27 lab=OUTN}
 C {lab_pin.sym} 820 -100 0 1 {name=l28 lab=VDD}
-T {trim part, 70 uA at the loop mirror level, L cut to 5 um for gate area} 890 -120 0 0 0.2 0.2 {}
+T {trim part on GN, as M6} 890 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 100 0 0 {name=M8 l=0.5u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 70 0 1 {name=l29 lab=OUTP}
 C {lab_pin.sym} 380 100 0 0 {name=l30 lab=INP}

@@ -11,6 +11,7 @@
 
 .param sense_cm=2.75   $ output common mode at tt, 2.5 V at slow_cold, 3.1 V at fast_hot
 .param gp_shift=0      $ trim gate P against the natural level, 10 turns the trim off
+.param g4=1            $ 0 for the OTA's fast mode
 
 * SUPPLY AND BIAS
 VDD vdd 0 dc {vdd} pwl(0 0 1u {vdd})
@@ -42,7 +43,8 @@ EGP gp_buf 0 vol='min(v(gn)+gp_shift, v(vdd))'
 VCM cm 0 {sense_cm}
 VDIFF sensep cm dc 0
 ESENN sensen cm sensep cm -1
-XOTA vdd_ota 0 sensep sensen gp_ota gn ib_dcoc pga_dcoc
+VG4 g4 0 {g4*vdd}
+XOTA vdd_ota 0 sensep sensen gp_ota gn g4 ib_dcoc pga_dcoc
 EHOLD hold 0 xota.diode 0 1
 VOUT hold gp_ota 0
 
@@ -57,7 +59,9 @@ let buffer_current_a = i(vbuf)
 let ota_bias_current_a = i(vota) + i(vbias)
 let trim_level_v = v(gn)
 let tail_v = v(xota.tail)
-print out_cm_v buffer_current_a ota_bias_current_a trim_level_v tail_v
+let trim_current_a = @n.xbuf.xm6.nsg13_hv_pmos[ids]
+let replica_current_a = @n.xota.xm13.nsg13_hv_pmos[ids]
+print out_cm_v buffer_current_a ota_bias_current_a trim_level_v tail_v trim_current_a replica_current_a
 
 * INPUT BUFFER GAIN AND BANDWIDTH
 ac dec 40 1e3 1e9
@@ -86,6 +90,23 @@ let gm_rel = gm_vec/ota_gm_s
 let inside = vd*(gm_rel ge 0.9)
 let ota_linear_range_v = vecmax(inside) - vecmin(inside)
 print ota_gm_s ota_linear_range_v
+set slow_gm = "$&ota_gm_s"
+
+* the same with G4 low
+alterparam g4=0
+reset
+dc vdiff -0.5 0.5 0.005
+let vd = v(sensep) - v(sensen)
+let iout = -i(vout)
+let gm_vec = deriv(iout)/deriv(vd)
+meas dc ota_fast_gm_s find gm_vec when vd=0
+let gm_rel = gm_vec/ota_fast_gm_s
+let inside = vd*(gm_rel ge 0.9)
+let ota_fast_linear_range_v = vecmax(inside) - vecmin(inside)
+let ota_fast_gm_ratio = ota_fast_gm_s/$slow_gm
+print ota_fast_gm_s ota_fast_linear_range_v ota_fast_gm_ratio
+alterparam g4=1
+reset
 
 * OTA OUTPUT FLOOR
 * The floor is where the output device leaves saturation and the sink current falls by 0.1 uA.
