@@ -3,24 +3,31 @@ PGA offset-loop high-pass corner and peaking over the 32 codes
 .include benches/frame.spice
 .include benches/codes.spice
 
+* Differential input offset, +20 mV and then -20 mV. The loop's correction
+* leaves the two trims with unequal gains, and the OTA current that returns
+* through GN then reaches the loop differentially.
+.param offset=20m
 vdd vdd 0 {vdd}
-vsp sp 0 dc {vicm} ac 0.5
-vsn sn 0 dc {vicm} ac 0.5 180
+vsp sp 0 dc {vicm + offset/2} ac 0.5
+vsn sn 0 dc {vicm - offset/2} ac 0.5 180
 xdut vdd 0 inp inn outp outn g4 g3 g2 g1 g0 ibias pga
 
 .control
 set num_threads=1
 set appendwrite
 set wr_singlescale
-let code = 0
-while code < 32
-  alterparam code = $&code
-  reset
-  ac dec 20 10 1e9
-  let vout = v(outp) - v(outn)
-  let vin = v(inp) - v(inn)
-  wrdata hp_codes.txt vout vin
-  let code = code + 1
+foreach offset 20m -20m
+  alterparam offset = $offset
+  let code = 0
+  while code < 32
+    alterparam code = $&code
+    reset
+    ac dec 20 10 1e9
+    let vout = v(outp) - v(outn)
+    let vin = v(inp) - v(inn)
+    wrdata hp_codes.txt vout vin
+    let code = code + 1
+  end
 end
 .endc
 .end

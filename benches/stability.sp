@@ -3,9 +3,11 @@ PGA offset-loop stability, loop broken at both sense inputs
 .include benches/frame.spice
 .include benches/codes.spice
 
+* differential input offset, +20 mV and then -20 mV
+.param offset=20m
 vdd vdd 0 {vdd}
-vsp sp 0 {vicm}
-vsn sn 0 {vicm}
+vsp sp 0 {vicm + offset/2}
+vsn sn 0 {vicm - offset/2}
 xdut vdd 0 inp inn outp outn g4 g3 g2 g1 g0 ibias sensep sensen pga_core
 
 * loop break
@@ -24,13 +26,16 @@ vinjn injn 0 dc 0 ac 0.5 180
 set num_threads=1
 set appendwrite
 set wr_singlescale
-foreach code 0 31
-  alterparam code = $code
-  reset
-  ac dec 10 1e-3 1e9
-  let returned = v(outp) - v(outn)
-  let injected = v(sensep) - v(sensen)
-  wrdata loop_gain.txt returned injected
+foreach offset 20m -20m
+  alterparam offset = $offset
+  foreach code 0 31
+    alterparam code = $code
+    reset
+    ac dec 10 1e-3 1e9
+    let returned = v(outp) - v(outn)
+    let injected = v(sensep) - v(sensen)
+    wrdata loop_gain.txt returned injected
+  end
 end
 .endc
 .end

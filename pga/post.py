@@ -51,30 +51,49 @@ def bandwidth(folder):
     return {"bw_hz": measure.bandwidth(freq, db(ratio(out, into)), ref_freq=1e6)}
 
 
+OFFSET_SIGNS = ("positive", "negative")
+LOOP_CODES = (0, 31)
+
+
 def hp(folder):
+    # runs at +20 mV and then -20 mV of input offset, 32 codes each
     corners, peaks = [], []
-    for freq, (out, into) in sweeps(folder / "hp_codes.txt", 2, CODES):
+    for freq, (out, into) in sweeps(folder / "hp_codes.txt", 2, len(OFFSET_SIGNS) * CODES):
         gain_db = db(ratio(out, into))
         corners.append(measure.highpass_corner(freq, gain_db, ref_freq=10e6))
         peaks.append(measure.peaking_db(freq, gain_db, ref_freq=10e6))
-    return {
-        "hp_corner_hz": max(corners),
-        "hp_corner_code": float(int(np.argmax(corners))),
-        "hp_corner_code0_hz": corners[0],
-        "peaking_db": max(peaks),
+    corners = np.reshape(corners, (len(OFFSET_SIGNS), CODES))
+    peaks = np.reshape(peaks, (len(OFFSET_SIGNS), CODES))
+    figures = {
+        "hp_corner_hz": float(np.max(corners)),
+        "hp_corner_code": float(np.argmax(np.max(corners, axis=0))),
+        "hp_corner_code0_hz": float(np.max(corners[:, 0])),
+        "peaking_db": float(np.max(peaks)),
     }
+    for sign, row_corners, row_peaks in zip(OFFSET_SIGNS, corners, peaks):
+        figures[f"hp_corner_{sign}_hz"] = float(np.max(row_corners))
+        figures[f"peaking_{sign}_db"] = float(np.max(row_peaks))
+    return figures
 
 
 def stability(folder):
+    # runs at +20 mV and then -20 mV of input offset, codes 0 and 31 each
+    runs = sweeps(folder / "loop_gain.txt", 2, len(OFFSET_SIGNS) * len(LOOP_CODES))
     figures = {}
-    margins = []
-    for code, (freq, (returned, injected)) in zip((0, 31), sweeps(folder / "loop_gain.txt", 2, 2)):
+    margins = {code: [] for code in LOOP_CODES}
+    loop_gains = {code: [] for code in LOOP_CODES}
+    for number, (freq, (returned, injected)) in enumerate(runs):
+        sign = OFFSET_SIGNS[number // len(LOOP_CODES)]
+        code = LOOP_CODES[number % len(LOOP_CODES)]
         loop_gain = -ratio(returned, injected)
         margin = measure.phase_margin(freq, loop_gain)
-        margins.append(margin)
-        figures[f"phase_margin_code{code}_deg"] = margin
-        figures[f"dc_loop_gain_code{code}"] = float(np.real(loop_gain[0]))
-    figures["phase_margin_deg"] = min(margins)
+        figures[f"phase_margin_code{code}_{sign}_deg"] = margin
+        margins[code].append(margin)
+        loop_gains[code].append(float(np.real(loop_gain[0])))
+    for code in LOOP_CODES:
+        figures[f"phase_margin_code{code}_deg"] = min(margins[code])
+        figures[f"dc_loop_gain_code{code}"] = min(loop_gains[code])
+    figures["phase_margin_deg"] = min(min(values) for values in margins.values())
     return figures
 
 
@@ -109,28 +128,77 @@ def offset(folder):
     }
 
 
-def function(folder):
-    time, (vout, current_p, current_n, pin) = measure.read_wrdata(folder / "function.txt", 4)
+FOLLOWER_BAND = 0.1
 
-    # The code change is read off the gain pin, so the deck alone sets the timing.
+
+def _settled_after(time, current, final, start, stop):
+    """Time from `start` until the current stays within FOLLOWER_BAND of `final` up to `stop`."""
+    window = (time >= start) & (time <= stop)
+    times, values = time[window], current[window]
+    if times.size < 2:
+        raise MeasureError("no follower samples between the supply ramp and the end of the window")
+    outside = np.nonzero(np.abs(values - final) > FOLLOWER_BAND * abs(final))[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == times.size - 1:
+        raise MeasureError("a follower ends outside 10% of its final current")
+    # crossing into the band between the last sample outside it and the next one
+    edge = final + np.sign(values[last] - final) * FOLLOWER_BAND * abs(final)
+    step = (edge - values[last]) / (values[last + 1] - values[last])
+    return float(times[last] + step * (times[last + 1] - times[last]) - start)
+
+
+def _powered(time, supply):
+    return measure.first_reach(time, supply, supply[-1] - 1e-3)
+
+
+def function(folder):
+    runs = sweeps(folder / "function.txt", 6, 2, complex_values=False)
+    figures = {}
+
+    # power-up at code 0, then code 31 under the tone
+    time, (vout, current_p, current_n, pin, supply, trim_drive) = runs[0]
+    powered = _powered(time, supply)
     change = measure.first_reach(time, pin, 0.5 * pin[-1])
     before = (time >= change - 10e-6) & (time <= change)
     after = (time >= change + 30e-6) & (time <= change + 40e-6)
     amplitude_0, _ = measure.tone_amplitude(time[before], vout[before], 1e6, 8)
     amplitude_31, _ = measure.tone_amplitude(time[after], vout[after], 1e6, 8)
-    # Both followers against their currents at the end of the run, where code 31
-    # has settled; the first crossing is kept, because the code change kicks them.
+    figures["tran_gain_db"] = 20 * math.log10(amplitude_31 / amplitude_0)
+    figures["amplitude_code0_v"] = amplitude_0
+    figures["amplitude_code31_v"] = amplitude_31
+    # The code-0 currents are judged against their mean over the last 10 us
+    # before the code change.
+    starts = []
+    for current in (current_p, current_n):
+        window_time, window_current = time[before], current[before]
+        final = measure.settled_mean(window_time, window_current, window_time[0])
+        early = window_time <= window_time[0] + 2e-6
+        late = window_time >= window_time[-1] - 2e-6
+        drift = np.mean(window_current[late]) - np.mean(window_current[early])
+        if abs(drift) > 0.02 * abs(final):
+            raise MeasureError("a follower is still moving at the code change")
+        starts.append(_settled_after(time, current, final, powered, change))
+    figures["follower_start_code0_s"] = max(starts)
+    drives = [float(np.interp(powered + 1e-6, time, trim_drive))]
+
+    # power-up at code 31
+    time, (vout, current_p, current_n, pin, supply, trim_drive) = runs[1]
+    powered = _powered(time, supply)
     ending = time >= time[-1] - 5e-6
-    starts = [
-        measure.first_reach(time, current, 0.9 * measure.settled_mean(time[ending], current[ending], time[ending][0]))
-        for current in (current_p, current_n)
-    ]
-    return {
-        "tran_gain_db": 20 * math.log10(amplitude_31 / amplitude_0),
-        "amplitude_code0_v": amplitude_0,
-        "amplitude_code31_v": amplitude_31,
-        "follower_start_s": max(starts),
-    }
+    starts = []
+    for current in (current_p, current_n):
+        final = measure.settled_mean(time[ending], current[ending], time[ending][0])
+        starts.append(_settled_after(time, current, final, powered, time[-1]))
+    figures["follower_start_code31_s"] = max(starts)
+    drives.append(float(np.interp(powered + 1e-6, time, trim_drive)))
+
+    figures["follower_start_s"] = max(figures["follower_start_code0_s"], figures["follower_start_code31_s"])
+    figures["trim_drive_start_code0_v"] = drives[0]
+    figures["trim_drive_start_code31_v"] = drives[1]
+    figures["trim_drive_start_v"] = measure.worst(drives)
+    return figures
 
 
 BENCHES = {

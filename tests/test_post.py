@@ -58,25 +58,46 @@ def test_gain_refuses_a_missing_record(tmp_path):
 
 # HIGH-PASS
 
-def hp_record(path, corners):
+def hp_record(path, corners, bumps=None):
+    """One sweep per corner, the deck's order: +20 mV for codes 0 to 31, then -20 mV."""
     freq = np.logspace(1, 9, 161)
-    for number, corner in enumerate(corners):
-        write_ac(path, freq, highpass(freq, corner), append=number > 0)
+    bumps = np.zeros(len(corners)) if bumps is None else bumps
+    for number, (corner, bump) in enumerate(zip(corners, bumps)):
+        # a bump of `bump` in amplitude centred on 100 kHz, nothing left at 10 MHz
+        shape = 1 + bump * np.exp(-((np.log10(freq) - 5) ** 2) / 0.05)
+        write_ac(path, freq, highpass(freq, corner) * shape, append=number > 0)
 
 
+@pytest.mark.parametrize("sign", [0, 1])
 @pytest.mark.parametrize("worst_code", [3, 31])
-def test_hp_takes_the_highest_corner_wherever_it_lies(tmp_path, worst_code):
-    corners = np.full(32, 5e3)
-    corners[worst_code] = 120e3
-    hp_record(tmp_path / "hp_codes.txt", corners)
+def test_hp_takes_the_highest_corner_wherever_it_lies(tmp_path, sign, worst_code):
+    corners = np.full((2, 32), 5e3)
+    corners[1 - sign, 7] = 60e3
+    corners[sign, worst_code] = 120e3
+    hp_record(tmp_path / "hp_codes.txt", corners.ravel())
     figures = post.hp(tmp_path)
     assert figures["hp_corner_hz"] == pytest.approx(120e3, rel=0.02)
     assert figures["hp_corner_code"] == worst_code
+    assert figures[f"hp_corner_{post.OFFSET_SIGNS[sign]}_hz"] == pytest.approx(120e3, rel=0.02)
+    assert figures[f"hp_corner_{post.OFFSET_SIGNS[1 - sign]}_hz"] == pytest.approx(60e3, rel=0.02)
     assert figures["peaking_db"] == pytest.approx(0.0, abs=0.01)
 
 
-def test_hp_refuses_a_missing_code(tmp_path):
-    hp_record(tmp_path / "hp_codes.txt", np.full(31, 5e3))
+@pytest.mark.parametrize("bumps", [(0.06, 0.12), (0.12, 0.06)])
+def test_hp_takes_the_larger_peaking_of_both_offsets(tmp_path, bumps):
+    levels = np.zeros((2, 32))
+    levels[0, 31] = bumps[0]
+    levels[1, 31] = bumps[1]
+    hp_record(tmp_path / "hp_codes.txt", np.full(64, 1e3), levels.ravel())
+    figures = post.hp(tmp_path)
+    assert figures["peaking_db"] == pytest.approx(20 * math.log10(1.12), abs=0.02)
+    assert figures["peaking_positive_db"] == pytest.approx(20 * math.log10(1 + bumps[0]), abs=0.02)
+    assert figures["peaking_negative_db"] == pytest.approx(20 * math.log10(1 + bumps[1]), abs=0.02)
+
+
+@pytest.mark.parametrize("count", [32, 63])
+def test_hp_refuses_a_missing_sweep(tmp_path, count):
+    hp_record(tmp_path / "hp_codes.txt", np.full(count, 5e3))
     with pytest.raises(MeasureError):
         post.hp(tmp_path)
 
@@ -84,6 +105,7 @@ def test_hp_refuses_a_missing_code(tmp_path):
 # STABILITY
 
 def loop_record(path, gains):
+    """The deck's order: codes 0 and 31 at +20 mV, then at -20 mV."""
     freq = np.logspace(1, 9, 161)
     for number, loop_gain in enumerate(gains):
         # the deck writes the returned signal, which is minus the loop gain
@@ -100,19 +122,37 @@ def two_pole(freq):
     return gain / (1 + 1j * freq / 1e6) ** 2
 
 
-@pytest.mark.parametrize("order", [(one_pole, two_pole), (two_pole, one_pole)])
-def test_stability_takes_the_smaller_margin(tmp_path, order):
-    loop_record(tmp_path / "loop_gain.txt", order)
+RUN_NAMES = ["code0_positive", "code31_positive", "code0_negative", "code31_negative"]
+
+
+@pytest.mark.parametrize("worst", range(4))
+def test_stability_takes_the_smallest_margin(tmp_path, worst):
+    gains = [one_pole] * 4
+    gains[worst] = two_pole
+    loop_record(tmp_path / "loop_gain.txt", gains)
     figures = post.stability(tmp_path)
     assert figures["phase_margin_deg"] == pytest.approx(45.0, abs=0.5)
-    assert max(figures["phase_margin_code0_deg"], figures["phase_margin_code31_deg"]) == pytest.approx(90.0, abs=1)
+    for number, name in enumerate(RUN_NAMES):
+        expected = 45.0 if number == worst else 90.0
+        assert figures[f"phase_margin_{name}_deg"] == pytest.approx(expected, abs=1)
+    code = (0, 31)[worst % 2]
+    other = (0, 31)[1 - worst % 2]
+    assert figures[f"phase_margin_code{code}_deg"] == pytest.approx(45.0, abs=0.5)
+    assert figures[f"phase_margin_code{other}_deg"] == pytest.approx(90.0, abs=1)
 
 
 def test_stability_reports_an_inverted_loop(tmp_path):
-    loop_record(tmp_path / "loop_gain.txt", (one_pole, lambda f: -one_pole(f)))
+    loop_record(tmp_path / "loop_gain.txt", (one_pole, one_pole, one_pole, lambda f: -one_pole(f)))
     figures = post.stability(tmp_path)
     assert figures["phase_margin_deg"] == -180.0
     assert figures["dc_loop_gain_code31"] == pytest.approx(-100, rel=1e-3)
+    assert figures["dc_loop_gain_code0"] == pytest.approx(100, rel=1e-3)
+
+
+def test_stability_refuses_a_single_offset(tmp_path):
+    loop_record(tmp_path / "loop_gain.txt", (one_pole, one_pole))
+    with pytest.raises(MeasureError):
+        post.stability(tmp_path)
 
 
 # OFFSET
@@ -137,31 +177,106 @@ def test_offset_refuses_a_single_polarity(tmp_path):
 
 # FUNCTION
 
-def function_record(path, before, after, change=420e-6):
-    time = np.linspace(0, change + 40e-6, int((change + 40e-6) / 5e-9) + 1)
+def follower(time, ramp, tau, final=-200e-6, overshoot=0.0):
+    """A PMOS drain current (negative) that starts at the end of the supply ramp."""
+    after = np.clip(time - ramp, 0, None)
+    if overshoot:
+        return final * (1 + overshoot * np.exp(-after / tau))
+    return final * (1 - np.exp(-after / tau))
+
+
+def function_record(path, before=0.01, after=0.01 * 10 ** (31 / 20), change=102e-6, ramp=2e-6,
+                    code0=(4e-6, 4e-6), code31=(3e-6, 3e-6), drives=(-0.025, 0.010), overshoot=0.0):
+    # power-up at code 0, code 31 from the change on
+    time = np.arange(0, change + 40e-6, 5e-9)
     tone = np.sin(2 * math.pi * 1e6 * time)
     vout = np.where(time < change, before * tone, after * tone) + 0.01
-    current = 100e-6 * (1 - np.exp(-time / 4e-6))
+    supply = np.interp(time, [0, ramp], [0, 3.3])
     pin = np.interp(time, [0, change, change + 1e-9, 1], [0, 0, 3.3, 3.3])
-    write_real(path, time, vout, current, current * 1.2, pin)
+    drive = drives[0] * np.exp(-np.clip(time - ramp, 0, None) / 10e-6)
+    currents = [follower(time, ramp, tau, overshoot=overshoot) for tau in code0]
+    write_real(path, time, vout, *currents, pin, supply, drive)
+
+    # power-up at code 31
+    time = np.arange(0, ramp + 60e-6, 5e-9)
+    supply = np.interp(time, [0, ramp], [0, 3.3])
+    drive = drives[1] * np.exp(-np.clip(time - ramp, 0, None) / 10e-6)
+    currents = [follower(time, ramp, tau) for tau in code31]
+    write_real(path, time, np.zeros_like(time), *currents, supply, supply, drive, append=True)
 
 
 def test_function_gain_is_code_31_over_code_0(tmp_path):
-    function_record(tmp_path / "function.txt", 0.01, 0.01 * 10 ** (31 / 20))
+    function_record(tmp_path / "function.txt")
     figures = post.function(tmp_path)
     assert figures["tran_gain_db"] == pytest.approx(31.0, abs=0.01)
-    assert figures["follower_start_s"] == pytest.approx(4e-6 * math.log(10), rel=0.02)
 
 
 def test_function_follows_the_code_change_of_the_record(tmp_path):
-    # the code change sits earlier than in the deck, so fixed windows would miss it
-    function_record(tmp_path / "function.txt", 0.01, 0.02, change=300e-6)
+    # the code change sits later than in the deck, so fixed windows would miss it
+    function_record(tmp_path / "function.txt", 0.01, 0.02, change=150e-6)
     assert post.function(tmp_path)["tran_gain_db"] == pytest.approx(6.02, abs=0.01)
 
 
 def test_function_gain_keeps_its_sign(tmp_path):
     function_record(tmp_path / "function.txt", 0.02, 0.01)
     assert post.function(tmp_path)["tran_gain_db"] == pytest.approx(-6.02, abs=0.01)
+
+
+@pytest.mark.parametrize("ramp", [2e-6, 200e-6])
+def test_function_times_the_followers_from_the_end_of_the_ramp(tmp_path, ramp):
+    function_record(tmp_path / "function.txt", change=ramp + 100e-6, ramp=ramp)
+    figures = post.function(tmp_path)
+    assert figures["follower_start_code0_s"] == pytest.approx(4e-6 * math.log(10), rel=0.01)
+    assert figures["follower_start_code31_s"] == pytest.approx(3e-6 * math.log(10), rel=0.01)
+
+
+@pytest.mark.parametrize("code0, code31", [((8e-6, 2e-6), (3e-6, 3e-6)), ((2e-6, 2e-6), (3e-6, 8e-6))])
+def test_function_start_is_the_slower_follower_of_the_slower_power_up(tmp_path, code0, code31):
+    function_record(tmp_path / "function.txt", code0=code0, code31=code31)
+    figures = post.function(tmp_path)
+    assert figures["follower_start_s"] == pytest.approx(8e-6 * math.log(10), rel=0.01)
+    assert figures["follower_start_code0_s"] == pytest.approx(max(code0) * math.log(10), rel=0.01)
+    assert figures["follower_start_code31_s"] == pytest.approx(max(code31) * math.log(10), rel=0.01)
+
+
+def test_function_start_waits_for_an_overshoot_to_settle(tmp_path):
+    # starts 30% high, so it sits inside 90% from the ramp on but leaves the band above
+    function_record(tmp_path / "function.txt", overshoot=0.3)
+    assert post.function(tmp_path)["follower_start_code0_s"] == pytest.approx(4e-6 * math.log(3), rel=0.01)
+
+
+@pytest.mark.parametrize("drives", [(-0.025, 0.010), (0.010, -0.025)])
+def test_function_trim_drive_one_microsecond_after_the_ramp(tmp_path, drives):
+    function_record(tmp_path / "function.txt", drives=drives)
+    figures = post.function(tmp_path)
+    decay = math.exp(-0.1)
+    assert figures["trim_drive_start_code0_v"] == pytest.approx(drives[0] * decay, rel=1e-3)
+    assert figures["trim_drive_start_code31_v"] == pytest.approx(drives[1] * decay, rel=1e-3)
+    assert figures["trim_drive_start_v"] == pytest.approx(-0.025 * decay, rel=1e-3)
+
+
+def test_function_refuses_a_follower_still_moving_at_the_code_change(tmp_path):
+    function_record(tmp_path / "function.txt", code0=(4e-6, 60e-6))
+    with pytest.raises(MeasureError):
+        post.function(tmp_path)
+
+
+def test_function_refuses_a_single_power_up(tmp_path):
+    path = tmp_path / "function.txt"
+    function_record(path)
+    lines = path.read_text().splitlines()
+    restart = next(n for n in range(1, len(lines)) if float(lines[n].split()[0]) == 0.0)
+    path.write_text("\n".join(lines[:restart]) + "\n")
+    with pytest.raises(MeasureError):
+        post.function(tmp_path)
+
+
+def test_function_refuses_a_record_without_the_trim_drive(tmp_path):
+    path = tmp_path / "function.txt"
+    function_record(path)
+    path.write_text("\n".join(" ".join(line.split()[:-1]) for line in path.read_text().splitlines()) + "\n")
+    with pytest.raises(MeasureError):
+        post.function(tmp_path)
 
 
 # COMMAND
