@@ -2,21 +2,22 @@ PGA whole-chain transient from power-up at code 0 and at code 31
 .include spice/pga.spice
 .include benches/frame.spice
 
-* Two power-ups with 20 mV differential input offset. The first starts at
+* Two power-ups with 20 mV of differential input offset. The first starts at
 * code 0, gets a 1 MHz tone of 5 mV peak differential once the loop has
 * settled, and changes to code 31. The second starts at code 31 and has no tone.
-.param ramp=2u
-.param first=0
 * The code-0 loop settles with a time constant near 40 us at slow_cold, so the
 * code-0 part runs for 200 us and its followers' final currents are read just
 * before the code change.
+.param ramp=2u
+.param offset=20m
+.param first=0
 .param tone_start={ramp + 180u}
 .param code_change={ramp + 200u}
 .csparam stop_code0={ramp + 240u}
 .csparam stop_code31={ramp + 60u}
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
-vsp sp 0 dc {vicm + 10m} sin({vicm + 10m} 2.5m 1e6 {tone_start} 0 0)
-vsn sn 0 dc {vicm - 10m} sin({vicm - 10m} 2.5m 1e6 {tone_start} 0 180)
+vsp sp 0 dc {vicm + offset/2} sin({vicm + offset/2} 2.5m 1e6 {tone_start} 0 0)
+vsn sn 0 dc {vicm - offset/2} sin({vicm - offset/2} 2.5m 1e6 {tone_start} 0 180)
 xdut vdd 0 inp inn outp outn g4 g3 g2 g1 g0 ibias pga
 
 * gain pins, rising with the supply to the first code, then to code 31 with 1 ns edges

@@ -129,6 +129,7 @@ def offset(folder):
 
 
 FOLLOWER_BAND = 0.1
+FOLLOWER_DRIFT = 0.02
 
 
 def _settled_after(time, current, final, start, stop):
@@ -169,15 +170,16 @@ def function(folder):
     figures["amplitude_code0_v"] = amplitude_0
     figures["amplitude_code31_v"] = amplitude_31
     # The code-0 currents are judged against their mean over the last 10 us
-    # before the code change.
+    # before the code change, which is refused while they still drift.
     starts = []
     for current in (current_p, current_n):
         window_time, window_current = time[before], current[before]
         final = measure.settled_mean(window_time, window_current, window_time[0])
         early = window_time <= window_time[0] + 2e-6
         late = window_time >= window_time[-1] - 2e-6
-        drift = np.mean(window_current[late]) - np.mean(window_current[early])
-        if abs(drift) > 0.02 * abs(final):
+        drift = (measure.settled_mean(window_time[late], window_current[late], window_time[late][0])
+                 - measure.settled_mean(window_time[early], window_current[early], window_time[0]))
+        if abs(drift) > FOLLOWER_DRIFT * abs(final):
             raise MeasureError("a follower is still moving at the code change")
         starts.append(_settled_after(time, current, final, powered, change))
     figures["follower_start_code0_s"] = max(starts)

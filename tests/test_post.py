@@ -256,7 +256,7 @@ def test_function_trim_drive_one_microsecond_after_the_ramp(tmp_path, drives):
 
 
 def test_function_refuses_a_follower_still_moving_at_the_code_change(tmp_path):
-    function_record(tmp_path / "function.txt", code0=(4e-6, 60e-6))
+    function_record(tmp_path / "function.txt", code0=(4e-6, 100e-6))
     with pytest.raises(MeasureError):
         post.function(tmp_path)
 

@@ -101,18 +101,18 @@ C {lab_pin.sym} 20 990 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 20 960 0 1 {name=l56 lab=VSS}
 T {full supply on the gate} 90 940 0 0 0.2 0.2 {}
 T {INTEGRATOR AND GP FILTER} 1800 -480 0 0 0.35 0.35 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 -400 0 0 {name=C1 model=cap_cmim w=57.7e-6 l=57.7e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 -400 0 0 {name=C1 model=cap_cmim w=57.7e-6 l=57.7e-6 m=3 spiceprefix=X}
 C {lab_pin.sym} 1800 -430 0 1 {name=l57 lab=INT}
 C {lab_pin.sym} 1800 -370 0 1 {name=l58 lab=GN}
-T {C_I, 20 pF, the dominant pole, returned to GN so that the trims start balanced} 1890 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1800 -200 0 0 {name=R5 w=1e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {C_I, 15 pF, returned to GN so that the trims start balanced} 1890 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1800 -200 0 0 {name=R5 w=2e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -230 0 1 {name=l59 lab=INT}
 C {lab_pin.sym} 1800 -170 0 1 {name=l60 lab=GP}
-T {GP pole near 14 MHz} 1890 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 0 0 0 {name=C2 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+T {5 kohm, GP pole near 8 MHz} 1890 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 0 0 0 {name=C2 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 -30 0 1 {name=l61 lab=GP}
 C {lab_pin.sym} 1800 30 0 1 {name=l62 lab=GN}
-T {1 pF beside the trim gate, returned to GN as C_I is} 1890 -20 0 0 0.2 0.2 {}
+T {5 pF, so R5 adds little noise at 10 MHz. C_I and C2 make the 20 pF of the dominant pole.} 1890 -20 0 0 0.2 0.2 {}
 T {GN REFERENCE} 1800 320 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 400 0 0 {name=M13 l=18u w=7u ng=1 m=24 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 370 0 1 {name=l63 lab=VDD}
@@ -133,5 +133,5 @@ T {26 kohm} 1890 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 880 0 0 {name=C3 model=cap_cmim w=57.7e-6 l=57.7e-6 m=8 spiceprefix=X}
 C {lab_pin.sym} 1800 850 0 1 {name=l73 lab=GN}
 C {lab_pin.sym} 1800 910 0 1 {name=l74 lab=VDD}
-T {C_GN, 40 pF, twice C_I} 1890 860 0 0 0.2 0.2 {}
+T {C_GN, 40 pF, twice C_I and C2} 1890 860 0 0 0.2 0.2 {}
 T {The OTA current returns through C_I into GN. GN stays low-impedance up to about 1 MHz, so unequal trim gains at an input offset leave the loop's phase alone.} 1800 960 0 0 0.2 0.2 {}
