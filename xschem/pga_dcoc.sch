@@ -86,7 +86,7 @@ C {lab_pin.sym} 780 560 0 0 {name=l46 lab=FAST}
 C {lab_pin.sym} 820 590 0 1 {name=l47 lab=TAILX}
 C {lab_pin.sym} 820 560 0 1 {name=l48 lab=VSS}
 T {drain switch} 890 540 0 0 0.2 0.2 {}
-T {While G4 is low the tail is three times larger and the degeneration a third, so Gm is three times higher and I_tail R_s, which sets the linear range, stays.} 0 640 0 0 0.2 0.2 {}
+T {While G4 is low the tail is three times larger and the degeneration 0.3 of its length, so Gm is three times higher while I_tail R_s, which sets the linear range, stays near its value.} 0 640 0 0 0.2 0.2 {}
 T {MODE} 0 720 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=M11 l=0.6u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l49 lab=VDD}

@@ -13,15 +13,34 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## Offset loop and bias
 
-- **GN's branch closed a loop of its own.** With GN taken from the OTA's diode node through a low-pass like GP's, the GN branch alone had a flat loop gain near 0.5 at code 31, the code-31 corner was 377 kHz at tt and 511 kHz at fast_hot, and the 1 MHz gain lay 1.0 to 1.3 dB under the 10 MHz gain (exploratory decks with a linear stand-in for the chain). A slower GN low-pass (30 kHz) brought the corner under 200 kHz, but the whole chain then settled from power-up with a slow doublet tail: 12 mV of output offset was still left after 60 us at tt (offset bench). GN is now taken from a replica of the OTA's mirror diode at its balanced current, through the same filter. The GN branch carries no loop signal, the P trim alone integrates the correction, and the residual offset is 0.25 mV after 100 us at tt (offset bench, nominal).
-- **Peaking of 1.17 dB.** The GP low-pass (100 kohm) and the mirror pole near 1 MHz added phase lag near the crossover. GP's resistor is now 10 kohm and the mirror 7/18 um in place of 10/25 um, which brought the peaking to 0.26 dB at tt.
-- **Start-up of 61 us at slow_cold.** The GN capacitor was too large at 10 pF. It is 5 pF now.
+- **GN's branch closed a loop of its own.** With GN taken from the OTA's diode node through a low-pass like GP's, the GN branch alone had a flat loop gain near 0.5 at code 31, the code-31 corner was 377 kHz at tt and 511 kHz at fast_hot, and the 1 MHz gain lay 1.0 to 1.3 dB under the 10 MHz gain (exploratory decks with a linear stand-in for the chain). A slower GN low-pass (30 kHz) brought the corner under 200 kHz, but the whole chain then settled from power-up with a slow doublet tail: 12 mV of output offset was still left after 60 us at tt (offset bench). GN is now taken from a replica of the OTA's mirror diode at its balanced current density, through its own filter. The GN branch carries no loop signal, the P trim alone integrates the correction, and the residual offset is 0.25 mV after 100 us at tt (offset bench, nominal).
+- **Peaking of 1.17 dB.** The GP low-pass (100 kohm) and the mirror pole near 1 MHz added phase lag near the crossover. GP's resistor went to 10 kohm and the mirror to 7/18 um in place of 10/25 um, which brought the peaking to 0.26 dB at tt. The GP pole is near 8 MHz now (see the entry on R5).
+- **Start-up of 61 us at slow_cold.** The GN capacitor was too large at 10 pF and went to 5 pF. GN's filter has since become 26 kohm and 40 pF (see the entry on the OTA current through GN).
 - **Correction failed near -30 mV at slow_cold.** With an output common mode of 2.8 V at that corner, the OTA output fell into the triode region of the pair device. The real output common mode there is 2.44 V, where the correction reaches -100 mV. A chain whose slow_cold output common mode rises above about 2.7 V would fail again.
 - **OTA Gm of 1.3 uS, not 1.7 uS.** The pair's body effect (source near 1.7 V, body at VSS) scales the degeneration by about 1.25. The corner and margins still meet their targets, so the size was kept.
-- **Trim devices as exact copies would be 8800 um2 and 20 pF per gate.** The trim devices use L of 5 um with a scaled width. Their current ratio against the mirror moves a little over corners, which does no harm because GP is set by the loop and GN follows its replica.
+- **Trim devices as exact copies would be 8800 um2 and 20 pF per gate.** The trim devices were first scaled to 138/5 um (690 um2). Once C_I was returned to GN, their gate capacitance, which still returns to VDD, set part of the start error, so they are now 25.7/1.1 um in four fingers (28 um2, 90 fF). They carry 76 uA at the natural level, within 1 uA of the 138/5 um device (benches/blocks/offset_loop.sp, tt). Their current ratio against the mirror moves a little over corners, which does no harm because GP is set by the loop and GN follows its replica.
 - **OTA offset of 2.8 mV (1 sigma) against a 2 mV aim** (30 samples of the OTA alone, tt). Mirror and rhigh mismatch are multiplied by I/Gm, about 0.77 V. A larger mirror lowers its pole and costs 1 MHz flatness, so the size was kept while the offset row has margin.
-- **Slow settling from power-up at code 31.** The OTA slews C_I at its 2 uA tail current (0.1 V/us), so GP takes about 30 us to reach its level and the output offset settles after about 60 us at tt, against the 20 us hoped for. The offset testbench runs for 100 us and prints the drift over its last 10 us (offset_drift_v).
-- **Power-up at code 0 takes about 430 us at slow_cold.** C_I starts at VDD, so the P trim is off until GP has fallen by the trim device's overdrive. At code 0 the chain gain is near 1 and the OTA sees only about 36 mV, so it moves GP at under 2 mV/us, and the loop corner there is near 2 kHz anyway. The function testbench at slow_cold first missed its row (25.0 dB) because code 31 was set while the P trim was still off and the output sat at -0.67 V. The testbench now waits 400 us at code 0 before the tone, and the code-31 gain is 31.7 dB there. The followers reach 90% of their current after 429 us at slow_cold (follower_start_s), which misses the 50 us aim and stays listed. A start-up aid that brings GP to its natural level at power-up is the fix to design.
+- **Slow settling from power-up at code 31.** With C_I returned to VDD, the OTA slewed C_I at its 2 uA tail current (0.1 V/us), so GP took about 30 us to reach its level and the output offset settled after about 60 us at tt. Since C_I returns to GN, the followers settle within 6 us at code 31 and the output offset within about 20 us at slow_cold (function testbench). The offset testbench still runs for 100 us and prints the drift over its last 10 us (offset_drift_v).
+- **Power-up at code 0 took about 430 us at slow_cold.** C_I and the GP capacitor were returned to VDD, so at power-up GP sat at VDD and the P trim was off until the OTA had pulled GP down by the trim's overdrive. At code 0 the chain gain is near 1, so the OTA saw only about 36 mV and moved GP at under 2 mV/us, and the code-0 loop corner was near 2 kHz. We made two changes. C_I and C2 now return to GN, while C_GN stays on VDD, so INT and GP start at GN's level, GN falls to the natural level through its replica, and both trims start balanced. While G4 is low the OTA's tail is three times larger and its degeneration a third, so the loop integrates the real offset about three times faster (code-0 corner 5.0 to 11.5 kHz, hp testbench). No timer, switch or logic acts at power-up, so the start-up is the same at any ramp rate. The function testbench now powers up once at code 0 and once at code 31, and times both followers from the end of the supply ramp until they stay within 10% of their final current. The table gives the schematic figures for a 2 us ramp and +20 mV of input offset (function testbench, the crossings from benches/recorded.toml).
+
+  | Corner | Start at code 0 (us) | Start at code 31 (us) | GP - GN 1 us after the ramp, code 0 (mV) | GP - GN, code 31 (mV) |
+  |---|---|---|---|---|
+  | tt | 17.6 | 3.4 | -64.9 | 21.7 |
+  | slow_cold | 25.7 | 5.7 | -54.1 | -6.5 |
+  | slow_hot | 17.3 | 4.2 | -64.1 | 6.0 |
+  | fast_hot | 11.4 | 1.9 | -71.2 | 64.0 |
+  | fast_cold | 16.5 | 2.5 | -65.7 | 40.8 |
+  | slow_cold with bcs passives | 17.5 | 2.9 | -74.0 | 11.2 |
+  | slow_cold, 200 us ramp | 20.3 | 0.0 | -36.9 | 79.9 |
+
+  At slow_cold with -20 mV of input offset the starts are 6.0 and 5.2 us. The slowest corner of the function testbench, slow_cold with the 200 us ramp, takes 234 s of CPU.
+- **The OTA current through GN reached the loop at an input offset.** With C_I on GN, the OTA's output current flows through C_I into GN and lands on both trim gates. That is common mode only while both trims have the same gain, and an offset correction turns one of them down (their gains differ by about 15% at 20 mV), so part of the current becomes a differential signal and adds a doublet near the crossover. With the GN filter first planned for the change (about 200 kohm and 5 pF) the peaking reached 1.1 to 1.3 dB at +20 mV (a linear stand-in for the chain). GN is now low-impedance up to about 1 MHz: C_GN is 40 pF (eight 57.7 um cap_cmim), twice the 20 pF of C_I and C2, R_GN is one 26 kohm rhigh, and the replica is 24 copies of the mirror diode on a 24-unit sink (25 uA), which slews C_GN by 1.2 V in about 2 us. The hp and stability testbenches now run at +20 mV and at -20 mV and report the worse of the two. On the schematic the corner is 84.5, 55.8, 65.6 and 126.1 kHz (tt, slow_cold, slow_hot, fast_hot, each at -20 mV and code 31), the peaking 0.26, 0.15, 0.25 and 0.42 dB, and the phase margin 85.7, 86.8, 86.2 and 83.7 deg (at +20 mV, code 31).
+- **A third of the degeneration gave only 2.8 times the Gm.** With the tail three times larger and 533 of the 800 um of each rhigh bypassed, the fast mode gave 3.60 uS against 1.30 uS, because the pair's own 1/gm and the body-effect scaling do not follow the rhigh. The bypassed piece is now 560 um (389 kohm), which gives 3.93 uS, 3.03 times (benches/blocks/offset_loop.sp, tt). The bypass switches are 1.4 kohm. The range over which Gm stays within 90% is 1.21 V differential with G4 low and 1.80 V with G4 high.
+- **GP - GN starts 54 to 74 mV low at code 0.** During the supply ramp the pair and its tail conduct before the PMOS mirror has the headroom to source their current, so the OTA sinks charge from INT, and with G4 low the tail is three times larger. The error adds to the correction that a positive offset needs, so at slow_cold the code-0 loop has to move GP - GN by about 120 mV and the P follower takes 26 us. We left it, because the followers meet the 50 us aim at every corner, and a 200 us ramp leaves only 37 mV.
+- **R5's noise came through once the trims were small.** With 90 fF of trim gate, 10 kohm and 1 pF put the GP pole near 14 MHz, and R5's thermal noise reached the P trim almost unfiltered at 10 MHz: 9.41 nV/rtHz at the input at tt against 9.11 before (noise testbench), with R5 the largest single source after the followers. C2 is now one 57.7 um cap_cmim (5 pF) and R5 a 2/7 um rhigh (5 kohm), and C_I is three units (15 pF), so C_I and C2 still make 20 pF. The noise is 9.10, 7.87, 10.64 and 10.17 nV/rtHz at tt, slow_cold, slow_hot and fast_hot. The loop uses twelve 57.7 um cap_cmim in all, about 40000 um2.
+- **Codes 0 to 15 gain up to 0.13 dB more at 1 MHz.** With G4 low the loop gain at 1 MHz is three times higher, and the GP filter and the OTA mirror add about 30 deg of lag beyond the integrator's 90 deg, so the loop lifts the closed-loop gain a little: loop gain 0.022 at -120 deg at code 15 (stability deck at code 15, slow_cold). Against the previous design the gain at code 15 is 0.075 to 0.133 dB higher and codes 16 to 31 move by under 0.01 dB, so the 15-to-16 step falls from 0.947 to 0.876 dB at slow_cold and from 1.235 to 1.110 dB at fast_hot (gain testbench). The gain rows are still met.
+- **The function testbench read a start time of 0 us.** It saved the followers' device currents ahead of a `reset`, which drops device probes, so wrdata wrote one value at every time point. The probes are now saved after each reset.
+- **The code-0 final current was read too early.** With the code change 100 us after the ramp, the code-0 loop (time constant near 40 us at slow_cold) had not settled, the reference current was 2.6 uA off, and the P follower read 20 us instead of 26 us at slow_cold. The code-0 part now runs for 200 us, and the post-processing refuses a follower that drifts by more than 2% over the 10 us before the code change.
 
 ## Output buffer
 
