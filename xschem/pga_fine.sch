@@ -15,261 +15,261 @@ C {iopin.sym} -600 80 0 0 {name=p8 lab=G1}
 C {iopin.sym} -600 120 0 0 {name=p9 lab=G0}
 C {iopin.sym} -600 160 0 0 {name=p10 lab=IB}
 T {INPUT PAIRS AND LOADS} -40 -80 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MIFP l=0.6u w=31.05u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MIFP l=1u w=32.4u ng=27 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=OUTN}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=INP}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=CSF}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {k0 = 13.500 units of 2.3u at 6.5 uA, gm/Id 10} 110 -20 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 0 0 0 {name=MIFN l=0.6u w=31.05u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {27 half units of 1.2u/1u at 8 uA} 110 -20 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 0 0 0 {name=MIFN l=1u w=32.4u ng=27 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 -30 0 1 {name=l5 lab=OUTP}
 C {lab_pin.sym} 820 0 0 0 {name=l6 lab=INN}
 C {lab_pin.sym} 860 30 0 1 {name=l7 lab=CSF}
 C {lab_pin.sym} 860 0 0 1 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 0 0 0 {name=MLFP l=0.6u w=5.4u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 0 0 0 {name=MLFP l=2.6u w=13.5u ng=27 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 -30 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 1240 0 0 0 {name=l10 lab=VDD}
 C {lab_pin.sym} 1280 30 0 1 {name=l11 lab=OUTP}
 C {lab_pin.sym} 1280 0 0 1 {name=l12 lab=VSS}
-T {beta 6 dB by width, L as the inputs} 1370 -20 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 0 0 0 {name=MLFN l=0.6u w=5.4u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {27 half units, long L for 0.85 V of overdrive} 1370 -20 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 0 0 0 {name=MLFN l=2.6u w=13.5u ng=27 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 2080 0 0 0 {name=l14 lab=VDD}
 C {lab_pin.sym} 2120 30 0 1 {name=l15 lab=OUTN}
 C {lab_pin.sym} 2120 0 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 180 0 0 {name=MIG2P l=0.6u w=2.3u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 180 0 0 {name=MIG2P l=1u w=1.2u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 150 0 1 {name=l17 lab=OUTN}
 C {lab_pin.sym} -20 180 0 0 {name=l18 lab=INP}
 C {lab_pin.sym} 20 210 0 1 {name=l19 lab=CSG2}
 C {lab_pin.sym} 20 180 0 1 {name=l20 lab=VSS}
-T {4 input units} 110 160 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 180 0 0 {name=MIG2N l=0.6u w=2.3u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+T {8 half units} 110 160 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 180 0 0 {name=MIG2N l=1u w=1.2u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 150 0 1 {name=l21 lab=OUTP}
 C {lab_pin.sym} 820 180 0 0 {name=l22 lab=INN}
 C {lab_pin.sym} 860 210 0 1 {name=l23 lab=CSG2}
 C {lab_pin.sym} 860 180 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 180 0 0 {name=MLG2P l=0.6u w=0.4u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 180 0 0 {name=MLG2P l=2.6u w=0.5u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 150 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} 1240 180 0 0 {name=l26 lab=LGG2}
 C {lab_pin.sym} 1280 210 0 1 {name=l27 lab=OUTP}
 C {lab_pin.sym} 1280 180 0 1 {name=l28 lab=VSS}
-T {4 load units} 1370 160 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 180 0 0 {name=MLG2N l=0.6u w=0.4u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+T {8 half units} 1370 160 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 180 0 0 {name=MLG2N l=2.6u w=0.5u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 150 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 2080 180 0 0 {name=l30 lab=LGG2}
 C {lab_pin.sym} 2120 210 0 1 {name=l31 lab=OUTN}
 C {lab_pin.sym} 2120 180 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 360 0 0 {name=MIG1P l=0.6u w=2.3u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 360 0 0 {name=MIG1P l=1u w=1.2u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=l33 lab=OUTN}
 C {lab_pin.sym} -20 360 0 0 {name=l34 lab=INP}
 C {lab_pin.sym} 20 390 0 1 {name=l35 lab=CSG1}
 C {lab_pin.sym} 20 360 0 1 {name=l36 lab=VSS}
-T {2 input units} 110 340 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 360 0 0 {name=MIG1N l=0.6u w=2.3u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+T {4 half units} 110 340 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 360 0 0 {name=MIG1N l=1u w=1.2u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 330 0 1 {name=l37 lab=OUTP}
 C {lab_pin.sym} 820 360 0 0 {name=l38 lab=INN}
 C {lab_pin.sym} 860 390 0 1 {name=l39 lab=CSG1}
 C {lab_pin.sym} 860 360 0 1 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 360 0 0 {name=MLG1P l=0.6u w=0.4u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 360 0 0 {name=MLG1P l=2.6u w=0.5u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 330 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 1240 360 0 0 {name=l42 lab=LGG1}
 C {lab_pin.sym} 1280 390 0 1 {name=l43 lab=OUTP}
 C {lab_pin.sym} 1280 360 0 1 {name=l44 lab=VSS}
-T {2 load units} 1370 340 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 360 0 0 {name=MLG1N l=0.6u w=0.4u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+T {4 half units} 1370 340 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 360 0 0 {name=MLG1N l=2.6u w=0.5u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 330 0 1 {name=l45 lab=VDD}
 C {lab_pin.sym} 2080 360 0 0 {name=l46 lab=LGG1}
 C {lab_pin.sym} 2120 390 0 1 {name=l47 lab=OUTN}
 C {lab_pin.sym} 2120 360 0 1 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 540 0 0 {name=MIG0P l=0.6u w=2.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 540 0 0 {name=MIG0P l=1u w=1.2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 510 0 1 {name=l49 lab=OUTN}
 C {lab_pin.sym} -20 540 0 0 {name=l50 lab=INP}
 C {lab_pin.sym} 20 570 0 1 {name=l51 lab=CSG0}
 C {lab_pin.sym} 20 540 0 1 {name=l52 lab=VSS}
-T {1 input units} 110 520 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 540 0 0 {name=MIG0N l=0.6u w=2.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {2 half units} 110 520 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 540 0 0 {name=MIG0N l=1u w=1.2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 510 0 1 {name=l53 lab=OUTP}
 C {lab_pin.sym} 820 540 0 0 {name=l54 lab=INN}
 C {lab_pin.sym} 860 570 0 1 {name=l55 lab=CSG0}
 C {lab_pin.sym} 860 540 0 1 {name=l56 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 540 0 0 {name=MLG0P l=0.6u w=0.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 540 0 0 {name=MLG0P l=2.6u w=0.5u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 510 0 1 {name=l57 lab=VDD}
 C {lab_pin.sym} 1240 540 0 0 {name=l58 lab=LGG0}
 C {lab_pin.sym} 1280 570 0 1 {name=l59 lab=OUTP}
 C {lab_pin.sym} 1280 540 0 1 {name=l60 lab=VSS}
-T {1 load units} 1370 520 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 540 0 0 {name=MLG0N l=0.6u w=0.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {2 half units} 1370 520 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 540 0 0 {name=MLG0N l=2.6u w=0.5u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 510 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} 2080 540 0 0 {name=l62 lab=LGG0}
 C {lab_pin.sym} 2120 570 0 1 {name=l63 lab=OUTN}
 C {lab_pin.sym} 2120 540 0 1 {name=l64 lab=VSS}
-T {k0 is set from the simulated stage ranges, so it need not be an integer. The fixed devices are k0 units wide and their tail carries 2 k0 I_u.} -40 680 0 0 0.25 0.25 {}
+T {Every device is built of half units, so k0 = 13.5 is 27 half units and G0 is two. The loads run at about 0.85 V of overdrive at tt and 0.73 V at slow_cold, because at code 31 they carry two thirds of the input current and must not cut off under 0.5 V of output swing.} -40 680 0 0 0.25 0.25 {}
 T {TAILS} -40 820 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 900 0 0 {name=MSWF l=0.6u w=21.9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 900 0 0 {name=MSWF l=0.6u w=54u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 1 {name=l65 lab=CSF}
 C {lab_pin.sym} -20 900 0 0 {name=l66 lab=VDD}
 C {lab_pin.sym} 20 930 0 1 {name=l67 lab=TDF}
 C {lab_pin.sym} 20 900 0 1 {name=l68 lab=VSS}
 T {always on, matches the bit tails} 110 880 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 900 0 0 {name=MTF l=4u w=2u ng=1 m=351 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 900 0 0 {name=MTF l=8u w=2u ng=1 m=216 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 870 0 1 {name=l69 lab=TDF}
 C {lab_pin.sym} 820 900 0 0 {name=l70 lab=NB}
 C {lab_pin.sym} 860 930 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 860 900 0 1 {name=l72 lab=VSS}
-T {175.5 uA, 351 mirror units} 950 880 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1080 0 0 {name=MSWG2 l=0.6u w=6.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {432 uA, 216 mirror units} 950 880 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1080 0 0 {name=MSWG2 l=0.6u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1050 0 1 {name=l73 lab=CSG2}
 C {lab_pin.sym} -20 1080 0 0 {name=l74 lab=GTG2}
 C {lab_pin.sym} 20 1110 0 1 {name=l75 lab=TDG2}
 C {lab_pin.sym} 20 1080 0 1 {name=l76 lab=VSS}
 T {about 20 mV drop at slow_cold} 110 1060 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1080 0 0 {name=MTG2 l=4u w=2u ng=1 m=104 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1080 0 0 {name=MTG2 l=8u w=2u ng=1 m=64 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1050 0 1 {name=l77 lab=TDG2}
 C {lab_pin.sym} 820 1080 0 0 {name=l78 lab=NB}
 C {lab_pin.sym} 860 1110 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 860 1080 0 1 {name=l80 lab=VSS}
-T {52 uA} 950 1060 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1260 0 0 {name=MSWG1 l=0.6u w=3.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {128 uA} 950 1060 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1260 0 0 {name=MSWG1 l=0.6u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 1 {name=l81 lab=CSG1}
 C {lab_pin.sym} -20 1260 0 0 {name=l82 lab=GTG1}
 C {lab_pin.sym} 20 1290 0 1 {name=l83 lab=TDG1}
 C {lab_pin.sym} 20 1260 0 1 {name=l84 lab=VSS}
 T {about 20 mV drop at slow_cold} 110 1240 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1260 0 0 {name=MTG1 l=4u w=2u ng=1 m=52 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1260 0 0 {name=MTG1 l=8u w=2u ng=1 m=32 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1230 0 1 {name=l85 lab=TDG1}
 C {lab_pin.sym} 820 1260 0 0 {name=l86 lab=NB}
 C {lab_pin.sym} 860 1290 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 860 1260 0 1 {name=l88 lab=VSS}
-T {26 uA} 950 1240 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1440 0 0 {name=MSWG0 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {64 uA} 950 1240 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1440 0 0 {name=MSWG0 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1410 0 1 {name=l89 lab=CSG0}
 C {lab_pin.sym} -20 1440 0 0 {name=l90 lab=GTG0}
 C {lab_pin.sym} 20 1470 0 1 {name=l91 lab=TDG0}
 C {lab_pin.sym} 20 1440 0 1 {name=l92 lab=VSS}
 T {about 20 mV drop at slow_cold} 110 1420 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1440 0 0 {name=MTG0 l=4u w=2u ng=1 m=26 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1440 0 0 {name=MTG0 l=8u w=2u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1410 0 1 {name=l93 lab=TDG0}
 C {lab_pin.sym} 820 1440 0 0 {name=l94 lab=NB}
 C {lab_pin.sym} 860 1470 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 860 1440 0 1 {name=l96 lab=VSS}
-T {13 uA} 950 1420 0 0 0.20 0.20 {}
+T {32 uA} 950 1420 0 0 0.20 0.20 {}
 T {SOURCES AND BLEEDS} -40 1720 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=MSG2P l=4u w=1u ng=1 m=52 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=MSG2P l=4u w=1u ng=1 m=64 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1830 0 1 {name=l97 lab=PDG2P}
 C {lab_pin.sym} -20 1800 0 0 {name=l98 lab=PB}
 C {lab_pin.sym} 20 1770 0 1 {name=l99 lab=VDD}
 C {lab_pin.sym} 20 1800 0 1 {name=l100 lab=VDD}
-T {26 uA source} 110 1780 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1980 0 0 {name=MSSG2P l=0.6u w=1.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {64 uA source} 110 1780 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1980 0 0 {name=MSSG2P l=0.6u w=3.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2010 0 1 {name=l101 lab=OUTP}
 C {lab_pin.sym} -20 1980 0 0 {name=l102 lab=GBG2}
 C {lab_pin.sym} 20 1950 0 1 {name=l103 lab=PDG2P}
 C {lab_pin.sym} 20 1980 0 1 {name=l104 lab=VDD}
 T {switch, on while high} 110 1960 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2160 0 0 {name=MBSG2P l=0.6u w=0.7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2160 0 0 {name=MBSG2P l=0.6u w=1.7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2130 0 1 {name=l105 lab=OUTP}
 C {lab_pin.sym} -20 2160 0 0 {name=l106 lab=GBG2}
 C {lab_pin.sym} 20 2190 0 1 {name=l107 lab=BSG2P}
 C {lab_pin.sym} 20 2160 0 1 {name=l108 lab=VSS}
 T {switch, on while low} 110 2140 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 2160 0 0 {name=MBCG2P l=1u w=26u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 2160 0 0 {name=MBCG2P l=1u w=64u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 2130 0 1 {name=l109 lab=BSG2P}
 C {lab_pin.sym} 400 2160 0 0 {name=l110 lab=IB}
 C {lab_pin.sym} 440 2190 0 1 {name=l111 lab=BDG2P}
 C {lab_pin.sym} 440 2160 0 1 {name=l112 lab=VSS}
 T {cascode, holds the bleed at the diode Vds} 530 2140 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2340 0 0 {name=MBG2P l=4u w=2u ng=1 m=52 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2340 0 0 {name=MBG2P l=8u w=2u ng=1 m=32 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2310 0 1 {name=l113 lab=BDG2P}
 C {lab_pin.sym} -20 2340 0 0 {name=l114 lab=NB}
 C {lab_pin.sym} 20 2370 0 1 {name=l115 lab=VSS}
 C {lab_pin.sym} 20 2340 0 1 {name=l116 lab=VSS}
-T {26 uA bleed} 110 2320 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1800 0 0 {name=MSG2N l=4u w=1u ng=1 m=52 model=sg13_hv_pmos spiceprefix=X}
+T {64 uA bleed} 110 2320 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1800 0 0 {name=MSG2N l=4u w=1u ng=1 m=64 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 1830 0 1 {name=l117 lab=PDG2N}
 C {lab_pin.sym} 1240 1800 0 0 {name=l118 lab=PB}
 C {lab_pin.sym} 1280 1770 0 1 {name=l119 lab=VDD}
 C {lab_pin.sym} 1280 1800 0 1 {name=l120 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1980 0 0 {name=MSSG2N l=0.6u w=1.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1980 0 0 {name=MSSG2N l=0.6u w=3.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 2010 0 1 {name=l121 lab=OUTN}
 C {lab_pin.sym} 1240 1980 0 0 {name=l122 lab=GBG2}
 C {lab_pin.sym} 1280 1950 0 1 {name=l123 lab=PDG2N}
 C {lab_pin.sym} 1280 1980 0 1 {name=l124 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 2160 0 0 {name=MBSG2N l=0.6u w=0.7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 2160 0 0 {name=MBSG2N l=0.6u w=1.7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 2130 0 1 {name=l125 lab=OUTN}
 C {lab_pin.sym} 1240 2160 0 0 {name=l126 lab=GBG2}
 C {lab_pin.sym} 1280 2190 0 1 {name=l127 lab=BSG2N}
 C {lab_pin.sym} 1280 2160 0 1 {name=l128 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2160 0 0 {name=MBCG2N l=1u w=26u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2160 0 0 {name=MBCG2N l=1u w=64u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 2130 0 1 {name=l129 lab=BSG2N}
 C {lab_pin.sym} 1660 2160 0 0 {name=l130 lab=IB}
 C {lab_pin.sym} 1700 2190 0 1 {name=l131 lab=BDG2N}
 C {lab_pin.sym} 1700 2160 0 1 {name=l132 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 2340 0 0 {name=MBG2N l=4u w=2u ng=1 m=52 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 2340 0 0 {name=MBG2N l=8u w=2u ng=1 m=32 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 2310 0 1 {name=l133 lab=BDG2N}
 C {lab_pin.sym} 1240 2340 0 0 {name=l134 lab=NB}
 C {lab_pin.sym} 1280 2370 0 1 {name=l135 lab=VSS}
 C {lab_pin.sym} 1280 2340 0 1 {name=l136 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2700 0 0 {name=MSG1P l=4u w=1u ng=1 m=26 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2700 0 0 {name=MSG1P l=4u w=1u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2730 0 1 {name=l137 lab=PDG1P}
 C {lab_pin.sym} -20 2700 0 0 {name=l138 lab=PB}
 C {lab_pin.sym} 20 2670 0 1 {name=l139 lab=VDD}
 C {lab_pin.sym} 20 2700 0 1 {name=l140 lab=VDD}
-T {13 uA source} 110 2680 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2880 0 0 {name=MSSG1P l=0.6u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {32 uA source} 110 2680 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2880 0 0 {name=MSSG1P l=0.6u w=1.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2910 0 1 {name=l141 lab=OUTP}
 C {lab_pin.sym} -20 2880 0 0 {name=l142 lab=GBG1}
 C {lab_pin.sym} 20 2850 0 1 {name=l143 lab=PDG1P}
 C {lab_pin.sym} 20 2880 0 1 {name=l144 lab=VDD}
 T {switch, on while high} 110 2860 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3060 0 0 {name=MBSG1P l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3060 0 0 {name=MBSG1P l=0.6u w=0.9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3030 0 1 {name=l145 lab=OUTP}
 C {lab_pin.sym} -20 3060 0 0 {name=l146 lab=GBG1}
 C {lab_pin.sym} 20 3090 0 1 {name=l147 lab=BSG1P}
 C {lab_pin.sym} 20 3060 0 1 {name=l148 lab=VSS}
 T {switch, on while low} 110 3040 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 3060 0 0 {name=MBCG1P l=1u w=13u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 3060 0 0 {name=MBCG1P l=1u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 3030 0 1 {name=l149 lab=BSG1P}
 C {lab_pin.sym} 400 3060 0 0 {name=l150 lab=IB}
 C {lab_pin.sym} 440 3090 0 1 {name=l151 lab=BDG1P}
 C {lab_pin.sym} 440 3060 0 1 {name=l152 lab=VSS}
 T {cascode, holds the bleed at the diode Vds} 530 3040 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3240 0 0 {name=MBG1P l=4u w=2u ng=1 m=26 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3240 0 0 {name=MBG1P l=8u w=2u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3210 0 1 {name=l153 lab=BDG1P}
 C {lab_pin.sym} -20 3240 0 0 {name=l154 lab=NB}
 C {lab_pin.sym} 20 3270 0 1 {name=l155 lab=VSS}
 C {lab_pin.sym} 20 3240 0 1 {name=l156 lab=VSS}
-T {13 uA bleed} 110 3220 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 2700 0 0 {name=MSG1N l=4u w=1u ng=1 m=26 model=sg13_hv_pmos spiceprefix=X}
+T {32 uA bleed} 110 3220 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 2700 0 0 {name=MSG1N l=4u w=1u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 2730 0 1 {name=l157 lab=PDG1N}
 C {lab_pin.sym} 1240 2700 0 0 {name=l158 lab=PB}
 C {lab_pin.sym} 1280 2670 0 1 {name=l159 lab=VDD}
 C {lab_pin.sym} 1280 2700 0 1 {name=l160 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 2880 0 0 {name=MSSG1N l=0.6u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 2880 0 0 {name=MSSG1N l=0.6u w=1.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 2910 0 1 {name=l161 lab=OUTN}
 C {lab_pin.sym} 1240 2880 0 0 {name=l162 lab=GBG1}
 C {lab_pin.sym} 1280 2850 0 1 {name=l163 lab=PDG1N}
 C {lab_pin.sym} 1280 2880 0 1 {name=l164 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 3060 0 0 {name=MBSG1N l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 3060 0 0 {name=MBSG1N l=0.6u w=0.9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 3030 0 1 {name=l165 lab=OUTN}
 C {lab_pin.sym} 1240 3060 0 0 {name=l166 lab=GBG1}
 C {lab_pin.sym} 1280 3090 0 1 {name=l167 lab=BSG1N}
 C {lab_pin.sym} 1280 3060 0 1 {name=l168 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 3060 0 0 {name=MBCG1N l=1u w=13u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 3060 0 0 {name=MBCG1N l=1u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 3030 0 1 {name=l169 lab=BSG1N}
 C {lab_pin.sym} 1660 3060 0 0 {name=l170 lab=IB}
 C {lab_pin.sym} 1700 3090 0 1 {name=l171 lab=BDG1N}
 C {lab_pin.sym} 1700 3060 0 1 {name=l172 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 3240 0 0 {name=MBG1N l=4u w=2u ng=1 m=26 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 3240 0 0 {name=MBG1N l=8u w=2u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 3210 0 1 {name=l173 lab=BDG1N}
 C {lab_pin.sym} 1240 3240 0 0 {name=l174 lab=NB}
 C {lab_pin.sym} 1280 3270 0 1 {name=l175 lab=VSS}
 C {lab_pin.sym} 1280 3240 0 1 {name=l176 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 3600 0 0 {name=MSG0P l=4u w=1u ng=1 m=13 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3600 0 0 {name=MSG0P l=4u w=1u ng=1 m=16 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3630 0 1 {name=l177 lab=PDG0P}
 C {lab_pin.sym} -20 3600 0 0 {name=l178 lab=PB}
 C {lab_pin.sym} 20 3570 0 1 {name=l179 lab=VDD}
 C {lab_pin.sym} 20 3600 0 1 {name=l180 lab=VDD}
-T {6.5 uA source} 110 3580 0 0 0.20 0.20 {}
+T {16 uA source} 110 3580 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 3780 0 0 {name=MSSG0P l=0.6u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3810 0 1 {name=l181 lab=OUTP}
 C {lab_pin.sym} -20 3780 0 0 {name=l182 lab=GBG0}
@@ -282,19 +282,19 @@ C {lab_pin.sym} -20 3960 0 0 {name=l186 lab=GBG0}
 C {lab_pin.sym} 20 3990 0 1 {name=l187 lab=BSG0P}
 C {lab_pin.sym} 20 3960 0 1 {name=l188 lab=VSS}
 T {switch, on while low} 110 3940 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 3960 0 0 {name=MBCG0P l=1u w=6.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 3960 0 0 {name=MBCG0P l=1u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 3930 0 1 {name=l189 lab=BSG0P}
 C {lab_pin.sym} 400 3960 0 0 {name=l190 lab=IB}
 C {lab_pin.sym} 440 3990 0 1 {name=l191 lab=BDG0P}
 C {lab_pin.sym} 440 3960 0 1 {name=l192 lab=VSS}
 T {cascode, holds the bleed at the diode Vds} 530 3940 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 4140 0 0 {name=MBG0P l=4u w=2u ng=1 m=13 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 4140 0 0 {name=MBG0P l=8u w=2u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 4110 0 1 {name=l193 lab=BDG0P}
 C {lab_pin.sym} -20 4140 0 0 {name=l194 lab=NB}
 C {lab_pin.sym} 20 4170 0 1 {name=l195 lab=VSS}
 C {lab_pin.sym} 20 4140 0 1 {name=l196 lab=VSS}
-T {6.5 uA bleed} 110 4120 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 3600 0 0 {name=MSG0N l=4u w=1u ng=1 m=13 model=sg13_hv_pmos spiceprefix=X}
+T {16 uA bleed} 110 4120 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 3600 0 0 {name=MSG0N l=4u w=1u ng=1 m=16 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 3630 0 1 {name=l197 lab=PDG0N}
 C {lab_pin.sym} 1240 3600 0 0 {name=l198 lab=PB}
 C {lab_pin.sym} 1280 3570 0 1 {name=l199 lab=VDD}
@@ -309,12 +309,12 @@ C {lab_pin.sym} 1280 3930 0 1 {name=l205 lab=OUTN}
 C {lab_pin.sym} 1240 3960 0 0 {name=l206 lab=GBG0}
 C {lab_pin.sym} 1280 3990 0 1 {name=l207 lab=BSG0N}
 C {lab_pin.sym} 1280 3960 0 1 {name=l208 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 3960 0 0 {name=MBCG0N l=1u w=6.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 3960 0 0 {name=MBCG0N l=1u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 3930 0 1 {name=l209 lab=BSG0N}
 C {lab_pin.sym} 1660 3960 0 0 {name=l210 lab=IB}
 C {lab_pin.sym} 1700 3990 0 1 {name=l211 lab=BDG0N}
 C {lab_pin.sym} 1700 3960 0 1 {name=l212 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 4140 0 0 {name=MBG0N l=4u w=2u ng=1 m=13 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 4140 0 0 {name=MBG0N l=8u w=2u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 4110 0 1 {name=l213 lab=BDG0N}
 C {lab_pin.sym} 1240 4140 0 0 {name=l214 lab=NB}
 C {lab_pin.sym} 1280 4170 0 1 {name=l215 lab=VSS}
@@ -426,25 +426,25 @@ C {lab_pin.sym} -20 6120 0 0 {name=l290 lab=IB}
 C {lab_pin.sym} 20 6150 0 1 {name=l291 lab=NB}
 C {lab_pin.sym} 20 6120 0 1 {name=l292 lab=VSS}
 T {cascode bias, same density as the cascodes} 110 6100 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 6300 0 0 {name=MBD l=4u w=2u ng=1 m=20 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 6300 0 0 {name=MBD l=8u w=2u ng=1 m=5 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 6270 0 1 {name=l293 lab=NB}
 C {lab_pin.sym} -20 6300 0 0 {name=l294 lab=NB}
 C {lab_pin.sym} 20 6330 0 1 {name=l295 lab=VSS}
 C {lab_pin.sym} 20 6300 0 1 {name=l296 lab=VSS}
-T {10 uA, long L for matching} 110 6280 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 6120 0 0 {name=MFC l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {10 uA; L of 8u, so the tails hold their share as the supply moves their drains} 110 6280 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 6120 0 0 {name=MFC l=1u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 6090 0 1 {name=l297 lab=PB}
 C {lab_pin.sym} 820 6120 0 0 {name=l298 lab=IB}
 C {lab_pin.sym} 860 6150 0 1 {name=l299 lab=FD}
 C {lab_pin.sym} 860 6120 0 1 {name=l300 lab=VSS}
 T {cascode} 950 6100 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 6300 0 0 {name=MFD l=4u w=2u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 6300 0 0 {name=MFD l=8u w=2u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 6270 0 1 {name=l301 lab=FD}
 C {lab_pin.sym} 820 6300 0 0 {name=l302 lab=NB}
 C {lab_pin.sym} 860 6330 0 1 {name=l303 lab=VSS}
 C {lab_pin.sym} 860 6300 0 1 {name=l304 lab=VSS}
-T {feeds the pmos reference} 950 6280 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 6120 0 0 {name=MPD l=4u w=1u ng=1 m=10 model=sg13_hv_pmos spiceprefix=X}
+T {feeds the pmos reference, 6 uA} 950 6280 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 6120 0 0 {name=MPD l=4u w=1u ng=1 m=6 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 6150 0 1 {name=l305 lab=PB}
 C {lab_pin.sym} 1660 6120 0 0 {name=l306 lab=PB}
 C {lab_pin.sym} 1700 6090 0 1 {name=l307 lab=VDD}
@@ -455,7 +455,7 @@ C {lab_pin.sym} 20 6510 0 1 {name=l309 lab=RAIL}
 C {lab_pin.sym} -20 6480 0 0 {name=l310 lab=PB}
 C {lab_pin.sym} 20 6450 0 1 {name=l311 lab=VDD}
 C {lab_pin.sym} 20 6480 0 1 {name=l312 lab=VDD}
-T {0.5 uA} 110 6460 0 0 0.20 0.20 {}
+T {1 uA} 110 6460 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 6480 0 0 {name=MRD l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 6450 0 1 {name=l313 lab=RAIL}
 C {lab_pin.sym} 820 6480 0 0 {name=l314 lab=RAIL}
