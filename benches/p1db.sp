@@ -17,7 +17,7 @@ set num_threads=1
 set appendwrite
 set wr_singlescale
 option method=gear
-foreach amp 2m 6m 10m 14m 18m 22m 26m 32m 40m 50m
+foreach amp 2m 6m 10m 12m 14m 16m 18m 22m 26m 32m 40m 50m 64m 80m 100m
   alterparam code = 31
   alterparam amp = $amp
   reset

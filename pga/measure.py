@@ -236,6 +236,49 @@ def tone_amplitude(time, signal, freq, cycles):
     return float(np.hypot(sine, cosine)), float(offset)
 
 
+def harmonic_dbc(time, signal, freq, cycles, harmonic=3):
+    """Level of one harmonic against the fundamental, over the last whole periods."""
+    if isinstance(harmonic, bool) or not isinstance(harmonic, (int, np.integer)) or harmonic < 2:
+        raise MeasureError(f"harmonic must be a whole number of 2 or more, not {harmonic!r}")
+    (fundamental, overtone), _ = _tone_fit(time, signal, freq, cycles, (1, harmonic))
+    if fundamental == 0:
+        raise MeasureError("the signal holds no fundamental")
+    if overtone == 0:
+        raise MeasureError(f"harmonic {harmonic} is exactly zero, so it has no level in dB")
+    return float(20 * np.log10(overtone / fundamental))
+
+
+def _tone_fit(time, signal, freq, cycles, harmonics):
+    times, values = _waveform(time, signal)
+    frequency = _scalar(freq, "freq")
+    if frequency <= 0:
+        raise MeasureError("freq must be positive")
+    if isinstance(cycles, bool) or not isinstance(cycles, (int, np.integer)) or cycles < 1:
+        raise MeasureError(f"cycles must be a positive whole number, not {cycles!r}")
+
+    window = cycles / frequency
+    start = times[-1] - window
+    if start < times[0]:
+        raise MeasureError(f"the record is shorter than {cycles} periods")
+    inside = np.count_nonzero(times >= start)
+    highest = max(harmonics)
+    if inside < 4 * cycles * highest:
+        raise MeasureError(f"only {inside} samples in the last {cycles} periods")
+
+    # Midpoints of a uniform grid, so the sines and cosines are orthogonal over the window.
+    count = max(64 * cycles * highest, 4 * inside)
+    grid = start + (np.arange(count) + 0.5) * window / count
+    resampled = np.interp(grid, times, values)
+    phase = 2 * np.pi * frequency * grid
+    columns = []
+    for order in harmonics:
+        columns += [np.sin(order * phase), np.cos(order * phase)]
+    basis = np.column_stack(columns + [np.ones(count)])
+    solution, *_ = np.linalg.lstsq(basis, resampled, rcond=None)
+    amplitudes = tuple(float(np.hypot(solution[2 * n], solution[2 * n + 1])) for n in range(len(harmonics)))
+    return amplitudes, float(solution[-1])
+
+
 def compression_point(amplitude_in, amplitude_out, drop_db=1.0):
     inputs = _real(amplitude_in, "amplitude_in", minimum_length=2)
     outputs = _real(amplitude_out, "amplitude_out", minimum_length=2)
@@ -256,6 +299,62 @@ def compression_point(amplitude_in, amplitude_out, drop_db=1.0):
     low = high - 1
     fraction = (-drop - relative[low]) / (relative[high] - relative[low])
     return float(outputs[low] + fraction * (outputs[high] - outputs[low]))
+
+
+def gain_expansion(amplitude_in, amplitude_out, drop_db=1.0, up_to=None):
+    """Largest gain above the small-signal gain, over the amplitudes short of compression.
+
+    With up_to, only outputs up to that amplitude count, and the gain at exactly that
+    output is interpolated on a log amplitude scale. A curve that compresses short of
+    up_to counts up to its compression.
+    """
+    _, outputs, relative, drop = _gain_curve(amplitude_in, amplitude_out, drop_db)
+    fallen = np.nonzero(relative <= -drop)[0]
+    end = fallen[0] if fallen.size else relative.size
+    if up_to is None:
+        return float(np.max(relative[:end]))
+
+    level = _scalar(up_to, "up_to")
+    if not outputs[0] <= level:
+        raise MeasureError(f"up_to {level:g} lies under the smallest output {outputs[0]:g}")
+    above = np.nonzero(outputs[:end] >= level)[0]
+    if above.size == 0:
+        return float(np.max(relative[:end]))
+    high = above[0]
+    if high == 0:
+        return float(relative[0])
+    low = high - 1
+    fraction = np.log(level / outputs[low]) / np.log(outputs[high] / outputs[low])
+    edge = relative[low] + fraction * (relative[high] - relative[low])
+    return float(max(np.max(relative[:high]), edge))
+
+
+def _gain_curve(amplitude_in, amplitude_out, drop_db):
+    inputs = _real(amplitude_in, "amplitude_in", minimum_length=2)
+    outputs = _real(amplitude_out, "amplitude_out", minimum_length=2)
+    _same_length(inputs, outputs, ("amplitude_in", "amplitude_out"))
+    drop = _scalar(drop_db, "drop_db")
+    if drop <= 0:
+        raise MeasureError("drop_db must be positive")
+    if np.any(inputs <= 0) or np.any(outputs <= 0):
+        raise MeasureError("amplitudes must be positive")
+    _increasing(inputs, "amplitude_in")
+    gain_db = 20 * np.log10(outputs / inputs)
+    return inputs, outputs, gain_db - gain_db[0], drop
+
+
+def at_amplitude(amplitudes, values, amplitude):
+    """A figure read at one amplitude, interpolated on a log amplitude scale."""
+    levels = _real(amplitudes, "amplitudes", minimum_length=2)
+    figures = _real(values, "values", minimum_length=2)
+    _same_length(levels, figures, ("amplitudes", "values"))
+    target = _scalar(amplitude, "amplitude")
+    if np.any(levels <= 0) or target <= 0:
+        raise MeasureError("amplitudes must be positive")
+    _increasing(levels, "amplitudes")
+    if not levels[0] <= target <= levels[-1]:
+        raise MeasureError(f"amplitude {target:g} lies outside {levels[0]:g} to {levels[-1]:g}")
+    return float(np.interp(np.log(target), np.log(levels), figures))
 
 
 def settled_mean(time, signal, start):

@@ -9,7 +9,8 @@ from pga import measure
 from pga.measure import MeasureError
 
 CODES = 32
-P1DB_STEPS = 10
+P1DB_STEPS = 15
+P1DB_LEVEL_V = 0.5
 
 
 # READING
@@ -79,16 +80,26 @@ def stability(folder):
 
 
 def p1db(folder):
-    inputs, outputs, means = [], [], []
+    inputs, outputs, means, distortion = [], [], [], []
     for time, (vout, vin) in sweeps(folder / "p1db_runs.txt", 2, P1DB_STEPS, complex_values=False):
         amplitude_out, mean_out = measure.tone_amplitude(time, vout, 10e6, 8)
         amplitude_in, _ = measure.tone_amplitude(time, vin, 10e6, 8)
         inputs.append(amplitude_in)
         outputs.append(amplitude_out)
         means.append(mean_out)
+        distortion.append(measure.harmonic_dbc(time, vout, 10e6, 8, harmonic=3))
     shifts = [mean - means[0] for mean in means]
+
+    # HD3 is read on the rising part of the output curve, short of any clipped step
+    # whose output no longer grows.
+    rising = 1
+    while rising < len(outputs) and outputs[rising] > outputs[rising - 1]:
+        rising += 1
     return {
         "op1db_v": measure.compression_point(inputs, outputs, drop_db=1.0),
+        "gain_expansion_db": measure.gain_expansion(inputs, outputs, drop_db=1.0),
+        "gain_expansion_half_volt_db": measure.gain_expansion(inputs, outputs, drop_db=1.0, up_to=P1DB_LEVEL_V),
+        "hd3_dbc": measure.at_amplitude(outputs[:rising], distortion[:rising], P1DB_LEVEL_V),
         "offset_shift_v": measure.worst(shifts),
     }
 

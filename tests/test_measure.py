@@ -6,8 +6,11 @@ import pytest
 from pga.measure import (
     MeasureError,
     bandwidth,
+    at_amplitude,
     compression_point,
+    gain_expansion,
     gain_steps,
+    harmonic_dbc,
     highpass_corner,
     peaking_db,
     phase_margin,
@@ -381,6 +384,192 @@ def test_compression_point_garbled(case):
         drop = -1.0
     with pytest.raises(MeasureError):
         compression_point(inputs, outputs, drop)
+
+
+# HARMONICS
+
+def test_harmonic_dbc_of_a_pure_cubic():
+    # y = x - a x^3 with x = A sin: the fundamental is A - 3 a A^3 / 4 and the third harmonic a A^3 / 4.
+    time = uneven_time(2e-6, 8000)
+    amplitude, cubic = 0.5, 0.2
+    x = amplitude * np.sin(2 * np.pi * 10e6 * time + 0.3)
+    expected = 20 * np.log10((cubic * amplitude ** 3 / 4) / (amplitude - 3 * cubic * amplitude ** 3 / 4))
+    assert expected == pytest.approx(-37.73, abs=0.01)
+    assert harmonic_dbc(time, x - cubic * x ** 3 + 1.1, 10e6, 8) == pytest.approx(expected, abs=0.02)
+
+
+def test_harmonic_dbc_ignores_other_harmonics_and_the_start():
+    time = uneven_time(2e-6, 8000)
+    phase = 2 * np.pi * 5e6 * time
+    signal = 0.4 * np.sin(phase) + 0.004 * np.cos(3 * phase) + 0.1 * np.sin(2 * phase) + 0.05 * np.sin(5 * phase)
+    signal += 2.0 * np.exp(-time / 50e-9)
+    assert harmonic_dbc(time, signal, 5e6, 4) == pytest.approx(-40.0, abs=0.02)
+    assert harmonic_dbc(time, signal, 5e6, 4, harmonic=2) == pytest.approx(-12.04, abs=0.02)
+
+
+@pytest.mark.parametrize("case", ["missing", "nan", "short", "coarse", "silent", "first", "fraction", "flag"])
+def test_harmonic_dbc_garbled(case):
+    time = np.linspace(0, 1e-6, 4001)
+    signal = np.sin(2 * np.pi * 10e6 * time) + 0.01 * np.sin(6 * np.pi * 10e6 * time)
+    cycles, harmonic = 4, 3
+    if case == "missing":
+        signal = None
+    elif case == "nan":
+        signal[-10] = np.nan
+    elif case == "short":
+        cycles = 20
+    elif case == "coarse":
+        time = np.linspace(0, 1e-6, 101)
+        signal = np.sin(2 * np.pi * 10e6 * time)
+    elif case == "silent":
+        signal = np.zeros_like(time)
+    elif case == "first":
+        harmonic = 1
+    elif case == "fraction":
+        harmonic = 2.5
+    elif case == "flag":
+        harmonic = True
+    with pytest.raises(MeasureError):
+        harmonic_dbc(time, signal, 10e6, cycles, harmonic)
+
+
+# GAIN EXPANSION
+
+def outputs_for(inputs, relative_db):
+    return np.asarray(inputs) * 10 ** (np.asarray(relative_db) / 20)
+
+
+def test_gain_expansion_of_an_expanding_then_limiting_curve():
+    # Gain 1 + x^2 - x^4 / 4 peaks at x^2 = 2 with twice the small-signal gain, and falls 1 dB near x = 2.03.
+    inputs = np.linspace(0.01, 3.0, 3000)
+    outputs = inputs * (1 + inputs ** 2 - inputs ** 4 / 4)
+    outputs = np.where(outputs > 0, outputs, 1e-9)
+    assert gain_expansion(inputs, outputs) == pytest.approx(20 * np.log10(2), abs=1e-3)
+    assert compression_point(inputs, outputs) == pytest.approx(2.026 * 10 ** (-1 / 20), rel=2e-3)
+
+
+def test_gain_expansion_ignores_the_gain_after_compression():
+    inputs = np.array([0.1, 0.2, 0.3, 0.4])
+    assert gain_expansion(inputs, outputs_for(inputs, [0.0, 0.5, -1.5, 2.0])) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("relative", [[0.0, 0.4, 0.1, 0.9, -2.0], [0.0, 0.9, 0.1, 0.4, -2.0]])
+def test_gain_expansion_takes_the_largest_in_both_orders(relative):
+    inputs = np.array([0.1, 0.2, 0.3, 0.4, 0.5])
+    assert gain_expansion(inputs, outputs_for(inputs, relative)) == pytest.approx(0.9)
+
+
+def test_gain_expansion_of_a_compressing_curve_is_zero():
+    inputs = np.array([0.1, 0.2, 0.3, 0.4])
+    assert gain_expansion(inputs, outputs_for(inputs, [0.0, -0.3, -0.8, -1.5])) == pytest.approx(0.0)
+
+
+def test_gain_expansion_without_compression_takes_every_amplitude():
+    inputs = np.array([0.1, 0.2, 0.3])
+    assert gain_expansion(inputs, outputs_for(inputs, [0.0, 0.3, 0.5])) == pytest.approx(0.5)
+
+
+def test_gain_expansion_is_relative_to_the_smallest_input():
+    inputs = np.array([0.1, 0.2, 0.3])
+    assert gain_expansion(inputs, 3.0 * outputs_for(inputs, [0.0, 0.7, -2.0])) == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("case", ["missing", "length", "nan", "zero", "order", "drop", "text"])
+def test_gain_expansion_garbled(case):
+    inputs = np.linspace(0.1, 1.0, 10)
+    outputs = np.tanh(inputs * 3)
+    drop = 1.0
+    if case == "missing":
+        outputs = None
+    elif case == "length":
+        outputs = outputs[:-1]
+    elif case == "nan":
+        outputs[4] = np.nan
+    elif case == "zero":
+        outputs[0] = 0.0
+    elif case == "order":
+        inputs = inputs[::-1]
+    elif case == "drop":
+        drop = 0.0
+    elif case == "text":
+        outputs = ["0.1"] * 9 + ["clipped"]
+    with pytest.raises(MeasureError):
+        gain_expansion(inputs, outputs, drop)
+
+
+def test_gain_expansion_up_to_an_output_level():
+    # Relative gains 0, 0.2, 0.6, 1.4 dB at outputs 0.1, 0.2, 0.4 and 0.8 V: at 0.5 V, a third
+    # of a doubling past 0.4 V on a log scale, the gain is 0.6 + 0.8 log2(1.25) dB.
+    inputs = np.array([0.1, 0.2, 0.4, 0.8]) / 10 ** (np.array([0.0, 0.2, 0.6, 1.4]) / 20)
+    outputs = np.array([0.1, 0.2, 0.4, 0.8])
+    expected = 0.6 + 0.8 * np.log2(1.25)
+    assert gain_expansion(inputs, outputs, up_to=0.5) == pytest.approx(expected, abs=1e-9)
+    assert gain_expansion(inputs, outputs) == pytest.approx(1.4, abs=1e-9)
+
+
+@pytest.mark.parametrize("relative", [[0.0, 0.9, 0.1, 0.4, 3.0], [0.0, 0.4, 0.1, 0.9, 3.0]])
+def test_gain_expansion_up_to_takes_the_largest_in_both_orders(relative):
+    # The fifth step lies beyond 0.5 V, so its 3 dB must not count.
+    inputs = np.array([0.01, 0.02, 0.03, 0.04, 0.2])
+    outputs = outputs_for(inputs, relative) * 10
+    assert outputs[3] < 0.5 < outputs[4]
+    edge = relative[3] + np.log(0.5 / outputs[3]) / np.log(outputs[4] / outputs[3]) * (relative[4] - relative[3])
+    assert gain_expansion(inputs, outputs, up_to=0.5) == pytest.approx(max(0.9, edge), abs=1e-9)
+
+
+def test_gain_expansion_up_to_a_level_past_compression():
+    inputs = np.array([0.1, 0.2, 0.3, 0.4])
+    outputs = outputs_for(inputs, [0.0, 0.4, -1.5, -3.0])
+    assert outputs[-1] < 0.5
+    assert gain_expansion(inputs, outputs, up_to=0.5) == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("level", [0.01, "half", None])
+def test_gain_expansion_up_to_garbled(level):
+    inputs = np.array([0.1, 0.2, 0.3, 0.4])
+    outputs = outputs_for(inputs, [0.0, 0.4, 0.5, 0.6])
+    if level is None:
+        outputs = outputs[:-1]
+        level = 0.3
+    with pytest.raises(MeasureError):
+        gain_expansion(inputs, outputs, up_to=level)
+
+
+# LEVEL AT AN AMPLITUDE
+
+def test_at_amplitude_of_a_cubic_distortion_curve():
+    # HD3 of a cubic grows 40 dB per decade, so a log amplitude scale reads it exactly between
+    # points; a linear scale would read 0.87 dB low at 0.5 between 0.4 and 0.8.
+    amplitudes = np.array([0.1, 0.2, 0.4, 0.8])
+    hd3 = 20 * np.log10(0.2 * amplitudes ** 2 / 4)
+    expected = 20 * np.log10(0.2 * 0.5 ** 2 / 4)
+    assert at_amplitude(amplitudes, hd3, 0.5) == pytest.approx(expected, abs=1e-9)
+    assert at_amplitude(amplitudes, hd3, 0.1) == pytest.approx(hd3[0], abs=1e-9)
+
+
+@pytest.mark.parametrize("case", ["missing", "length", "nan", "order", "zero", "below", "above", "target"])
+def test_at_amplitude_garbled(case):
+    amplitudes = np.array([0.1, 0.2, 0.4, 0.8])
+    values = np.array([-60.0, -48.0, -36.0, -24.0])
+    target = 0.5
+    if case == "missing":
+        values = None
+    elif case == "length":
+        values = values[:-1]
+    elif case == "nan":
+        values[2] = np.nan
+    elif case == "order":
+        amplitudes = np.array([0.1, 0.4, 0.2, 0.8])
+    elif case == "zero":
+        amplitudes = np.array([0.0, 0.2, 0.4, 0.8])
+    elif case == "below":
+        target = 0.05
+    elif case == "above":
+        target = 0.9
+    elif case == "target":
+        target = "half"
+    with pytest.raises(MeasureError):
+        at_amplitude(amplitudes, values, target)
 
 
 # SETTLING
