@@ -6,8 +6,8 @@ PGA output 1 dB compression at 10 MHz, code 31
 * Input tone amplitude (peak differential) is stepped by the control loop
 .param amp=1m
 vdd vdd 0 {vdd}
-vsp sp 0 dc 0.9 sin(0.9 {amp/2} 10e6 0 0 0)
-vsn sn 0 dc 0.9 sin(0.9 {amp/2} 10e6 0 0 180)
+vsp sp 0 dc {vicm} sin({vicm} {amp/2} 10e6 0 0 0)
+vsn sn 0 dc {vicm} sin({vicm} {amp/2} 10e6 0 0 180)
 xdut vdd 0 inp inn outp outn g4 g3 g2 g1 g0 ibias pga
 
 * Each step runs 4 us, almost two time constants of the offset loop at code 31,
@@ -17,7 +17,7 @@ set num_threads=1
 set appendwrite
 set wr_singlescale
 option method=gear
-foreach amp 2m 6m 10m 12m 14m 16m 18m 22m 26m 32m 40m 50m 64m 80m 100m
+foreach amp 2m 6m 10m 12m 14m 16m 18m 22m 26m 32m 40m 50m 64m 80m
   alterparam code = 31
   alterparam amp = $amp
   reset

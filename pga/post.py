@@ -9,7 +9,7 @@ from pga import measure
 from pga.measure import MeasureError
 
 CODES = 32
-P1DB_STEPS = 15
+P1DB_STEPS = 14
 P1DB_LEVEL_V = 0.5
 
 

@@ -157,7 +157,7 @@ def test_stability_refuses_a_single_offset(tmp_path):
 
 # P1DB
 
-P1DB_INPUTS = [2e-3, 6e-3, 10e-3, 12e-3, 14e-3, 16e-3, 18e-3, 22e-3, 26e-3, 32e-3, 40e-3, 50e-3, 64e-3, 80e-3, 100e-3]
+P1DB_INPUTS = [2e-3, 6e-3, 10e-3, 12e-3, 14e-3, 16e-3, 18e-3, 22e-3, 26e-3, 32e-3, 40e-3, 50e-3, 64e-3, 80e-3]
 
 
 def p1db_record(path, inputs, gains_db, hd3_dbc, offsets=None):
@@ -174,13 +174,13 @@ def test_p1db_reads_expansion_compression_and_hd3(tmp_path):
     # The gain rises 0.3 dB by 0.5 V output (between the fifth and sixth steps), peaks 1.2 dB
     # up at the eighth and falls 1 dB under its small-signal value halfway between the
     # eleventh and twelfth.
-    relative = np.array([0.0, 0.05, 0.1, 0.2, 0.25, 0.35, 0.6, 1.2, 0.8, 0.0, -0.6, -1.4, -2.5, -4.0, -6.0])
+    relative = np.array([0.0, 0.05, 0.1, 0.2, 0.25, 0.35, 0.6, 1.2, 0.8, 0.0, -0.6, -1.4, -2.5, -4.0])
     inputs = np.array(P1DB_INPUTS)
     outputs = inputs * 10 ** ((30 + relative) / 20)
     assert outputs[4] < 0.5 < outputs[5]
     half_volt = 0.25 + np.log(0.5 / outputs[4]) / np.log(outputs[5] / outputs[4]) * 0.1
     hd3 = 40 * np.log10(outputs / 0.5) - 40
-    shifts = np.linspace(0, -3e-3, 15)
+    shifts = np.linspace(0, -3e-3, 14)
     p1db_record(tmp_path / "p1db_runs.txt", inputs, 30 + relative, hd3, shifts)
     figures = post.p1db(tmp_path)
     assert figures["gain_expansion_db"] == pytest.approx(1.2, abs=0.01)
@@ -194,7 +194,7 @@ def test_p1db_reads_hd3_short_of_a_clipped_step(tmp_path):
     # The output stops growing after the eighth step; 0.5 V still lies on the rising part.
     inputs = np.array(P1DB_INPUTS)
     outputs = np.minimum(inputs * 10 ** (30 / 20), 0.6)
-    outputs[8:] = 0.6 - 1e-3 * np.arange(1, 8)
+    outputs[8:] = 0.6 - 1e-3 * np.arange(1, 7)
     hd3 = np.where(outputs < 0.55, 40 * np.log10(outputs / 0.5) - 45, -10.0)
     p1db_record(tmp_path / "p1db_runs.txt", inputs, 20 * np.log10(outputs / inputs), hd3)
     figures = post.p1db(tmp_path)
@@ -204,15 +204,15 @@ def test_p1db_reads_hd3_short_of_a_clipped_step(tmp_path):
 
 def test_p1db_refuses_an_output_short_of_half_a_volt(tmp_path):
     inputs = np.array(P1DB_INPUTS)
-    relative = np.linspace(0, -12, 15)
-    p1db_record(tmp_path / "p1db_runs.txt", inputs, 20 + relative, np.full(15, -50.0))
+    relative = np.linspace(0, -12, 14)
+    p1db_record(tmp_path / "p1db_runs.txt", inputs, 20 + relative, np.full(14, -50.0))
     with pytest.raises(MeasureError):
         post.p1db(tmp_path)
 
 
 def test_p1db_refuses_a_missing_step(tmp_path):
     inputs = np.array(P1DB_INPUTS[:-1])
-    p1db_record(tmp_path / "p1db_runs.txt", inputs, 30 - np.linspace(0, 3, 14), np.full(14, -50.0))
+    p1db_record(tmp_path / "p1db_runs.txt", inputs, 30 - np.linspace(0, 3, 13), np.full(13, -50.0))
     with pytest.raises(MeasureError):
         post.p1db(tmp_path)
 
