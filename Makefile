@@ -34,8 +34,9 @@ build/layout/pga_fine.gds: layout/pga_fine.tcl
 extracted: build/extracted/pga_fine.merged.spice
 
 build/extracted/pga_fine.merged.spice: build/layout/pga_fine.gds $(NETLISTS) layout/parallel.py
-	signoff extract signoff/pga_fine.toml pga_fine
-	python3 layout/parallel.py build/extracted/pga_fine.spice $@
+	signoff extract signoff/pga_fine.toml pga_fine -D fine_netlist= --to build/magic
+	@mkdir -p $(@D)
+	python3 layout/parallel.py build/magic/pga_fine.spice $@
 
 layout-png: build/layout/pga_fine.gds
 	$(or $(PYTHON_EXE),python3) layout/png.py $< doc/pga_fine_layout.png
