@@ -119,7 +119,10 @@ def record(title, command, out_folder, status):
         f"## {title}",
         "",
         f"Made by `{command}` at revision {revision or 'unknown'}, which exited with status {status}. "
-        "Figures are from the netlists that signoff simulated (the table's last column says which).",
+        + ("Every cell is simulated from its schematic. " if "--schematic" in command else
+           "The fine stage is simulated from its extracted layout and every other cell from its schematic, "
+           "so signoff's table says 'on the schematic'. ")
+        + "Testbench figures are listed after the rows.",
         "",
     ]
     if table.is_file():
