@@ -7,7 +7,6 @@ PGA settling after gain code steps, with 20 mV differential input offset
 .param ramp=2u
 .param edge=1n
 .param t1=60u t2=110u t3=160u t4=210u t5=260u t6=310u t7=360u
-.param stop=410u
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vsp sp 0 {vicm + 10m}
 vsn sn 0 {vicm - 10m}
@@ -33,7 +32,7 @@ option method=gear
 save outp outn g4 g3 g2 g1 g0
 + @n.xdut.xcore.xg16.xmtf.nsg13_hv_nmos[ids] @n.xdut.xcore.xg8.xmtf.nsg13_hv_nmos[ids]
 + @n.xdut.xcore.xfine.xmtf.nsg13_hv_nmos[ids]
-tran 10n {stop} uic
+tran 10n 410u uic
 let vout = v(outp) - v(outn)
 let tail16 = @n.xdut.xcore.xg16.xmtf.nsg13_hv_nmos[ids]
 let tail8 = @n.xdut.xcore.xg8.xmtf.nsg13_hv_nmos[ids]

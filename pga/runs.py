@@ -111,7 +111,7 @@ def steps(folder):
 def tone(folder):
     outputs, means = [], []
     for time, (vout, _vin) in sweeps(folder / "tone_runs.txt", 2, TONE_STEPS, complex_values=False):
-        amplitude, mean = measure.tone_amplitude(time, vout, 1e6, 5)
+        amplitude, mean = measure.tone_amplitude(time, vout, 1e6, 4)
         outputs.append(amplitude)
         means.append(mean)
     figures = {}
