@@ -3,10 +3,13 @@ Design review
 
 The plan of the PGA was reviewed before any design work by reviewers who had no
 part in it and who worked concrete cases through it by hand. A second reading
-of the plan added two cases on the offset loop (rows 12 and 13). Each row below
+of the plan added two cases on the offset loop (rows 12 and 13), a review of
+the first cut's netlists and waveforms added rows 14 to 17, and the change to
+the offset loop's power-up was reviewed in the same way before it was built
+(rows 18 to 20). Each row below
 gives the failing case, its severity, the fix that is in the design, and the
-testbench or run that shows it. A test marked *later* does not exist yet and is
-listed in ``signoff/pending``.
+testbench or run that shows it. The runs named ``make ...`` are too long for CI
+and are recorded, failures included, in ``doc/runs/``.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +28,8 @@ listed in ``signoff/pending``.
        2.5 uS that integrates on a cap_cmim C_I, so the corner is set by Gm
        and C_I.
      - ``hp`` at four corners (rows hp_corner and peaking), ``gain`` at 1 MHz.
-       The run at fast_cold is *later* (crossing runs).
+       ``make crossings`` runs ``stability`` and ``gain`` at fast_cold and the
+       other crossings (``doc/runs/crossings.md``).
    * - 2
      - With a gain of 10 ahead of the low-pass, the OTA clips on any output
        tone above about 26 mV and the loop rectifies it into an output offset
@@ -34,7 +38,8 @@ listed in ``signoff/pending``.
      - The degenerated input stays linear over 0.5 V, and C_I keeps the OTA
        output ripple small.
      - ``p1db`` prints the mean output shift (offset_shift_v) beside op1db_v
-       at 10 MHz. The 1 MHz tone sweep is *later*.
+       at 10 MHz, and ``make tone`` the mean output shift under a 1 MHz tone
+       of 0.05 to 0.5 V at slow_cold and fast_hot (``doc/runs/tone.md``).
    * - 3
      - The input units' output conductance pulls code 31 about 1 dB low while
        every step still passes.
@@ -53,7 +58,10 @@ listed in ``signoff/pending``.
      - No rhigh over about 1 Mohm stands as one instance; long ones are drawn
        as ten or more series pieces. Peaking is measured against the 10 MHz
        gain.
-     - ``hp`` row peaking. The 10 against 20 piece comparison is *later*.
+     - ``hp`` row peaking. After the start-up change no rhigh over 1 Mohm is
+       left (the longest is 560 um, about 390 kohm). ``make rhigh`` runs
+       ``hp`` and ``stability`` with each rhigh of 100 um or more in one, 10
+       and 20 pieces at four corners (``doc/runs/rhigh.md``).
    * - 5
      - Sources matched to 0.5% of their own current move the gain16 load
        current by 3.2% and the 15-to-16 step by 0.38 dB at 3 sigma.
@@ -69,10 +77,10 @@ listed in ``signoff/pending``.
      - The followers' fixed part biases them at once and only the trim part
        waits for the loop. The function testbench starts its tone once the
        loop has settled.
-     - ``function`` prints follower_start_s. At code 0 it is 429 us at
-       slow_cold, because the P trim starts off and the code-0 loop is slow,
-       so the 50 us aim is missed and listed as pending. The testbench runs
-       140 s of CPU at each corner.
+     - ``function`` prints follower_start_s from power-up at codes 0 and 31
+       (rows 17 and 19 give the start-up change that brought it under
+       50 us). The testbench runs about 100 s of CPU at each corner on the
+       schematic.
    * - 7
      - Breaking only the OTA output leaves the GN path closed and measures
        the wrong loop gain; with swapped OTA inputs that inner loop latches.
@@ -87,28 +95,37 @@ listed in ``signoff/pending``.
        positive and real within 20 deg; otherwise -180 is printed. The offset
        figure comes from a transient.
      - The phase-margin tests (one-pole, two-pole, inverted loop) in
-       ``tests/test_measure.py``. The planted OTA swap is *later*.
+       ``tests/test_measure.py``. The planted fault ``ota_inputs_swapped``
+       fails loop_phase_margin at every corner.
    * - 9
      - Switching tail gates onto a shared bias line dips it about 0.4 V and
        collapses a stage's bias for about 0.4 us at each code change.
      - moderate
      - Every tail, source and bleed keeps its gate on its bias line, and
        units are switched by series switches in their drains.
-     - ``function`` switches code 0 to 31 with 1 ns edges. The settling print
-       of each step is *later*.
+     - ``function`` switches code 0 to 31 with 1 ns edges. ``make steps``
+       prints the settling to 1 mV and each stage's least tail current for the
+       steps 15 to 16, 16 to 15, 7 to 8, 0 to 31 and 31 to 0 at slow_cold and
+       fast_hot (``doc/runs/steps.md``).
    * - 10
      - 3.63 V across hv gate oxide on off load gates, inverters and switches.
      - moderate
      - Off load gates go to a local rail near 1 V, and devices with more
        than 2.5 V across the gate use L of 0.6 um or more.
-     - The run at 3.63 V with the kit's safe-operating-area check is *later*.
+     - ``make soa`` runs the whole chain at 3.63 V (fast_hot and fast_cold)
+       with the kit's check on, from power-up at codes 31 and 0 with a 0.5 V
+       tone, and lists every device past a rating (``doc/runs/soa.md``).
+       Past the 3.0 V gate-to-channel rating are the gain-pin inverters and
+       the switches that they drive, as the datasheet states. The model cards
+       also rate gate to bulk at 3.0 V and drain and source to bulk at 1.6 V,
+       which every device whose gate or drain sits near VDD passes.
    * - 11
      - The output follower at 0.3 V of overdrive has 1.65 mS and a 127 MHz
        pole, not 250 MHz.
      - moderate
      - The output follower has 3 mS or more at 0.2 V of overdrive or less.
-     - ``bandwidth`` at four corners. The run with the fine stage extracted
-       is *later*.
+     - ``bandwidth`` at four corners, with the fine stage extracted in every
+       whole-chain testbench.
    * - 12
      - The GN branch, which C_I does not integrate, closes a loop gain near 1
        at code 31 and moves the corner near 650 kHz.
@@ -128,3 +145,67 @@ listed in ``signoff/pending``.
        testbench applies +20 mV and -20 mV to every sample and reports the
        larger residual.
      - ``offset`` at four corners, 30 samples.
+   * - 14
+     - At code 31 and 10 MHz the fine stage's loads cut off under signal: the
+       chain's gain rose from 29.5 dB at 0.06 V to 32.9 dB at 0.62 V peak
+       differential output, with HD3 near -33 dBc at 0.31 V.
+     - serious
+     - The fine stage is rebuilt from half units whose loads (0.5/2.6 um) run
+       near 0.85 V of overdrive at tt, so the gain stays within 1 dB of its
+       small-signal value up to 0.5 V at every corner.
+     - ``p1db`` prints gain_expansion_half_volt_db, gain_expansion_db and
+       hd3_dbc beside op1db_v at four corners.
+   * - 15
+     - Code 0 sat at -1.24 to -1.76 dB, so the IP gave about -1.4 to 29.7 dB
+       and not 0 to 31 dB.
+     - moderate
+     - Code 0 is aimed at 0 dB within 0.5 dB at every corner (a design
+       target), through the stages' beta.
+     - ``gain`` prints gain_code00_db at four corners.
+   * - 16
+     - The 15-to-16 step spread from 0.95 dB at slow_cold to 1.24 dB at
+       fast_hot, because gain16's range and the sum of gain8's and fine's
+       ranges tracked differently.
+     - serious
+     - gain16's range is made to track the other two stages.
+     - ``gain`` at four corners, and ``make spread``: the gain mismatch rows
+       and the offset row at every corner, and gain, bandwidth and offset at
+       0.6 and 1.2 V of input common mode at slow_cold and fast_hot
+       (``doc/runs/spread.md``).
+   * - 17
+     - From power-up at code 0 the followers took 349 us (tt) and 429 us
+       (slow_cold) to reach 90% of their current: the P trim started off
+       behind a dead zone and the code-0 loop corner was near 2 kHz.
+     - serious
+     - C_I and the GP capacitor are returned to GN, which starts at the
+       natural level, so both trims start balanced. The trims are resized to
+       28 um2 of gate, so their own gate capacitance moves GP little.
+     - ``function`` prints follower_start_code0_s and follower_start_code31_s
+       at four corners, and ``make crossings`` at the crossings.
+   * - 18
+     - With C_I returned to GN, the OTA's current flows into GN, which reaches
+       both trims. Once a 20 mV input offset is corrected the two trims differ
+       in gain, so the path is no longer common mode: peaking reached 1.1 to
+       1.3 dB at +20 mV and 6 to 9 dB at +40 mV, and the corner 190 kHz at
+       -40 mV (review's own decks).
+     - serious
+     - GN is held low-impedance up to about 1 MHz: 40 pF on GN, 26 kohm from a
+       replica of 24 mirror diodes at 25 uA.
+     - ``hp`` and ``stability`` apply +20 mV and -20 mV of input offset in
+       every run and report the worse.
+   * - 19
+     - The trims start balanced, but at code 0 the P trim must still move the
+       whole correction at the code-0 loop rate: 56 us at slow_cold with wcs
+       passives for +20 mV, against the 50 us aim.
+     - moderate
+     - While G4 is low the OTA runs three times the tail current with a third
+       of the degeneration, so its Gm is three times higher and its linear
+       range stays near 0.5 V.
+     - ``function`` at four corners and at the crossings, and with a 200 us
+       supply ramp at slow_cold.
+   * - 20
+     - The initial GP - GN error is larger than the plan's 10 mV, because the
+       OTA drains INT while its mirror starts.
+     - minor
+     - None beyond row 19's faster loop, which absorbs it.
+     - ``function`` prints trim_drive_start_v, GP - GN 1 us after the ramp.
