@@ -115,8 +115,9 @@ def tone(folder):
         outputs.append(amplitude)
         means.append(mean)
     figures = {}
-    for amplitude, mean in zip(outputs, means):
-        figures[f"shift_at_{amplitude * 1e3:.0f}mv_v"] = mean - means[0]
+    for step, (amplitude, mean) in enumerate(zip(outputs, means), start=1):
+        figures[f"tone{step}_output_v"] = amplitude
+        figures[f"tone{step}_shift_v"] = mean - means[0]
     figures["tone_output_max_v"] = max(outputs)
     figures["tone_shift_v"] = measure.worst([mean - means[0] for mean in means])
     return figures

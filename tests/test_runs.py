@@ -114,7 +114,8 @@ def test_tone_shift_against_the_smallest_tone(tmp_path):
     figures = runs.tone(tmp_path)
     assert figures["tone_shift_v"] == pytest.approx(-0.004, abs=1e-5)
     assert figures["tone_output_max_v"] == pytest.approx(0.5, rel=1e-3)
-    assert figures["shift_at_350mv_v"] == pytest.approx(0.002, abs=1e-5)
+    assert figures["tone4_shift_v"] == pytest.approx(0.002, abs=1e-5)
+    assert figures["tone4_output_v"] == pytest.approx(0.35, rel=1e-3)
 
 
 def test_tone_refuses_a_missing_step(tmp_path):
