@@ -14,29 +14,41 @@ The gain stages use the pseudo-exponential binary-weighted technique. Each stage
 
 ## Results
 
-All figures are from the schematic netlists (no layout is extracted yet) and come from `signoff run signoff/pga.toml` as `make check` runs it, at the corners tt (3.3 V, 27 C), slow_cold (ss, 2.97 V, -40 C), slow_hot (ss, 2.97 V, 85 C) and fast_hot (ff, 3.63 V, 85 C). Mismatch rows use 20 (gain) or 30 (offset) fixed-seed samples.
+The figures come from `signoff run signoff/pga.toml` as `make check` runs it in a clean clone, at the corners tt (3.3 V, 27 C), slow_cold (ss, 2.97 V, -40 C), slow_hot (ss, 2.97 V, 85 C) and fast_hot (ff, 3.63 V, 85 C). The fine stage is simulated from its extracted layout (Magic, capacitance only) and every other cell from its schematic. Mismatch rows use 20 (gain) or 30 (offset) fixed-seed samples.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| Smallest gain step (dB) | 0.5 min | 0.976 | 0.947 | 0.973 | 0.970 | met |
-| Largest gain step (dB) | 1.5 max | 1.113 | 1.087 | 1.037 | 1.235 | met |
-| Code gain error (dB) | within 1 | -0.10 to 0.06 | -0.04 to 0.09 | -0.02 to 0.11 | -0.20 to 0.07 | met |
-| Steps under mismatch, 3 sigma (dB) | 0.5 to 1.5 | 0.936 to 1.316 | | | | met |
-| Gain error under mismatch, 3 sigma (dB) | within 1 | -0.20 to 0.32 | | | | met |
-| Bandwidth at code 31 (MHz) | 60 min | 128.8 | 153.2 | 119.7 | 114.3 | met on the schematic; the fine stage is not drawn yet |
-| Residual output offset, 3 sigma (mV) | within 20 | 9.0 | 13.3 | 9.3 | 6.4 | met |
-| High-pass corner, worst code (kHz) | 200 max | 68.0 | 45.7 | 54.2 | 100.7 | met |
-| Peaking above the 10 MHz gain (dB) | 1 max | 0.25 | 0.14 | 0.23 | 0.40 | met |
-| Offset-loop phase margin (deg) | 45 min | 87.4 | 88.6 | 87.7 | 85.3 | met |
-| Input-referred noise at 10 MHz (nV/rtHz) | 15 max | 9.11 | 7.87 | 10.64 | 10.20 | met |
-| Supply current at code 31 (mA) | 4 max | 2.00 | | | | met (typical only) |
-| Output 1 dB compression (V peak diff.) | 0.5 min, stretch | 1.04 | 0.83 | 1.10 | 1.22 | met |
-| Whole-chain transient gain, code 31 over 0 (dB) | 30 to 32 | 31.19 | 31.66 | 31.27 | 31.11 | met |
+| Smallest gain step (dB) | 0.5 min | 0.978 | 0.836 | 0.972 | 0.963 | met |
+| Largest gain step (dB) | 1.5 max | 1.047 | 1.055 | 1.131 | 1.162 | met |
+| Code gain error (dB) | within 1 | -0.05 to 0.06 | -0.04 to 0.13 | -0.11 to 0.06 | -0.15 to 0.06 | met |
+| Steps under mismatch, 3 sigma (dB) | 0.5 to 1.5 | 0.921 to 1.185 | | | | met |
+| Gain error under mismatch, 3 sigma (dB) | within 1 | -0.14 to 0.29 | | | | met |
+| Bandwidth at code 31 (MHz) | 60 min | 98.9 | 123.3 | 93.6 | 80.2 | met, fine stage extracted |
+| Residual output offset, 3 sigma (mV) | within 20 | 8.9 | 12.2 | 8.9 | 6.5 | met |
+| High-pass corner, worst code (kHz) | 200 max | 92.4 | 61.3 | 69.0 | 135.7 | met |
+| Peaking above the 10 MHz gain (dB) | 1 max | 0.29 | 0.18 | 0.32 | 0.47 | met |
+| Offset-loop phase margin (deg) | 45 min | 85.3 | 86.5 | 85.9 | 83.3 | met |
+| Input-referred noise at 10 MHz (nV/rtHz) | 15 max | 9.10 | 7.86 | 10.64 | 10.17 | met |
+| Supply current at code 31 (mA) | 4 max | 2.42 | | | | met (typical only) |
+| Output 1 dB compression (V peak diff.) | 0.5 min, stretch | 1.90 | 1.56 | 1.97 | 2.12 | met |
+| Whole-chain transient gain, code 31 over 0 (dB) | 30 to 32 | 31.06 | 31.15 | 30.99 | 31.00 | met |
+| Fine stage alone, worst step error (dB) | 0.5 max | 0.026 | 0.030 | 0.040 | 0.041 | met, extracted (`signoff/pga_fine.toml`) |
 | Model against transistors (dB) | 0.2 max | | | | | open, no model yet |
 
-The code gain error of the gain row spans every code at each corner. The absolute gain at code 0 is -1.35 dB at tt (a design target of 0 dB, not a row).
+The hp and stability testbenches apply +20 mV and -20 mV of input offset and report the worse, and the offset testbench applies both signs to every sample. The code gain error spans every code at each corner.
 
-Open items are listed in `signoff/pending`. Among them, the offset loop's power-up at code 0 is slow: the followers reach 90% of their current after 349 us at tt and 429 us at slow_cold (function testbench), against a 50 us aim, because the P trim starts off and the loop corner at code 0 is near 2 kHz. The gain expands by up to 3 dB before the output clips near 1 V peak differential (p1db testbench, tt).
+Other figures of the same run, from the testbenches' own prints:
+
+| Figure | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| Gain at code 0 (dB), aimed at 0 | -0.39 | -0.85 | -0.79 | -0.31 |
+| Gain above small signal up to 0.5 V peak diff. out, 10 MHz, code 31 (dB) | 0.22 | 0.45 | 0.00 | 0.02 |
+| HD3 at 0.5 V peak diff. out, 10 MHz, code 31 (dBc) | -39.9 | -34.0 | -47.0 | -46.1 |
+| Followers within 10% of final current after power-up, code 0 / 31 (us) | 17.0 / 3.4 | 26.0 / 5.7 | 18.7 / 4.2 | 11.0 / 1.9 |
+
+The drawn fine stage passes the kit's KLayout DRC with no error and netgen's LVS, and covers 54,686 um2 (`signoff run signoff/pga_fine.toml`). Runs too long for CI are recorded in `doc/runs/`: the crossings of the ranges (fast_cold, fast_hot at 2.97 V, slow_cold at 3.63 V and the passives skewed against the transistors), mismatch at every corner and the input common-mode range, the kit's rating check at 3.63 V, code-step settling, the 1 MHz tone and the offset OTA's rhigh in pieces. Each names the command and revision that made it.
+
+Open items are listed in `signoff/pending`. Among them, the 15-to-16 step spreads from 0.84 dB at slow_cold to 1.16 dB at fast_hot, and code 0 sits 0.3 to 0.85 dB below the 0 dB aim. The gain expands by up to 3 dB above 0.5 V peak differential before it compresses (p1db testbench).
 
 ## Ports
 
@@ -48,14 +60,14 @@ Open items are listed in `signoff/pending`. Among them, the offset loop's power-
 | G4, G3, G2, G1, G0 | input | static gain code, 3.3 V CMOS levels; code = 16 G4 + 8 G3 + 4 G2 + 2 G1 + G0 dB above code 0 |
 | IBIAS | input | 10 uA bias current into the pin (an NMOS diode to VSS) |
 
-The leaf cells are xschem schematics in `xschem/`. The top level (`spice/pga.spice`) is a hand-written SPICE subcircuit that instantiates them with estimated wire loads, and the testbenches in `benches/` are plain ngspice decks that include it.
+The leaf cells are xschem schematics in `xschem/`, and the fine stage is also drawn in Magic by `layout/pga_fine.tcl` (picture in `doc/pga_fine_layout.png`). The top level (`spice/pga.spice`) is a hand-written SPICE subcircuit that instantiates them with estimated wire loads, and the testbenches in `benches/` are plain ngspice decks that include it.
 
 | Cell | Ports |
 |---|---|
 | pga (top) | VDD VSS INP INN OUTP OUTN G4 G3 G2 G1 G0 IBIAS |
 | pga_bias | VDD VSS IBIAS IB_IN IB_DCOC IB_G16 IB_G8 IB_FINE IB_OUT |
 | pga_input_buffer | VDD VSS INP INN OUTP OUTN GP GN IB |
-| pga_dcoc | VDD VSS SENSEP SENSEN GP GN IB |
+| pga_dcoc | VDD VSS SENSEP SENSEN GP GN G4 IB |
 | pga_gain16, pga_gain8 | VDD VSS INP INN OUTP OUTN G IB |
 | pga_fine | VDD VSS INP INN OUTP OUTN G2 G1 G0 IB |
 | pga_output_buffer | VDD VSS INP INN OUTP OUTN IB |
@@ -64,15 +76,19 @@ The leaf cells are xschem schematics in `xschem/`. The top level (`spice/pga.spi
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the schematics into `build/xschem/`, then runs the typical-corner whole-chain testbenches and prints the gain of all 32 codes, the bandwidth, the noise and the supply current |
-| `make check` | the test command: netlists, the unit tests of the measurement code, then `signoff run signoff/pga.toml` |
+| `make` | netlists the schematics into `build/xschem/`, draws and extracts the fine stage, then runs the typical-corner whole-chain testbenches and prints the gain of all 32 codes, the bandwidth, the noise and the supply current |
+| `make check` | the test command: netlists, layout and extraction, the unit tests of the measurement code, then `signoff run` on `signoff/pga.toml` and `signoff/pga_fine.toml` |
+| `make layout`, `make extracted` | the fine stage's GDS in `build/layout/`, and Magic's netlist with its parallel units merged (`layout/parallel.py`) in `build/extracted/` |
+| `make layout-png` | redraws `doc/pga_fine_layout.png` from the GDS |
 | `make blocks` | the block testbenches in `benches/blocks/` at the typical corner |
+| `make spread`, `crossings`, `soa`, `steps`, `tone`, `rhigh` | the recorded runs outside CI, each written into `doc/runs/` (`JOBS=N` sets the cores) |
 
 `.ci/run` installs what the project uses and runs `make check` in a clean clone.
 
-The project needs these tools: ngspice 45, xschem, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest (from `requirements.txt`), and `signoff`, the sign-off command. `signoff run` holds every figure to the specification's limits at the typical, slow and fast corners, and its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints. That list holds every row not met yet and every part of the specification not built yet.
+The project needs these tools: ngspice 45, xschem, Magic, netgen, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest (from `requirements.txt`), and `signoff`, the sign-off command. `signoff run` holds every figure to the specification's limits at the typical, slow and fast corners, and its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints. That list holds every row not met yet and every part of the specification not built yet.
 
 ## Documents
 
 - `doc/design_review.rst`: the review of the plan, its failing cases and the tests that cover them.
 - `doc/design_notes.md`: design failures met, with cause and fix.
+- `doc/runs/`: the recorded runs, generated by the make targets above.
