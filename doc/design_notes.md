@@ -10,6 +10,9 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Sources 3 to 5% and bleeds 1.5 to 3% high.** Their drains sit near 2 V while the IB diode sits at 0.7 V, and drain-voltage sensitivity did the rest, so gain16's high-state load current was 3 to 6% low. IB now ends in a two-diode stack whose upper diode biases cascodes on the PMOS reference feeder and on the bleeds.
 - **The 15-to-16 step moves by about 0.15 dB over corners.** gain8's and fine's ranges move together with the corner (lowest at fast_hot), so their errors add on that step. It stays inside the limits. Cascoded input units would remove it if the margin is needed later.
 - **gain16's high-state gain spreads 0.042 dB (1 sigma) over 20 samples.** That is about 1% of the load current, twice the node-error budget. The likely cause is the small PMOS reference feeder (320 um2 at 20 uA in gain16, 5 uA feeders in gain8 and fine). The gain mismatch rows still pass at tt (gain bench, 20 samples). About four times the feeder and PMOS diode area is the planned fix.
+- **Fine-stage loads cut off under signal.** At code 31 the fine stage's loads carry two thirds of the input current, so at 10 MHz one side's loads ran out of current and the diode cut off: the chain's gain rose 3.4 dB by 0.62 V peak differential and HD3 reached -33 dBc at 0.31 V (p1db testbench, tt). The stage is now built of half units (input 1.2/1 um, load 0.5/2.6 um, 8 uA each), and the long loads run near 0.85 V of overdrive at tt and 0.73 V at slow_cold. The gain now stays within 0.45 dB of its small-signal value up to 0.5 V at every corner (p1db testbench, fine stage extracted). Inputs and loads no longer share one L: the long loads give the overdrive at a moderate current, and the short inputs keep gain8's output pole high.
+- **Fine-stage tails drifted against its sources.** The tail drains move with the supply, and at L = 4 um the tail currents drifted 2 to 3% against the sources and bleeds over the corners, which moved the stage's range. Tails and bleeds are now one unit of 2/8 um at 2 uA, which cuts the drain sensitivity by three and needs a quarter of the devices per microamp.
+- **The offset loop lifts the 1 MHz gain of codes 0 to 15.** With the offset OTA's Gm tripled while G4 is low, codes 0 to 15 gain 0.01 to 0.13 dB more at 1 MHz than at 10 MHz, so the 15-to-16 step fell to 0.84 dB at slow_cold (gain testbench, fine stage extracted). gain16's range does not yet track gain8's and fine's, and the step spreads from 0.84 to 1.16 dB over the corners. It is listed as open.
 
 ## Offset loop and bias
 
