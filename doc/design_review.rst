@@ -115,10 +115,12 @@ and are recorded, failures included, in ``doc/runs/``.
      - ``make soa`` runs the whole chain at 3.63 V (fast_hot and fast_cold)
        with the kit's check on, from power-up at codes 31 and 0 with a 0.5 V
        tone, and lists every device past a rating (``doc/runs/soa.md``).
-       Past the 3.0 V gate-to-channel rating are the gain-pin inverters and
-       the switches that they drive, as the datasheet states. The model cards
-       also rate gate to bulk at 3.0 V and drain and source to bulk at 1.6 V,
-       which every device whose gate or drain sits near VDD passes.
+       Past the 3.0 V gate-to-drain or gate-to-source rating are the gain-pin
+       inverters of every stage and of the offset OTA (3.63 V), and the fine
+       stage's off load units (3.07 V at fast_hot), whose local rail sits at
+       0.56 V there. That last case is open in ``signoff/pending``. The model
+       cards also rate gate to bulk at 3.0 V and drain and source to bulk at
+       1.6 V, which most devices near VDD exceed; the record lists them.
    * - 11
      - The output follower at 0.3 V of overdrive has 1.65 mS and a 127 MHz
        pole, not 250 MHz.
