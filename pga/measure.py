@@ -211,29 +211,8 @@ def gain_steps(gains_db):
 # TRANSIENT
 
 def tone_amplitude(time, signal, freq, cycles):
-    times, values = _waveform(time, signal)
-    frequency = _scalar(freq, "freq")
-    if frequency <= 0:
-        raise MeasureError("freq must be positive")
-    if isinstance(cycles, bool) or not isinstance(cycles, (int, np.integer)) or cycles < 1:
-        raise MeasureError(f"cycles must be a positive whole number, not {cycles!r}")
-
-    window = cycles / frequency
-    start = times[-1] - window
-    if start < times[0]:
-        raise MeasureError(f"the record is shorter than {cycles} periods")
-    inside = np.count_nonzero(times >= start)
-    if inside < 4 * cycles:
-        raise MeasureError(f"only {inside} samples in the last {cycles} periods")
-
-    # Midpoints of a uniform grid, so the sine and cosine are orthogonal over the window.
-    count = max(64 * cycles, 4 * inside)
-    grid = start + (np.arange(count) + 0.5) * window / count
-    resampled = np.interp(grid, times, values)
-    phase = 2 * np.pi * frequency * grid
-    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones(count)])
-    (sine, cosine, offset), *_ = np.linalg.lstsq(basis, resampled, rcond=None)
-    return float(np.hypot(sine, cosine)), float(offset)
+    (amplitude,), offset = _tone_fit(time, signal, freq, cycles, (1,))
+    return amplitude, offset
 
 
 def harmonic_dbc(time, signal, freq, cycles, harmonic=3):

@@ -225,22 +225,27 @@ BENCHES = {
 }
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: python3 -m pga.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+def run(argv, benches, program):
+    """Print the figures of the bench that argv names, read from $SIGNOFF_DIR."""
+    if len(argv) != 2 or argv[1] not in benches:
+        print(f"usage: python3 -m pga.{program} {{{'|'.join(benches)}}}", file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        figures = BENCHES[argv[1]](folder)
+        figures = benches[argv[1]](folder)
     except MeasureError as error:
-        print(f"post {argv[1]}: {error}", file=sys.stderr)
+        print(f"{program} {argv[1]}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         if not math.isfinite(value):
-            print(f"post {argv[1]}: {name} is not a number", file=sys.stderr)
+            print(f"{program} {argv[1]}: {name} is not a number", file=sys.stderr)
             return 1
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv):
+    return run(argv, BENCHES, "post")
 
 
 if __name__ == "__main__":

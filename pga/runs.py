@@ -1,14 +1,10 @@
-import math
-import os
 import re
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from pga import measure
+from pga import measure, post
 from pga.measure import MeasureError
-from pga.post import sweeps
 
 STEP_BAND_V = 1e-3
 TONE_STEPS = 5
@@ -110,7 +106,7 @@ def steps(folder):
 
 def tone(folder):
     outputs, means = [], []
-    for time, (vout, _vin) in sweeps(folder / "tone_runs.txt", 2, TONE_STEPS, complex_values=False):
+    for time, (vout, _vin) in post.sweeps(folder / "tone_runs.txt", 2, TONE_STEPS, complex_values=False):
         amplitude, mean = measure.tone_amplitude(time, vout, 1e6, 4)
         outputs.append(amplitude)
         means.append(mean)
@@ -144,21 +140,7 @@ BENCHES = {"steps": steps, "tone": tone, "soa": soa}
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: python3 -m pga.runs {{{'|'.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = BENCHES[argv[1]](folder)
-    except MeasureError as error:
-        print(f"runs {argv[1]}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"runs {argv[1]}: {name} is not a number", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.run(argv, BENCHES, "runs")
 
 
 if __name__ == "__main__":
