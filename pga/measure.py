@@ -259,18 +259,7 @@ def _tone_fit(time, signal, freq, cycles, harmonics):
 
 
 def compression_point(amplitude_in, amplitude_out, drop_db=1.0):
-    inputs = _real(amplitude_in, "amplitude_in", minimum_length=2)
-    outputs = _real(amplitude_out, "amplitude_out", minimum_length=2)
-    _same_length(inputs, outputs, ("amplitude_in", "amplitude_out"))
-    drop = _scalar(drop_db, "drop_db")
-    if drop <= 0:
-        raise MeasureError("drop_db must be positive")
-    if np.any(inputs <= 0) or np.any(outputs <= 0):
-        raise MeasureError("amplitudes must be positive")
-    _increasing(inputs, "amplitude_in")
-
-    gain_db = 20 * np.log10(outputs / inputs)
-    relative = gain_db - gain_db[0]
+    _, outputs, relative, drop = _gain_curve(amplitude_in, amplitude_out, drop_db)
     fallen = np.nonzero(relative <= -drop)[0]
     if fallen.size == 0:
         raise MeasureError(f"gain stays within {drop:g} dB of its small-signal value")
