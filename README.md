@@ -48,6 +48,8 @@ Other figures of the same run, from the testbenches' own prints:
 
 The drawn fine stage passes the kit's KLayout DRC with no error and netgen's LVS, and covers 54,686 um2 (`signoff run signoff/pga_fine.toml`). Runs too long for CI are recorded in `doc/runs/`: the crossings of the ranges (fast_cold, fast_hot at 2.97 V, slow_cold at 3.63 V and the passives skewed against the transistors), mismatch at every corner and the input common-mode range, the kit's rating check at 3.63 V, code-step settling, the 1 MHz tone and the offset OTA's rhigh in pieces. Each names the command and revision that made it.
 
+Under mismatch at every corner and at 0.6 and 1.2 V of input common mode (`make spread`, fine stage extracted), every row is met, with the least margin on the smallest step at slow_cold and 1.2 V: 0.504 dB at 3 sigma against 0.5 dB.
+
 Open items are listed in `signoff/pending`. Among them, the 15-to-16 step spreads from 0.84 dB at slow_cold to 1.16 dB at fast_hot, and code 0 sits 0.3 to 0.85 dB below the 0 dB aim. The gain expands by up to 3 dB above 0.5 V peak differential before it compresses (p1db testbench).
 
 ## Ports
