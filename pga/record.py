@@ -10,7 +10,7 @@ from pga.measure import MeasureError
 
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s+=\s+(\S+)\s*$")
 SAMPLE = re.compile(r"^(?P<where>.+)_sample_(?P<number>\d+)$")
-LOGS = ("run.log", "post.log")
+LOGS = ("run.log", "post.log", "command.log")
 
 
 # READING
