@@ -22,5 +22,9 @@ let irn_v_rthz = inoise_spectrum
 let onoise_v_rthz = onoise_spectrum
 echo "irn_v_rthz = $&irn_v_rthz"
 echo "onoise_v_rthz = $&onoise_v_rthz"
+
+* spectrum for the datasheet
+noise v(outp,outn) vdiff dec 10 1e3 1e9
+wrdata noise_spectrum.txt inoise_spectrum
 .endc
 .end

@@ -176,6 +176,8 @@ foreach bits 1 0
   op
   let output_cm = (v(outp) + v(outn))/2
   echo "@@ output_cm.$bits $&output_cm"
+  let tail = v(xdut.csf)
+  echo "@@ tail.$bits $&tail"
 {prints}
 end
 
@@ -267,6 +269,8 @@ def parameters(folder, header, netlist, vicm=0.9):
                          LOADS[stage.cell]), header, netlist)
         result[stage.short] = {
             "input_cm_v": input_cm,
+            "tail_v": need(found, "tail.1", stage.short),
+            "output_cm_v": need(found, "output_cm.1", stage.short),
             "groups": stage_parameters(stage, found, inputs, loads),
             "noise_v_rthz": need(found, "noise", stage.short),
         }
