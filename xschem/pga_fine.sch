@@ -13,7 +13,7 @@ C {iopin.sym} -600 0 0 0 {name=p6 lab=OUTN}
 C {iopin.sym} -600 40 0 0 {name=p7 lab=G2}
 C {iopin.sym} -600 80 0 0 {name=p8 lab=G1}
 C {iopin.sym} -600 120 0 0 {name=p9 lab=G0}
-C {iopin.sym} -600 160 0 0 {name=p10 lab=IB}
+C {iopin.sym} -2280 530 0 1 {name=p10 lab=IB}
 T {INPUT PAIRS AND LOADS} -40 -80 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MIFP l=1u w=32.4u ng=27 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=OUTN}
@@ -419,46 +419,68 @@ C {lab_pin.sym} 1660 5760 0 0 {name=l286 lab=GTG0}
 C {lab_pin.sym} 1700 5790 0 1 {name=l287 lab=RAIL}
 C {lab_pin.sym} 1700 5760 0 1 {name=l288 lab=VSS}
 T {low end on the rail} 1790 5740 0 0 0.20 0.20 {}
-T {BIAS} -40 6040 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 6120 0 0 {name=MBC l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 6090 0 1 {name=l289 lab=IB}
-C {lab_pin.sym} -20 6120 0 0 {name=l290 lab=IB}
-C {lab_pin.sym} 20 6150 0 1 {name=l291 lab=NB}
-C {lab_pin.sym} 20 6120 0 1 {name=l292 lab=VSS}
-T {cascode bias, same density as the cascodes} 110 6100 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 6300 0 0 {name=MBD l=8u w=2u ng=1 m=5 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 6270 0 1 {name=l293 lab=NB}
-C {lab_pin.sym} -20 6300 0 0 {name=l294 lab=NB}
-C {lab_pin.sym} 20 6330 0 1 {name=l295 lab=VSS}
-C {lab_pin.sym} 20 6300 0 1 {name=l296 lab=VSS}
-T {10 uA; L of 8u, so the tails hold their share as the supply moves their drains} 110 6280 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 6120 0 0 {name=MFC l=1u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 6090 0 1 {name=l297 lab=PB}
-C {lab_pin.sym} 820 6120 0 0 {name=l298 lab=IB}
-C {lab_pin.sym} 860 6150 0 1 {name=l299 lab=FD}
-C {lab_pin.sym} 860 6120 0 1 {name=l300 lab=VSS}
-T {cascode} 950 6100 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 6300 0 0 {name=MFD l=8u w=2u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 6270 0 1 {name=l301 lab=FD}
-C {lab_pin.sym} 820 6300 0 0 {name=l302 lab=NB}
-C {lab_pin.sym} 860 6330 0 1 {name=l303 lab=VSS}
-C {lab_pin.sym} 860 6300 0 1 {name=l304 lab=VSS}
-T {feeds the pmos reference, 6 uA} 950 6280 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 6120 0 0 {name=MPD l=4u w=1u ng=1 m=6 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 6150 0 1 {name=l305 lab=PB}
-C {lab_pin.sym} 1660 6120 0 0 {name=l306 lab=PB}
-C {lab_pin.sym} 1700 6090 0 1 {name=l307 lab=VDD}
-C {lab_pin.sym} 1700 6120 0 1 {name=l308 lab=VDD}
-T {pmos reference diode} 1790 6100 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 6480 0 0 {name=MRS l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 6510 0 1 {name=l309 lab=RAIL}
-C {lab_pin.sym} -20 6480 0 0 {name=l310 lab=PB}
-C {lab_pin.sym} 20 6450 0 1 {name=l311 lab=VDD}
-C {lab_pin.sym} 20 6480 0 1 {name=l312 lab=VDD}
-T {1 uA} 110 6460 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 6480 0 0 {name=MRD l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 6450 0 1 {name=l313 lab=RAIL}
-C {lab_pin.sym} 820 6480 0 0 {name=l314 lab=RAIL}
-C {lab_pin.sym} 860 6510 0 1 {name=l315 lab=VSS}
-C {lab_pin.sym} 860 6480 0 1 {name=l316 lab=VSS}
-T {off-load rail near 1 V} 950 6460 0 0 0.20 0.20 {}
+T {BIAS} -2280 260 0 0 0.35 0.35 {}
+N -1760 340 -1400 340 {}
+C {lab_pin.sym} -1760 340 0 0 {name=l400 lab=VDD}
+N -2200 840 -1400 840 {}
+C {lab_pin.sym} -2200 840 0 0 {name=l401 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} -2160 600 0 0 {name=MBC l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -2140 600 0 1 {name=l402 lab=VSS}
+T {cascode bias, same density as the cascodes} -2070 580 0 0 0.20 0.20 {}
+N -2140 570 -2140 530 {}
+N -2180 600 -2200 600 {}
+N -2200 600 -2200 530 {}
+N -2200 530 -2140 530 {}
+N -2280 530 -2200 530 {}
+N -2140 530 -1800 530 {}
+N -1800 530 -1800 600 {}
+N -1800 600 -1760 600 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -2160 740 0 0 {name=MBD l=8u w=2u ng=1 m=5 model=sg13_hv_nmos spiceprefix=X}
+T {10 uA; L of 8u, so the tails hold their share as the supply moves their drains} -2230 720 0 1 0.20 0.20 {}
+N -2140 630 -2140 670 {}
+N -2140 670 -2140 710 {}
+N -2180 740 -2200 740 {}
+N -2200 740 -2200 670 {}
+N -2200 670 -2140 670 {}
+N -2140 670 -1820 670 {}
+C {lab_wire.sym} -1960 670 0 0 {name=l403 lab=NB}
+N -1820 670 -1820 740 {}
+N -1820 740 -1760 740 {}
+N -2140 740 -2140 770 {}
+N -2140 770 -2140 840 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1740 420 0 0 {name=MPD l=4u w=1u ng=1 m=6 model=sg13_hv_pmos spiceprefix=X}
+T {pmos reference diode} -1650 400 0 0 0.20 0.20 {}
+N -1720 390 -1720 340 {}
+N -1720 420 -1720 390 {}
+N -1760 420 -1780 420 {}
+N -1780 420 -1780 490 {}
+N -1780 490 -1720 490 {}
+N -1720 450 -1720 490 {}
+N -1720 490 -1720 570 {}
+N -1720 490 -1480 490 {}
+C {lab_wire.sym} -1560 490 0 0 {name=l404 lab=PB}
+N -1480 490 -1480 420 {}
+N -1480 420 -1440 420 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1740 600 0 0 {name=MFC l=1u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -1720 600 0 1 {name=l405 lab=VSS}
+T {cascode} -1650 580 0 0 0.20 0.20 {}
+N -1720 630 -1720 710 {}
+C {lab_wire.sym} -1720 680 0 0 {name=l406 lab=FD}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1740 740 0 0 {name=MFD l=8u w=2u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
+T {feeds the pmos reference, 6 uA} -1650 720 0 0 0.20 0.20 {}
+N -1720 740 -1720 770 {}
+N -1720 770 -1720 840 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1420 420 0 0 {name=MRS l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {1 uA} -1330 400 0 0 0.20 0.20 {}
+N -1400 390 -1400 340 {}
+N -1400 420 -1400 390 {}
+N -1400 450 -1400 680 {}
+C {lab_wire.sym} -1400 580 0 0 {name=l407 lab=RAIL}
+N -1400 680 -1400 710 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1420 740 0 0 {name=MRD l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {off-load rail near 1 V} -1330 720 0 0 0.20 0.20 {}
+N -1440 740 -1460 740 {}
+N -1460 740 -1460 680 {}
+N -1460 680 -1400 680 {}
+N -1400 740 -1400 770 {}
+N -1400 770 -1400 840 {}
