@@ -10,9 +10,9 @@ C {iopin.sym} -600 -120 0 0 {name=p3 lab=INP}
 C {iopin.sym} -600 -80 0 0 {name=p4 lab=INN}
 C {iopin.sym} -600 -40 0 0 {name=p5 lab=OUTP}
 C {iopin.sym} -600 0 0 0 {name=p6 lab=OUTN}
-C {iopin.sym} -600 40 0 0 {name=p7 lab=G2}
-C {iopin.sym} -600 80 0 0 {name=p8 lab=G1}
-C {iopin.sym} -600 120 0 0 {name=p9 lab=G0}
+C {iopin.sym} -2280 -550 0 1 {name=p7 lab=G2}
+C {iopin.sym} -2280 -230 0 1 {name=p8 lab=G1}
+C {iopin.sym} -2280 90 0 1 {name=p9 lab=G0}
 C {iopin.sym} -2280 530 0 1 {name=p10 lab=IB}
 T {INPUT PAIRS AND LOADS} -40 -80 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MIFP l=1u w=32.4u ng=27 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -319,106 +319,160 @@ C {lab_pin.sym} 1280 4110 0 1 {name=l213 lab=BDG0N}
 C {lab_pin.sym} 1240 4140 0 0 {name=l214 lab=NB}
 C {lab_pin.sym} 1280 4170 0 1 {name=l215 lab=VSS}
 C {lab_pin.sym} 1280 4140 0 1 {name=l216 lab=VSS}
-T {BIT LOGIC} -40 4420 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 4500 0 0 {name=MPG20 l=0.6u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 4530 0 1 {name=l217 lab=GBG2}
-C {lab_pin.sym} -20 4500 0 0 {name=l218 lab=G2}
-C {lab_pin.sym} 20 4470 0 1 {name=l219 lab=VDD}
-C {lab_pin.sym} 20 4500 0 1 {name=l220 lab=VDD}
-T {full supply on the gate} 110 4480 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 4680 0 0 {name=MNG20 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 4650 0 1 {name=l221 lab=GBG2}
-C {lab_pin.sym} -20 4680 0 0 {name=l222 lab=G2}
-C {lab_pin.sym} 20 4710 0 1 {name=l223 lab=VSS}
-C {lab_pin.sym} 20 4680 0 1 {name=l224 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 4500 0 0 {name=MPG21 l=0.6u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 4530 0 1 {name=l225 lab=GTG2}
-C {lab_pin.sym} 820 4500 0 0 {name=l226 lab=GBG2}
-C {lab_pin.sym} 860 4470 0 1 {name=l227 lab=VDD}
-C {lab_pin.sym} 860 4500 0 1 {name=l228 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 4680 0 0 {name=MNG21 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 4650 0 1 {name=l229 lab=GTG2}
-C {lab_pin.sym} 820 4680 0 0 {name=l230 lab=GBG2}
-C {lab_pin.sym} 860 4710 0 1 {name=l231 lab=VSS}
-C {lab_pin.sym} 860 4680 0 1 {name=l232 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 4500 0 0 {name=MPG22 l=0.6u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 4530 0 1 {name=l233 lab=LGG2}
-C {lab_pin.sym} 1660 4500 0 0 {name=l234 lab=GTG2}
-C {lab_pin.sym} 1700 4470 0 1 {name=l235 lab=VDD}
-C {lab_pin.sym} 1700 4500 0 1 {name=l236 lab=VDD}
-T {load gate high} 1790 4480 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 4680 0 0 {name=MNG22 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 4650 0 1 {name=l237 lab=LGG2}
-C {lab_pin.sym} 1660 4680 0 0 {name=l238 lab=GTG2}
-C {lab_pin.sym} 1700 4710 0 1 {name=l239 lab=RAIL}
-C {lab_pin.sym} 1700 4680 0 1 {name=l240 lab=VSS}
-T {low end on the rail} 1790 4660 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 5040 0 0 {name=MPG10 l=0.6u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 5070 0 1 {name=l241 lab=GBG1}
-C {lab_pin.sym} -20 5040 0 0 {name=l242 lab=G1}
-C {lab_pin.sym} 20 5010 0 1 {name=l243 lab=VDD}
-C {lab_pin.sym} 20 5040 0 1 {name=l244 lab=VDD}
-T {full supply on the gate} 110 5020 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 5220 0 0 {name=MNG10 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 5190 0 1 {name=l245 lab=GBG1}
-C {lab_pin.sym} -20 5220 0 0 {name=l246 lab=G1}
-C {lab_pin.sym} 20 5250 0 1 {name=l247 lab=VSS}
-C {lab_pin.sym} 20 5220 0 1 {name=l248 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 5040 0 0 {name=MPG11 l=0.6u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 5070 0 1 {name=l249 lab=GTG1}
-C {lab_pin.sym} 820 5040 0 0 {name=l250 lab=GBG1}
-C {lab_pin.sym} 860 5010 0 1 {name=l251 lab=VDD}
-C {lab_pin.sym} 860 5040 0 1 {name=l252 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 5220 0 0 {name=MNG11 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 5190 0 1 {name=l253 lab=GTG1}
-C {lab_pin.sym} 820 5220 0 0 {name=l254 lab=GBG1}
-C {lab_pin.sym} 860 5250 0 1 {name=l255 lab=VSS}
-C {lab_pin.sym} 860 5220 0 1 {name=l256 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 5040 0 0 {name=MPG12 l=0.6u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 5070 0 1 {name=l257 lab=LGG1}
-C {lab_pin.sym} 1660 5040 0 0 {name=l258 lab=GTG1}
-C {lab_pin.sym} 1700 5010 0 1 {name=l259 lab=VDD}
-C {lab_pin.sym} 1700 5040 0 1 {name=l260 lab=VDD}
-T {load gate high} 1790 5020 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 5220 0 0 {name=MNG12 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 5190 0 1 {name=l261 lab=LGG1}
-C {lab_pin.sym} 1660 5220 0 0 {name=l262 lab=GTG1}
-C {lab_pin.sym} 1700 5250 0 1 {name=l263 lab=RAIL}
-C {lab_pin.sym} 1700 5220 0 1 {name=l264 lab=VSS}
-T {low end on the rail} 1790 5200 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 5580 0 0 {name=MPG00 l=0.6u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 5610 0 1 {name=l265 lab=GBG0}
-C {lab_pin.sym} -20 5580 0 0 {name=l266 lab=G0}
-C {lab_pin.sym} 20 5550 0 1 {name=l267 lab=VDD}
-C {lab_pin.sym} 20 5580 0 1 {name=l268 lab=VDD}
-T {full supply on the gate} 110 5560 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 5760 0 0 {name=MNG00 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 5730 0 1 {name=l269 lab=GBG0}
-C {lab_pin.sym} -20 5760 0 0 {name=l270 lab=G0}
-C {lab_pin.sym} 20 5790 0 1 {name=l271 lab=VSS}
-C {lab_pin.sym} 20 5760 0 1 {name=l272 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 5580 0 0 {name=MPG01 l=0.6u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 5610 0 1 {name=l273 lab=GTG0}
-C {lab_pin.sym} 820 5580 0 0 {name=l274 lab=GBG0}
-C {lab_pin.sym} 860 5550 0 1 {name=l275 lab=VDD}
-C {lab_pin.sym} 860 5580 0 1 {name=l276 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 5760 0 0 {name=MNG01 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 5730 0 1 {name=l277 lab=GTG0}
-C {lab_pin.sym} 820 5760 0 0 {name=l278 lab=GBG0}
-C {lab_pin.sym} 860 5790 0 1 {name=l279 lab=VSS}
-C {lab_pin.sym} 860 5760 0 1 {name=l280 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 5580 0 0 {name=MPG02 l=0.6u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 5610 0 1 {name=l281 lab=LGG0}
-C {lab_pin.sym} 1660 5580 0 0 {name=l282 lab=GTG0}
-C {lab_pin.sym} 1700 5550 0 1 {name=l283 lab=VDD}
-C {lab_pin.sym} 1700 5580 0 1 {name=l284 lab=VDD}
-T {load gate high} 1790 5560 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 5760 0 0 {name=MNG02 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 5730 0 1 {name=l285 lab=LGG0}
-C {lab_pin.sym} 1660 5760 0 0 {name=l286 lab=GTG0}
-C {lab_pin.sym} 1700 5790 0 1 {name=l287 lab=RAIL}
-C {lab_pin.sym} 1700 5760 0 1 {name=l288 lab=VSS}
-T {low end on the rail} 1790 5740 0 0 0.20 0.20 {}
+T {BIT LOGIC} -2280 -780 0 0 0.35 0.35 {}
+N -2200 -680 -1540 -680 {}
+C {lab_pin.sym} -2200 -680 0 0 {name=l300 lab=VDD}
+N -2200 -420 -1840 -420 {}
+C {lab_pin.sym} -2200 -420 0 0 {name=l301 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} -2160 -620 0 0 {name=MPG20 l=0.6u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {full supply on the gate} -2070 -640 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -2160 -480 0 0 {name=MNG20 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N -2280 -550 -2200 -550 {}
+N -2140 -650 -2140 -680 {}
+N -2140 -620 -2140 -650 {}
+N -2140 -590 -2140 -550 {}
+N -2140 -550 -2140 -510 {}
+N -2180 -620 -2200 -620 {}
+N -2200 -620 -2200 -550 {}
+N -2200 -550 -2200 -480 {}
+N -2200 -480 -2180 -480 {}
+N -2140 -450 -2140 -420 {}
+N -2140 -480 -2140 -450 {}
+N -2140 -550 -1900 -550 {}
+C {lab_wire.sym} -2020 -550 0 0 {name=l302 lab=GBG2}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1860 -620 0 0 {name=MPG21 l=0.6u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1860 -480 0 0 {name=MNG21 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N -1840 -650 -1840 -680 {}
+N -1840 -620 -1840 -650 {}
+N -1840 -590 -1840 -550 {}
+N -1840 -550 -1840 -510 {}
+N -1880 -620 -1900 -620 {}
+N -1900 -620 -1900 -550 {}
+N -1900 -550 -1900 -480 {}
+N -1900 -480 -1880 -480 {}
+N -1840 -450 -1840 -420 {}
+N -1840 -480 -1840 -450 {}
+N -1840 -550 -1600 -550 {}
+C {lab_wire.sym} -1720 -550 0 0 {name=l303 lab=GTG2}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1560 -620 0 0 {name=MPG22 l=0.6u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {load gate high} -1470 -640 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1560 -480 0 0 {name=MNG22 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -1540 -480 0 1 {name=l304 lab=VSS}
+T {low end on the rail} -1470 -500 0 0 0.20 0.20 {}
+N -1540 -650 -1540 -680 {}
+N -1540 -620 -1540 -650 {}
+N -1540 -590 -1540 -550 {}
+N -1540 -550 -1540 -510 {}
+N -1580 -620 -1600 -620 {}
+N -1600 -620 -1600 -550 {}
+N -1600 -550 -1600 -480 {}
+N -1600 -480 -1580 -480 {}
+N -1540 -450 -1540 -420 {}
+C {lab_pin.sym} -1540 -420 0 1 {name=l305 lab=RAIL}
+N -1540 -550 -1460 -550 {}
+C {lab_pin.sym} -1460 -550 0 1 {name=l306 lab=LGG2}
+N -2200 -360 -1540 -360 {}
+C {lab_pin.sym} -2200 -360 0 0 {name=l310 lab=VDD}
+N -2200 -100 -1840 -100 {}
+C {lab_pin.sym} -2200 -100 0 0 {name=l311 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} -2160 -300 0 0 {name=MPG10 l=0.6u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {full supply on the gate} -2070 -320 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -2160 -160 0 0 {name=MNG10 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N -2280 -230 -2200 -230 {}
+N -2140 -330 -2140 -360 {}
+N -2140 -300 -2140 -330 {}
+N -2140 -270 -2140 -230 {}
+N -2140 -230 -2140 -190 {}
+N -2180 -300 -2200 -300 {}
+N -2200 -300 -2200 -230 {}
+N -2200 -230 -2200 -160 {}
+N -2200 -160 -2180 -160 {}
+N -2140 -130 -2140 -100 {}
+N -2140 -160 -2140 -130 {}
+N -2140 -230 -1900 -230 {}
+C {lab_wire.sym} -2020 -230 0 0 {name=l312 lab=GBG1}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1860 -300 0 0 {name=MPG11 l=0.6u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1860 -160 0 0 {name=MNG11 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N -1840 -330 -1840 -360 {}
+N -1840 -300 -1840 -330 {}
+N -1840 -270 -1840 -230 {}
+N -1840 -230 -1840 -190 {}
+N -1880 -300 -1900 -300 {}
+N -1900 -300 -1900 -230 {}
+N -1900 -230 -1900 -160 {}
+N -1900 -160 -1880 -160 {}
+N -1840 -130 -1840 -100 {}
+N -1840 -160 -1840 -130 {}
+N -1840 -230 -1600 -230 {}
+C {lab_wire.sym} -1720 -230 0 0 {name=l313 lab=GTG1}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1560 -300 0 0 {name=MPG12 l=0.6u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {load gate high} -1470 -320 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1560 -160 0 0 {name=MNG12 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -1540 -160 0 1 {name=l314 lab=VSS}
+T {low end on the rail} -1470 -180 0 0 0.20 0.20 {}
+N -1540 -330 -1540 -360 {}
+N -1540 -300 -1540 -330 {}
+N -1540 -270 -1540 -230 {}
+N -1540 -230 -1540 -190 {}
+N -1580 -300 -1600 -300 {}
+N -1600 -300 -1600 -230 {}
+N -1600 -230 -1600 -160 {}
+N -1600 -160 -1580 -160 {}
+N -1540 -130 -1540 -100 {}
+C {lab_pin.sym} -1540 -100 0 1 {name=l315 lab=RAIL}
+N -1540 -230 -1460 -230 {}
+C {lab_pin.sym} -1460 -230 0 1 {name=l316 lab=LGG1}
+N -2200 -40 -1540 -40 {}
+C {lab_pin.sym} -2200 -40 0 0 {name=l320 lab=VDD}
+N -2200 220 -1840 220 {}
+C {lab_pin.sym} -2200 220 0 0 {name=l321 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} -2160 20 0 0 {name=MPG00 l=0.6u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {full supply on the gate} -2070 0 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -2160 160 0 0 {name=MNG00 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N -2280 90 -2200 90 {}
+N -2140 -10 -2140 -40 {}
+N -2140 20 -2140 -10 {}
+N -2140 50 -2140 90 {}
+N -2140 90 -2140 130 {}
+N -2180 20 -2200 20 {}
+N -2200 20 -2200 90 {}
+N -2200 90 -2200 160 {}
+N -2200 160 -2180 160 {}
+N -2140 190 -2140 220 {}
+N -2140 160 -2140 190 {}
+N -2140 90 -1900 90 {}
+C {lab_wire.sym} -2020 90 0 0 {name=l322 lab=GBG0}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1860 20 0 0 {name=MPG01 l=0.6u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1860 160 0 0 {name=MNG01 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N -1840 -10 -1840 -40 {}
+N -1840 20 -1840 -10 {}
+N -1840 50 -1840 90 {}
+N -1840 90 -1840 130 {}
+N -1880 20 -1900 20 {}
+N -1900 20 -1900 90 {}
+N -1900 90 -1900 160 {}
+N -1900 160 -1880 160 {}
+N -1840 190 -1840 220 {}
+N -1840 160 -1840 190 {}
+N -1840 90 -1600 90 {}
+C {lab_wire.sym} -1720 90 0 0 {name=l323 lab=GTG0}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1560 20 0 0 {name=MPG02 l=0.6u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {load gate high} -1470 0 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1560 160 0 0 {name=MNG02 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -1540 160 0 1 {name=l324 lab=VSS}
+T {low end on the rail} -1470 140 0 0 0.20 0.20 {}
+N -1540 -10 -1540 -40 {}
+N -1540 20 -1540 -10 {}
+N -1540 50 -1540 90 {}
+N -1540 90 -1540 130 {}
+N -1580 20 -1600 20 {}
+N -1600 20 -1600 90 {}
+N -1600 90 -1600 160 {}
+N -1600 160 -1580 160 {}
+N -1540 190 -1540 220 {}
+C {lab_pin.sym} -1540 220 0 1 {name=l325 lab=RAIL}
+N -1540 90 -1460 90 {}
+C {lab_pin.sym} -1460 90 0 1 {name=l326 lab=LGG0}
 T {BIAS} -2280 260 0 0 0.35 0.35 {}
 N -1760 340 -1400 340 {}
 C {lab_pin.sym} -1760 340 0 0 {name=l400 lab=VDD}
