@@ -4,39 +4,49 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -600 -200 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -600 -160 0 0 {name=p2 lab=VSS}
-C {iopin.sym} -600 -120 0 0 {name=p3 lab=INP}
-C {iopin.sym} -600 -80 0 0 {name=p4 lab=INN}
-C {iopin.sym} -600 -40 0 0 {name=p5 lab=OUTP}
-C {iopin.sym} -600 0 0 0 {name=p6 lab=OUTN}
+C {iopin.sym} -1200 -700 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -1200 180 0 1 {name=p2 lab=VSS}
+C {iopin.sym} -1160 -240 0 1 {name=p3 lab=INP}
+C {iopin.sym} -700 -240 0 1 {name=p4 lab=INN}
+C {iopin.sym} 3340 -340 0 0 {name=p5 lab=OUTP}
+C {iopin.sym} 3340 -380 0 0 {name=p6 lab=OUTN}
 C {iopin.sym} -2280 -550 0 1 {name=p7 lab=G2}
 C {iopin.sym} -2280 -230 0 1 {name=p8 lab=G1}
 C {iopin.sym} -2280 90 0 1 {name=p9 lab=G0}
 C {iopin.sym} -2280 530 0 1 {name=p10 lab=IB}
-T {INPUT PAIRS AND LOADS} -40 -80 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MIFP l=1u w=32.4u ng=27 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=OUTN}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=INP}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=CSF}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {27 half units of 1.2u/1u at 8 uA} 110 -20 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 0 0 0 {name=MIFN l=1u w=32.4u ng=27 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 -30 0 1 {name=l5 lab=OUTP}
-C {lab_pin.sym} 820 0 0 0 {name=l6 lab=INN}
-C {lab_pin.sym} 860 30 0 1 {name=l7 lab=CSF}
-C {lab_pin.sym} 860 0 0 1 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 0 0 0 {name=MLFP l=2.6u w=13.5u ng=27 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 -30 0 1 {name=l9 lab=VDD}
-C {lab_pin.sym} 1240 0 0 0 {name=l10 lab=VDD}
-C {lab_pin.sym} 1280 30 0 1 {name=l11 lab=OUTP}
-C {lab_pin.sym} 1280 0 0 1 {name=l12 lab=VSS}
-T {27 half units, long L for 0.85 V of overdrive} 1370 -20 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 0 0 0 {name=MLFN l=2.6u w=13.5u ng=27 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 -30 0 1 {name=l13 lab=VDD}
-C {lab_pin.sym} 2080 0 0 0 {name=l14 lab=VDD}
-C {lab_pin.sym} 2120 30 0 1 {name=l15 lab=OUTN}
-C {lab_pin.sym} 2120 0 0 1 {name=l16 lab=VSS}
+N -1200 -700 3000 -700 {}
+N -1200 180 -820 180 {}
+N -1040 -380 3340 -380 {}
+N -600 -340 3340 -340 {}
+T {FIXED PAIR} -1100 -780 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1060 -480 0 0 {name=MLFN l=2.6u w=13.5u ng=27 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -1040 -480 0 1 {name=l1 lab=VSS}
+N -1040 -510 -1040 -700 {}
+N -1080 -480 -1100 -480 {}
+N -1100 -480 -1100 -700 {}
+N -1040 -450 -1040 -380 {}
+N -1040 -380 -1040 -270 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -620 -480 0 0 {name=MLFP l=2.6u w=13.5u ng=27 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -600 -480 0 1 {name=l2 lab=VSS}
+T {27 half units, long L for 0.85 V of overdrive} -530 -500 0 0 0.20 0.20 {}
+N -600 -510 -600 -700 {}
+N -640 -480 -660 -480 {}
+N -660 -480 -660 -700 {}
+N -600 -450 -600 -340 {}
+N -600 -340 -600 -270 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1060 -240 0 0 {name=MIFP l=1u w=32.4u ng=27 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -1040 -240 0 1 {name=l3 lab=VSS}
+T {27 half units of 1.2u/1u at 8 uA} -970 -260 0 0 0.20 0.20 {}
+N -1160 -240 -1080 -240 {}
+N -1040 -210 -1040 -170 {}
+N -1040 -170 -820 -170 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -620 -240 0 0 {name=MIFN l=1u w=32.4u ng=27 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -600 -240 0 1 {name=l4 lab=VSS}
+N -700 -240 -640 -240 {}
+N -600 -210 -600 -170 {}
+N -820 -170 -600 -170 {}
+N -820 -170 -820 -90 {}
+C {lab_wire.sym} -820 -130 0 0 {name=l5 lab=CSF}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 180 0 0 {name=MIG2P l=1u w=1.2u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 150 0 1 {name=l17 lab=OUTN}
 C {lab_pin.sym} -20 180 0 0 {name=l18 lab=INP}
@@ -103,20 +113,18 @@ C {lab_pin.sym} 2120 510 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} 2080 540 0 0 {name=l62 lab=LGG0}
 C {lab_pin.sym} 2120 570 0 1 {name=l63 lab=OUTN}
 C {lab_pin.sym} 2120 540 0 1 {name=l64 lab=VSS}
-T {Every device is built of half units, so k0 = 13.5 is 27 half units and G0 is two. The loads run at about 0.85 V of overdrive at tt and 0.73 V at slow_cold, because at code 31 they carry two thirds of the input current and must not cut off under 0.5 V of output swing.} -40 680 0 0 0.25 0.25 {}
-T {TAILS} -40 820 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 900 0 0 {name=MSWF l=0.6u w=54u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 870 0 1 {name=l65 lab=CSF}
-C {lab_pin.sym} -20 900 0 0 {name=l66 lab=VDD}
-C {lab_pin.sym} 20 930 0 1 {name=l67 lab=TDF}
-C {lab_pin.sym} 20 900 0 1 {name=l68 lab=VSS}
-T {always on, matches the bit tails} 110 880 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 900 0 0 {name=MTF l=8u w=2u ng=1 m=216 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 870 0 1 {name=l69 lab=TDF}
-C {lab_pin.sym} 820 900 0 0 {name=l70 lab=NB}
-C {lab_pin.sym} 860 930 0 1 {name=l71 lab=VSS}
-C {lab_pin.sym} 860 900 0 1 {name=l72 lab=VSS}
-T {432 uA, 216 mirror units} 950 880 0 0 0.20 0.20 {}
+T {Every device is built of half units, so k0 = 13.5 is 27 half units and G0 is two. The loads run at about 0.85 V of overdrive at tt and 0.73 V at slow_cold, because at code 31 they carry two thirds of the input current and must not cut off under 0.5 V of output swing.} -1100 260 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -840 -60 0 0 {name=MSWF l=0.6u w=54u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -860 -60 0 0 {name=l6 lab=VDD}
+C {lab_pin.sym} -820 -60 0 1 {name=l7 lab=VSS}
+T {always on, matches the bit tails} -750 -80 0 0 0.20 0.20 {}
+N -820 -30 -820 30 {}
+C {lab_wire.sym} -820 0 0 0 {name=l8 lab=TDF}
+C {sg13g2_pr/sg13_hv_nmos.sym} -840 60 0 0 {name=MTF l=8u w=2u ng=1 m=216 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -860 60 0 0 {name=l9 lab=NB}
+T {432 uA, 216 mirror units} -750 40 0 0 0.20 0.20 {}
+N -820 60 -820 90 {}
+N -820 90 -820 180 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1080 0 0 {name=MSWG2 l=0.6u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1050 0 1 {name=l73 lab=CSG2}
 C {lab_pin.sym} -20 1080 0 0 {name=l74 lab=GTG2}
