@@ -15,7 +15,7 @@ C {iopin.sym} -2280 -230 0 1 {name=p8 lab=G1}
 C {iopin.sym} -2280 90 0 1 {name=p9 lab=G0}
 C {iopin.sym} -2280 530 0 1 {name=p10 lab=IB}
 N -1200 -700 3000 -700 {}
-N -1200 180 -820 180 {}
+N -1200 180 3000 180 {}
 N -1040 -380 3340 -380 {}
 N -600 -340 3340 -340 {}
 T {FIXED PAIR} -1100 -780 0 0 0.35 0.35 {}
@@ -47,28 +47,103 @@ N -600 -210 -600 -170 {}
 N -820 -170 -600 -170 {}
 N -820 -170 -820 -90 {}
 C {lab_wire.sym} -820 -130 0 0 {name=l5 lab=CSF}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 180 0 0 {name=MIG2P l=1u w=1.2u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 150 0 1 {name=l17 lab=OUTN}
-C {lab_pin.sym} -20 180 0 0 {name=l18 lab=INP}
-C {lab_pin.sym} 20 210 0 1 {name=l19 lab=CSG2}
-C {lab_pin.sym} 20 180 0 1 {name=l20 lab=VSS}
-T {8 half units} 110 160 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 180 0 0 {name=MIG2N l=1u w=1.2u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 150 0 1 {name=l21 lab=OUTP}
-C {lab_pin.sym} 820 180 0 0 {name=l22 lab=INN}
-C {lab_pin.sym} 860 210 0 1 {name=l23 lab=CSG2}
-C {lab_pin.sym} 860 180 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 180 0 0 {name=MLG2P l=2.6u w=0.5u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 150 0 1 {name=l25 lab=VDD}
-C {lab_pin.sym} 1240 180 0 0 {name=l26 lab=LGG2}
-C {lab_pin.sym} 1280 210 0 1 {name=l27 lab=OUTP}
-C {lab_pin.sym} 1280 180 0 1 {name=l28 lab=VSS}
-T {8 half units} 1370 160 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 180 0 0 {name=MLG2N l=2.6u w=0.5u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 150 0 1 {name=l29 lab=VDD}
-C {lab_pin.sym} 2080 180 0 0 {name=l30 lab=LGG2}
-C {lab_pin.sym} 2120 210 0 1 {name=l31 lab=OUTN}
-C {lab_pin.sym} 2120 180 0 1 {name=l32 lab=VSS}
+T {BIT G2} -220 -780 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -160 -600 0 0 {name=MSG2N l=4u w=1u ng=1 m=64 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -180 -600 0 0 {name=l600 lab=PB}
+N -140 -630 -140 -700 {}
+N -140 -600 -140 -630 {}
+N -140 -570 -140 -510 {}
+C {lab_wire.sym} -140 -540 0 0 {name=l601 lab=PDG2N}
+C {sg13g2_pr/sg13_hv_pmos.sym} -160 -480 0 0 {name=MSSG2N l=0.6u w=3.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -140 -480 0 1 {name=l602 lab=VDD}
+N -140 -450 -140 -380 {}
+N -140 -380 -140 -270 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -160 -240 0 0 {name=MBSG2N l=0.6u w=1.7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -140 -240 0 1 {name=l603 lab=VSS}
+N -180 -480 -200 -480 {}
+N -200 -480 -200 -240 {}
+N -200 -240 -180 -240 {}
+C {lab_wire.sym} -200 -420 0 0 {name=l604 lab=GBG2}
+N -140 -210 -140 -90 {}
+C {lab_wire.sym} -140 -150 0 0 {name=l605 lab=BSG2N}
+C {sg13g2_pr/sg13_hv_nmos.sym} -160 -60 0 0 {name=MBCG2N l=1u w=64u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 -60 0 0 {name=l606 lab=IB}
+C {lab_pin.sym} -140 -60 0 1 {name=l607 lab=VSS}
+N -140 -30 -140 30 {}
+C {lab_wire.sym} -140 0 0 0 {name=l608 lab=BDG2N}
+C {sg13g2_pr/sg13_hv_nmos.sym} -160 60 0 0 {name=MBG2N l=8u w=2u ng=1 m=32 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 60 0 0 {name=l609 lab=NB}
+N -140 60 -140 90 {}
+N -140 90 -140 180 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 -480 0 0 {name=MLG2N l=2.6u w=0.5u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 -480 0 0 {name=l610 lab=LGG2}
+C {lab_pin.sym} 120 -480 0 1 {name=l611 lab=VSS}
+N 120 -510 120 -700 {}
+N 120 -450 120 -380 {}
+N 120 -380 120 -270 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 -240 0 0 {name=MIG2P l=1u w=1.2u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 -240 0 0 {name=l612 lab=INP}
+C {lab_pin.sym} 120 -240 0 1 {name=l613 lab=VSS}
+T {8 half units} 190 -260 0 0 0.20 0.20 {}
+N 120 -210 120 -170 {}
+N 120 -170 250 -170 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 -480 0 0 {name=MLG2P l=2.6u w=0.5u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 -480 0 0 {name=l614 lab=LGG2}
+C {lab_pin.sym} 380 -480 0 1 {name=l615 lab=VSS}
+T {8 half units} 450 -500 0 0 0.20 0.20 {}
+N 380 -510 380 -700 {}
+N 380 -450 380 -340 {}
+N 380 -340 380 -270 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 -240 0 0 {name=MIG2N l=1u w=1.2u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 -240 0 0 {name=l616 lab=INN}
+C {lab_pin.sym} 380 -240 0 1 {name=l617 lab=VSS}
+N 380 -210 380 -170 {}
+N 250 -170 380 -170 {}
+N 250 -170 250 -90 {}
+C {lab_wire.sym} 250 -130 0 0 {name=l618 lab=CSG2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 230 -60 0 0 {name=MSWG2 l=0.6u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 210 -60 0 0 {name=l619 lab=GTG2}
+C {lab_pin.sym} 250 -60 0 1 {name=l620 lab=VSS}
+T {about 20 mV drop at slow_cold} 320 -80 0 0 0.20 0.20 {}
+N 250 -30 250 30 {}
+C {lab_wire.sym} 250 0 0 0 {name=l621 lab=TDG2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 230 60 0 0 {name=MTG2 l=8u w=2u ng=1 m=64 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 210 60 0 0 {name=l622 lab=NB}
+T {128 uA} 320 40 0 0 0.20 0.20 {}
+N 250 60 250 90 {}
+N 250 90 250 180 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 -600 0 0 {name=MSG2P l=4u w=1u ng=1 m=64 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 600 -600 0 0 {name=l623 lab=PB}
+T {64 uA source} 710 -620 0 0 0.20 0.20 {}
+N 640 -630 640 -700 {}
+N 640 -600 640 -630 {}
+N 640 -570 640 -510 {}
+C {lab_wire.sym} 640 -540 0 0 {name=l624 lab=PDG2P}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 -480 0 0 {name=MSSG2P l=0.6u w=3.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 -480 0 1 {name=l625 lab=VDD}
+T {switch, on while high} 710 -500 0 0 0.20 0.20 {}
+N 640 -450 640 -340 {}
+N 640 -340 640 -270 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 -240 0 0 {name=MBSG2P l=0.6u w=1.7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 -240 0 1 {name=l626 lab=VSS}
+T {switch, on while low} 710 -260 0 0 0.20 0.20 {}
+N 600 -480 580 -480 {}
+N 580 -480 580 -240 {}
+N 580 -240 600 -240 {}
+C {lab_wire.sym} 580 -420 0 0 {name=l627 lab=GBG2}
+N 640 -210 640 -90 {}
+C {lab_wire.sym} 640 -150 0 0 {name=l628 lab=BSG2P}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 -60 0 0 {name=MBCG2P l=1u w=64u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 600 -60 0 0 {name=l629 lab=IB}
+C {lab_pin.sym} 640 -60 0 1 {name=l630 lab=VSS}
+T {cascode, holds the bleed at the diode Vds} 710 -80 0 0 0.20 0.20 {}
+N 640 -30 640 30 {}
+C {lab_wire.sym} 640 0 0 0 {name=l631 lab=BDG2P}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 60 0 0 {name=MBG2P l=8u w=2u ng=1 m=32 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 600 60 0 0 {name=l632 lab=NB}
+T {64 uA bleed} 710 40 0 0 0.20 0.20 {}
+N 640 60 640 90 {}
+N 640 90 640 180 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 360 0 0 {name=MIG1P l=1u w=1.2u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=l33 lab=OUTN}
 C {lab_pin.sym} -20 360 0 0 {name=l34 lab=INP}
@@ -125,18 +200,6 @@ C {lab_pin.sym} -860 60 0 0 {name=l9 lab=NB}
 T {432 uA, 216 mirror units} -750 40 0 0 0.20 0.20 {}
 N -820 60 -820 90 {}
 N -820 90 -820 180 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1080 0 0 {name=MSWG2 l=0.6u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1050 0 1 {name=l73 lab=CSG2}
-C {lab_pin.sym} -20 1080 0 0 {name=l74 lab=GTG2}
-C {lab_pin.sym} 20 1110 0 1 {name=l75 lab=TDG2}
-C {lab_pin.sym} 20 1080 0 1 {name=l76 lab=VSS}
-T {about 20 mV drop at slow_cold} 110 1060 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1080 0 0 {name=MTG2 l=8u w=2u ng=1 m=64 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 1050 0 1 {name=l77 lab=TDG2}
-C {lab_pin.sym} 820 1080 0 0 {name=l78 lab=NB}
-C {lab_pin.sym} 860 1110 0 1 {name=l79 lab=VSS}
-C {lab_pin.sym} 860 1080 0 1 {name=l80 lab=VSS}
-T {128 uA} 950 1060 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1260 0 0 {name=MSWG1 l=0.6u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 1 {name=l81 lab=CSG1}
 C {lab_pin.sym} -20 1260 0 0 {name=l82 lab=GTG1}
@@ -161,62 +224,6 @@ C {lab_pin.sym} 820 1440 0 0 {name=l94 lab=NB}
 C {lab_pin.sym} 860 1470 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 860 1440 0 1 {name=l96 lab=VSS}
 T {32 uA} 950 1420 0 0 0.20 0.20 {}
-T {SOURCES AND BLEEDS} -40 1720 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=MSG2P l=4u w=1u ng=1 m=64 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1830 0 1 {name=l97 lab=PDG2P}
-C {lab_pin.sym} -20 1800 0 0 {name=l98 lab=PB}
-C {lab_pin.sym} 20 1770 0 1 {name=l99 lab=VDD}
-C {lab_pin.sym} 20 1800 0 1 {name=l100 lab=VDD}
-T {64 uA source} 110 1780 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1980 0 0 {name=MSSG2P l=0.6u w=3.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2010 0 1 {name=l101 lab=OUTP}
-C {lab_pin.sym} -20 1980 0 0 {name=l102 lab=GBG2}
-C {lab_pin.sym} 20 1950 0 1 {name=l103 lab=PDG2P}
-C {lab_pin.sym} 20 1980 0 1 {name=l104 lab=VDD}
-T {switch, on while high} 110 1960 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2160 0 0 {name=MBSG2P l=0.6u w=1.7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2130 0 1 {name=l105 lab=OUTP}
-C {lab_pin.sym} -20 2160 0 0 {name=l106 lab=GBG2}
-C {lab_pin.sym} 20 2190 0 1 {name=l107 lab=BSG2P}
-C {lab_pin.sym} 20 2160 0 1 {name=l108 lab=VSS}
-T {switch, on while low} 110 2140 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 2160 0 0 {name=MBCG2P l=1u w=64u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 2130 0 1 {name=l109 lab=BSG2P}
-C {lab_pin.sym} 400 2160 0 0 {name=l110 lab=IB}
-C {lab_pin.sym} 440 2190 0 1 {name=l111 lab=BDG2P}
-C {lab_pin.sym} 440 2160 0 1 {name=l112 lab=VSS}
-T {cascode, holds the bleed at the diode Vds} 530 2140 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2340 0 0 {name=MBG2P l=8u w=2u ng=1 m=32 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2310 0 1 {name=l113 lab=BDG2P}
-C {lab_pin.sym} -20 2340 0 0 {name=l114 lab=NB}
-C {lab_pin.sym} 20 2370 0 1 {name=l115 lab=VSS}
-C {lab_pin.sym} 20 2340 0 1 {name=l116 lab=VSS}
-T {64 uA bleed} 110 2320 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1800 0 0 {name=MSG2N l=4u w=1u ng=1 m=64 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 1830 0 1 {name=l117 lab=PDG2N}
-C {lab_pin.sym} 1240 1800 0 0 {name=l118 lab=PB}
-C {lab_pin.sym} 1280 1770 0 1 {name=l119 lab=VDD}
-C {lab_pin.sym} 1280 1800 0 1 {name=l120 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1980 0 0 {name=MSSG2N l=0.6u w=3.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 2010 0 1 {name=l121 lab=OUTN}
-C {lab_pin.sym} 1240 1980 0 0 {name=l122 lab=GBG2}
-C {lab_pin.sym} 1280 1950 0 1 {name=l123 lab=PDG2N}
-C {lab_pin.sym} 1280 1980 0 1 {name=l124 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 2160 0 0 {name=MBSG2N l=0.6u w=1.7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 2130 0 1 {name=l125 lab=OUTN}
-C {lab_pin.sym} 1240 2160 0 0 {name=l126 lab=GBG2}
-C {lab_pin.sym} 1280 2190 0 1 {name=l127 lab=BSG2N}
-C {lab_pin.sym} 1280 2160 0 1 {name=l128 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2160 0 0 {name=MBCG2N l=1u w=64u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 2130 0 1 {name=l129 lab=BSG2N}
-C {lab_pin.sym} 1660 2160 0 0 {name=l130 lab=IB}
-C {lab_pin.sym} 1700 2190 0 1 {name=l131 lab=BDG2N}
-C {lab_pin.sym} 1700 2160 0 1 {name=l132 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 2340 0 0 {name=MBG2N l=8u w=2u ng=1 m=32 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 2310 0 1 {name=l133 lab=BDG2N}
-C {lab_pin.sym} 1240 2340 0 0 {name=l134 lab=NB}
-C {lab_pin.sym} 1280 2370 0 1 {name=l135 lab=VSS}
-C {lab_pin.sym} 1280 2340 0 1 {name=l136 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2700 0 0 {name=MSG1P l=4u w=1u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2730 0 1 {name=l137 lab=PDG1P}
 C {lab_pin.sym} -20 2700 0 0 {name=l138 lab=PB}
