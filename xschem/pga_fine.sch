@@ -144,28 +144,103 @@ C {lab_pin.sym} 600 60 0 0 {name=l632 lab=NB}
 T {64 uA bleed} 710 40 0 0 0.20 0.20 {}
 N 640 60 640 90 {}
 N 640 90 640 180 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 360 0 0 {name=MIG1P l=1u w=1.2u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 330 0 1 {name=l33 lab=OUTN}
-C {lab_pin.sym} -20 360 0 0 {name=l34 lab=INP}
-C {lab_pin.sym} 20 390 0 1 {name=l35 lab=CSG1}
-C {lab_pin.sym} 20 360 0 1 {name=l36 lab=VSS}
-T {4 half units} 110 340 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 360 0 0 {name=MIG1N l=1u w=1.2u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 330 0 1 {name=l37 lab=OUTP}
-C {lab_pin.sym} 820 360 0 0 {name=l38 lab=INN}
-C {lab_pin.sym} 860 390 0 1 {name=l39 lab=CSG1}
-C {lab_pin.sym} 860 360 0 1 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 360 0 0 {name=MLG1P l=2.6u w=0.5u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 330 0 1 {name=l41 lab=VDD}
-C {lab_pin.sym} 1240 360 0 0 {name=l42 lab=LGG1}
-C {lab_pin.sym} 1280 390 0 1 {name=l43 lab=OUTP}
-C {lab_pin.sym} 1280 360 0 1 {name=l44 lab=VSS}
-T {4 half units} 1370 340 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 360 0 0 {name=MLG1N l=2.6u w=0.5u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 330 0 1 {name=l45 lab=VDD}
-C {lab_pin.sym} 2080 360 0 0 {name=l46 lab=LGG1}
-C {lab_pin.sym} 2120 390 0 1 {name=l47 lab=OUTN}
-C {lab_pin.sym} 2120 360 0 1 {name=l48 lab=VSS}
+T {BIT G1} 960 -780 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1020 -600 0 0 {name=MSG1N l=4u w=1u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1000 -600 0 0 {name=l700 lab=PB}
+N 1040 -630 1040 -700 {}
+N 1040 -600 1040 -630 {}
+N 1040 -570 1040 -510 {}
+C {lab_wire.sym} 1040 -540 0 0 {name=l701 lab=PDG1N}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1020 -480 0 0 {name=MSSG1N l=0.6u w=1.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1040 -480 0 1 {name=l702 lab=VDD}
+N 1040 -450 1040 -380 {}
+N 1040 -380 1040 -270 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1020 -240 0 0 {name=MBSG1N l=0.6u w=0.9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1040 -240 0 1 {name=l703 lab=VSS}
+N 1000 -480 980 -480 {}
+N 980 -480 980 -240 {}
+N 980 -240 1000 -240 {}
+C {lab_wire.sym} 980 -420 0 0 {name=l704 lab=GBG1}
+N 1040 -210 1040 -90 {}
+C {lab_wire.sym} 1040 -150 0 0 {name=l705 lab=BSG1N}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1020 -60 0 0 {name=MBCG1N l=1u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000 -60 0 0 {name=l706 lab=IB}
+C {lab_pin.sym} 1040 -60 0 1 {name=l707 lab=VSS}
+N 1040 -30 1040 30 {}
+C {lab_wire.sym} 1040 0 0 0 {name=l708 lab=BDG1N}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1020 60 0 0 {name=MBG1N l=8u w=2u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000 60 0 0 {name=l709 lab=NB}
+N 1040 60 1040 90 {}
+N 1040 90 1040 180 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 -480 0 0 {name=MLG1N l=2.6u w=0.5u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 -480 0 0 {name=l710 lab=LGG1}
+C {lab_pin.sym} 1300 -480 0 1 {name=l711 lab=VSS}
+N 1300 -510 1300 -700 {}
+N 1300 -450 1300 -380 {}
+N 1300 -380 1300 -270 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 -240 0 0 {name=MIG1P l=1u w=1.2u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 -240 0 0 {name=l712 lab=INP}
+C {lab_pin.sym} 1300 -240 0 1 {name=l713 lab=VSS}
+T {4 half units} 1370 -260 0 0 0.20 0.20 {}
+N 1300 -210 1300 -170 {}
+N 1300 -170 1430 -170 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1540 -480 0 0 {name=MLG1P l=2.6u w=0.5u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -480 0 0 {name=l714 lab=LGG1}
+C {lab_pin.sym} 1560 -480 0 1 {name=l715 lab=VSS}
+T {4 half units} 1630 -500 0 0 0.20 0.20 {}
+N 1560 -510 1560 -700 {}
+N 1560 -450 1560 -340 {}
+N 1560 -340 1560 -270 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1540 -240 0 0 {name=MIG1N l=1u w=1.2u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -240 0 0 {name=l716 lab=INN}
+C {lab_pin.sym} 1560 -240 0 1 {name=l717 lab=VSS}
+N 1560 -210 1560 -170 {}
+N 1430 -170 1560 -170 {}
+N 1430 -170 1430 -90 {}
+C {lab_wire.sym} 1430 -130 0 0 {name=l718 lab=CSG1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1410 -60 0 0 {name=MSWG1 l=0.6u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1390 -60 0 0 {name=l719 lab=GTG1}
+C {lab_pin.sym} 1430 -60 0 1 {name=l720 lab=VSS}
+T {about 20 mV drop at slow_cold} 1500 -80 0 0 0.20 0.20 {}
+N 1430 -30 1430 30 {}
+C {lab_wire.sym} 1430 0 0 0 {name=l721 lab=TDG1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1410 60 0 0 {name=MTG1 l=8u w=2u ng=1 m=32 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1390 60 0 0 {name=l722 lab=NB}
+T {64 uA} 1500 40 0 0 0.20 0.20 {}
+N 1430 60 1430 90 {}
+N 1430 90 1430 180 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -600 0 0 {name=MSG1P l=4u w=1u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 -600 0 0 {name=l723 lab=PB}
+T {32 uA source} 1890 -620 0 0 0.20 0.20 {}
+N 1820 -630 1820 -700 {}
+N 1820 -600 1820 -630 {}
+N 1820 -570 1820 -510 {}
+C {lab_wire.sym} 1820 -540 0 0 {name=l724 lab=PDG1P}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -480 0 0 {name=MSSG1P l=0.6u w=1.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -480 0 1 {name=l725 lab=VDD}
+T {switch, on while high} 1890 -500 0 0 0.20 0.20 {}
+N 1820 -450 1820 -340 {}
+N 1820 -340 1820 -270 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -240 0 0 {name=MBSG1P l=0.6u w=0.9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 -240 0 1 {name=l726 lab=VSS}
+T {switch, on while low} 1890 -260 0 0 0.20 0.20 {}
+N 1780 -480 1760 -480 {}
+N 1760 -480 1760 -240 {}
+N 1760 -240 1780 -240 {}
+C {lab_wire.sym} 1760 -420 0 0 {name=l727 lab=GBG1}
+N 1820 -210 1820 -90 {}
+C {lab_wire.sym} 1820 -150 0 0 {name=l728 lab=BSG1P}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -60 0 0 {name=MBCG1P l=1u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 -60 0 0 {name=l729 lab=IB}
+C {lab_pin.sym} 1820 -60 0 1 {name=l730 lab=VSS}
+T {cascode, holds the bleed at the diode Vds} 1890 -80 0 0 0.20 0.20 {}
+N 1820 -30 1820 30 {}
+C {lab_wire.sym} 1820 0 0 0 {name=l731 lab=BDG1P}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 60 0 0 {name=MBG1P l=8u w=2u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 60 0 0 {name=l732 lab=NB}
+T {32 uA bleed} 1890 40 0 0 0.20 0.20 {}
+N 1820 60 1820 90 {}
+N 1820 90 1820 180 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 540 0 0 {name=MIG0P l=1u w=1.2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 510 0 1 {name=l49 lab=OUTN}
 C {lab_pin.sym} -20 540 0 0 {name=l50 lab=INP}
@@ -200,18 +275,6 @@ C {lab_pin.sym} -860 60 0 0 {name=l9 lab=NB}
 T {432 uA, 216 mirror units} -750 40 0 0 0.20 0.20 {}
 N -820 60 -820 90 {}
 N -820 90 -820 180 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1260 0 0 {name=MSWG1 l=0.6u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1230 0 1 {name=l81 lab=CSG1}
-C {lab_pin.sym} -20 1260 0 0 {name=l82 lab=GTG1}
-C {lab_pin.sym} 20 1290 0 1 {name=l83 lab=TDG1}
-C {lab_pin.sym} 20 1260 0 1 {name=l84 lab=VSS}
-T {about 20 mV drop at slow_cold} 110 1240 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1260 0 0 {name=MTG1 l=8u w=2u ng=1 m=32 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 1230 0 1 {name=l85 lab=TDG1}
-C {lab_pin.sym} 820 1260 0 0 {name=l86 lab=NB}
-C {lab_pin.sym} 860 1290 0 1 {name=l87 lab=VSS}
-C {lab_pin.sym} 860 1260 0 1 {name=l88 lab=VSS}
-T {64 uA} 950 1240 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1440 0 0 {name=MSWG0 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1410 0 1 {name=l89 lab=CSG0}
 C {lab_pin.sym} -20 1440 0 0 {name=l90 lab=GTG0}
@@ -224,61 +287,6 @@ C {lab_pin.sym} 820 1440 0 0 {name=l94 lab=NB}
 C {lab_pin.sym} 860 1470 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 860 1440 0 1 {name=l96 lab=VSS}
 T {32 uA} 950 1420 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2700 0 0 {name=MSG1P l=4u w=1u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2730 0 1 {name=l137 lab=PDG1P}
-C {lab_pin.sym} -20 2700 0 0 {name=l138 lab=PB}
-C {lab_pin.sym} 20 2670 0 1 {name=l139 lab=VDD}
-C {lab_pin.sym} 20 2700 0 1 {name=l140 lab=VDD}
-T {32 uA source} 110 2680 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2880 0 0 {name=MSSG1P l=0.6u w=1.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2910 0 1 {name=l141 lab=OUTP}
-C {lab_pin.sym} -20 2880 0 0 {name=l142 lab=GBG1}
-C {lab_pin.sym} 20 2850 0 1 {name=l143 lab=PDG1P}
-C {lab_pin.sym} 20 2880 0 1 {name=l144 lab=VDD}
-T {switch, on while high} 110 2860 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3060 0 0 {name=MBSG1P l=0.6u w=0.9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 3030 0 1 {name=l145 lab=OUTP}
-C {lab_pin.sym} -20 3060 0 0 {name=l146 lab=GBG1}
-C {lab_pin.sym} 20 3090 0 1 {name=l147 lab=BSG1P}
-C {lab_pin.sym} 20 3060 0 1 {name=l148 lab=VSS}
-T {switch, on while low} 110 3040 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 3060 0 0 {name=MBCG1P l=1u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 3030 0 1 {name=l149 lab=BSG1P}
-C {lab_pin.sym} 400 3060 0 0 {name=l150 lab=IB}
-C {lab_pin.sym} 440 3090 0 1 {name=l151 lab=BDG1P}
-C {lab_pin.sym} 440 3060 0 1 {name=l152 lab=VSS}
-T {cascode, holds the bleed at the diode Vds} 530 3040 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3240 0 0 {name=MBG1P l=8u w=2u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 3210 0 1 {name=l153 lab=BDG1P}
-C {lab_pin.sym} -20 3240 0 0 {name=l154 lab=NB}
-C {lab_pin.sym} 20 3270 0 1 {name=l155 lab=VSS}
-C {lab_pin.sym} 20 3240 0 1 {name=l156 lab=VSS}
-T {32 uA bleed} 110 3220 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 2700 0 0 {name=MSG1N l=4u w=1u ng=1 m=32 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 2730 0 1 {name=l157 lab=PDG1N}
-C {lab_pin.sym} 1240 2700 0 0 {name=l158 lab=PB}
-C {lab_pin.sym} 1280 2670 0 1 {name=l159 lab=VDD}
-C {lab_pin.sym} 1280 2700 0 1 {name=l160 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 2880 0 0 {name=MSSG1N l=0.6u w=1.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 2910 0 1 {name=l161 lab=OUTN}
-C {lab_pin.sym} 1240 2880 0 0 {name=l162 lab=GBG1}
-C {lab_pin.sym} 1280 2850 0 1 {name=l163 lab=PDG1N}
-C {lab_pin.sym} 1280 2880 0 1 {name=l164 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 3060 0 0 {name=MBSG1N l=0.6u w=0.9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 3030 0 1 {name=l165 lab=OUTN}
-C {lab_pin.sym} 1240 3060 0 0 {name=l166 lab=GBG1}
-C {lab_pin.sym} 1280 3090 0 1 {name=l167 lab=BSG1N}
-C {lab_pin.sym} 1280 3060 0 1 {name=l168 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 3060 0 0 {name=MBCG1N l=1u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 3030 0 1 {name=l169 lab=BSG1N}
-C {lab_pin.sym} 1660 3060 0 0 {name=l170 lab=IB}
-C {lab_pin.sym} 1700 3090 0 1 {name=l171 lab=BDG1N}
-C {lab_pin.sym} 1700 3060 0 1 {name=l172 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 3240 0 0 {name=MBG1N l=8u w=2u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 3210 0 1 {name=l173 lab=BDG1N}
-C {lab_pin.sym} 1240 3240 0 0 {name=l174 lab=NB}
-C {lab_pin.sym} 1280 3270 0 1 {name=l175 lab=VSS}
-C {lab_pin.sym} 1280 3240 0 1 {name=l176 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 3600 0 0 {name=MSG0P l=4u w=1u ng=1 m=16 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3630 0 1 {name=l177 lab=PDG0P}
 C {lab_pin.sym} -20 3600 0 0 {name=l178 lab=PB}
