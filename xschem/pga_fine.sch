@@ -47,6 +47,17 @@ N -600 -210 -600 -170 {}
 N -820 -170 -600 -170 {}
 N -820 -170 -820 -90 {}
 C {lab_wire.sym} -820 -130 0 0 {name=l5 lab=CSF}
+C {sg13g2_pr/sg13_hv_nmos.sym} -840 -60 0 0 {name=MSWF l=0.6u w=54u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -860 -60 0 0 {name=l6 lab=VDD}
+C {lab_pin.sym} -820 -60 0 1 {name=l7 lab=VSS}
+T {always on, matches the bit tails} -750 -80 0 0 0.20 0.20 {}
+N -820 -30 -820 30 {}
+C {lab_wire.sym} -820 0 0 0 {name=l8 lab=TDF}
+C {sg13g2_pr/sg13_hv_nmos.sym} -840 60 0 0 {name=MTF l=8u w=2u ng=1 m=216 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -860 60 0 0 {name=l9 lab=NB}
+T {432 uA, 216 mirror units} -750 40 0 0 0.20 0.20 {}
+N -820 60 -820 90 {}
+N -820 90 -820 180 {}
 T {BIT G2} -220 -780 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -160 -600 0 0 {name=MSG2N l=4u w=1u ng=1 m=64 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 -600 0 0 {name=l600 lab=PB}
@@ -241,107 +252,104 @@ C {lab_pin.sym} 1780 60 0 0 {name=l732 lab=NB}
 T {32 uA bleed} 1890 40 0 0 0.20 0.20 {}
 N 1820 60 1820 90 {}
 N 1820 90 1820 180 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 540 0 0 {name=MIG0P l=1u w=1.2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 510 0 1 {name=l49 lab=OUTN}
-C {lab_pin.sym} -20 540 0 0 {name=l50 lab=INP}
-C {lab_pin.sym} 20 570 0 1 {name=l51 lab=CSG0}
-C {lab_pin.sym} 20 540 0 1 {name=l52 lab=VSS}
-T {2 half units} 110 520 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 540 0 0 {name=MIG0N l=1u w=1.2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 510 0 1 {name=l53 lab=OUTP}
-C {lab_pin.sym} 820 540 0 0 {name=l54 lab=INN}
-C {lab_pin.sym} 860 570 0 1 {name=l55 lab=CSG0}
-C {lab_pin.sym} 860 540 0 1 {name=l56 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 540 0 0 {name=MLG0P l=2.6u w=0.5u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 510 0 1 {name=l57 lab=VDD}
-C {lab_pin.sym} 1240 540 0 0 {name=l58 lab=LGG0}
-C {lab_pin.sym} 1280 570 0 1 {name=l59 lab=OUTP}
-C {lab_pin.sym} 1280 540 0 1 {name=l60 lab=VSS}
-T {2 half units} 1370 520 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 540 0 0 {name=MLG0N l=2.6u w=0.5u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 510 0 1 {name=l61 lab=VDD}
-C {lab_pin.sym} 2080 540 0 0 {name=l62 lab=LGG0}
-C {lab_pin.sym} 2120 570 0 1 {name=l63 lab=OUTN}
-C {lab_pin.sym} 2120 540 0 1 {name=l64 lab=VSS}
+T {BIT G0} 2140 -780 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -600 0 0 {name=MSG0N l=4u w=1u ng=1 m=16 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2180 -600 0 0 {name=l800 lab=PB}
+N 2220 -630 2220 -700 {}
+N 2220 -600 2220 -630 {}
+N 2220 -570 2220 -510 {}
+C {lab_wire.sym} 2220 -540 0 0 {name=l801 lab=PDG0N}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -480 0 0 {name=MSSG0N l=0.6u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 -480 0 1 {name=l802 lab=VDD}
+N 2220 -450 2220 -380 {}
+N 2220 -380 2220 -270 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 -240 0 0 {name=MBSG0N l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 -240 0 1 {name=l803 lab=VSS}
+N 2180 -480 2160 -480 {}
+N 2160 -480 2160 -240 {}
+N 2160 -240 2180 -240 {}
+C {lab_wire.sym} 2160 -420 0 0 {name=l804 lab=GBG0}
+N 2220 -210 2220 -90 {}
+C {lab_wire.sym} 2220 -150 0 0 {name=l805 lab=BSG0N}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 -60 0 0 {name=MBCG0N l=1u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2180 -60 0 0 {name=l806 lab=IB}
+C {lab_pin.sym} 2220 -60 0 1 {name=l807 lab=VSS}
+N 2220 -30 2220 30 {}
+C {lab_wire.sym} 2220 0 0 0 {name=l808 lab=BDG0N}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 60 0 0 {name=MBG0N l=8u w=2u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2180 60 0 0 {name=l809 lab=NB}
+N 2220 60 2220 90 {}
+N 2220 90 2220 180 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2460 -480 0 0 {name=MLG0N l=2.6u w=0.5u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2440 -480 0 0 {name=l810 lab=LGG0}
+C {lab_pin.sym} 2480 -480 0 1 {name=l811 lab=VSS}
+N 2480 -510 2480 -700 {}
+N 2480 -450 2480 -380 {}
+N 2480 -380 2480 -270 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2460 -240 0 0 {name=MIG0P l=1u w=1.2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2440 -240 0 0 {name=l812 lab=INP}
+C {lab_pin.sym} 2480 -240 0 1 {name=l813 lab=VSS}
+T {2 half units} 2550 -260 0 0 0.20 0.20 {}
+N 2480 -210 2480 -170 {}
+N 2480 -170 2610 -170 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2720 -480 0 0 {name=MLG0P l=2.6u w=0.5u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2700 -480 0 0 {name=l814 lab=LGG0}
+C {lab_pin.sym} 2740 -480 0 1 {name=l815 lab=VSS}
+T {2 half units} 2810 -500 0 0 0.20 0.20 {}
+N 2740 -510 2740 -700 {}
+N 2740 -450 2740 -340 {}
+N 2740 -340 2740 -270 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2720 -240 0 0 {name=MIG0N l=1u w=1.2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2700 -240 0 0 {name=l816 lab=INN}
+C {lab_pin.sym} 2740 -240 0 1 {name=l817 lab=VSS}
+N 2740 -210 2740 -170 {}
+N 2610 -170 2740 -170 {}
+N 2610 -170 2610 -90 {}
+C {lab_wire.sym} 2610 -130 0 0 {name=l818 lab=CSG0}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2590 -60 0 0 {name=MSWG0 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2570 -60 0 0 {name=l819 lab=GTG0}
+C {lab_pin.sym} 2610 -60 0 1 {name=l820 lab=VSS}
+T {about 20 mV drop at slow_cold} 2680 -80 0 0 0.20 0.20 {}
+N 2610 -30 2610 30 {}
+C {lab_wire.sym} 2610 0 0 0 {name=l821 lab=TDG0}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2590 60 0 0 {name=MTG0 l=8u w=2u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2570 60 0 0 {name=l822 lab=NB}
+T {32 uA} 2680 40 0 0 0.20 0.20 {}
+N 2610 60 2610 90 {}
+N 2610 90 2610 180 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2980 -600 0 0 {name=MSG0P l=4u w=1u ng=1 m=16 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2960 -600 0 0 {name=l823 lab=PB}
+T {16 uA source} 3070 -620 0 0 0.20 0.20 {}
+N 3000 -630 3000 -700 {}
+N 3000 -600 3000 -630 {}
+N 3000 -570 3000 -510 {}
+C {lab_wire.sym} 3000 -540 0 0 {name=l824 lab=PDG0P}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2980 -480 0 0 {name=MSSG0P l=0.6u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3000 -480 0 1 {name=l825 lab=VDD}
+T {switch, on while high} 3070 -500 0 0 0.20 0.20 {}
+N 3000 -450 3000 -340 {}
+N 3000 -340 3000 -270 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2980 -240 0 0 {name=MBSG0P l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3000 -240 0 1 {name=l826 lab=VSS}
+T {switch, on while low} 3070 -260 0 0 0.20 0.20 {}
+N 2960 -480 2940 -480 {}
+N 2940 -480 2940 -240 {}
+N 2940 -240 2960 -240 {}
+C {lab_wire.sym} 2940 -420 0 0 {name=l827 lab=GBG0}
+N 3000 -210 3000 -90 {}
+C {lab_wire.sym} 3000 -150 0 0 {name=l828 lab=BSG0P}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2980 -60 0 0 {name=MBCG0P l=1u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2960 -60 0 0 {name=l829 lab=IB}
+C {lab_pin.sym} 3000 -60 0 1 {name=l830 lab=VSS}
+T {cascode, holds the bleed at the diode Vds} 3070 -80 0 0 0.20 0.20 {}
+N 3000 -30 3000 30 {}
+C {lab_wire.sym} 3000 0 0 0 {name=l831 lab=BDG0P}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2980 60 0 0 {name=MBG0P l=8u w=2u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2960 60 0 0 {name=l832 lab=NB}
+T {16 uA bleed} 3070 40 0 0 0.20 0.20 {}
+N 3000 60 3000 90 {}
+N 3000 90 3000 180 {}
 T {Every device is built of half units, so k0 = 13.5 is 27 half units and G0 is two. The loads run at about 0.85 V of overdrive at tt and 0.73 V at slow_cold, because at code 31 they carry two thirds of the input current and must not cut off under 0.5 V of output swing.} -1100 260 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -840 -60 0 0 {name=MSWF l=0.6u w=54u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -860 -60 0 0 {name=l6 lab=VDD}
-C {lab_pin.sym} -820 -60 0 1 {name=l7 lab=VSS}
-T {always on, matches the bit tails} -750 -80 0 0 0.20 0.20 {}
-N -820 -30 -820 30 {}
-C {lab_wire.sym} -820 0 0 0 {name=l8 lab=TDF}
-C {sg13g2_pr/sg13_hv_nmos.sym} -840 60 0 0 {name=MTF l=8u w=2u ng=1 m=216 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -860 60 0 0 {name=l9 lab=NB}
-T {432 uA, 216 mirror units} -750 40 0 0 0.20 0.20 {}
-N -820 60 -820 90 {}
-N -820 90 -820 180 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1440 0 0 {name=MSWG0 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1410 0 1 {name=l89 lab=CSG0}
-C {lab_pin.sym} -20 1440 0 0 {name=l90 lab=GTG0}
-C {lab_pin.sym} 20 1470 0 1 {name=l91 lab=TDG0}
-C {lab_pin.sym} 20 1440 0 1 {name=l92 lab=VSS}
-T {about 20 mV drop at slow_cold} 110 1420 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1440 0 0 {name=MTG0 l=8u w=2u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 1410 0 1 {name=l93 lab=TDG0}
-C {lab_pin.sym} 820 1440 0 0 {name=l94 lab=NB}
-C {lab_pin.sym} 860 1470 0 1 {name=l95 lab=VSS}
-C {lab_pin.sym} 860 1440 0 1 {name=l96 lab=VSS}
-T {32 uA} 950 1420 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 3600 0 0 {name=MSG0P l=4u w=1u ng=1 m=16 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 3630 0 1 {name=l177 lab=PDG0P}
-C {lab_pin.sym} -20 3600 0 0 {name=l178 lab=PB}
-C {lab_pin.sym} 20 3570 0 1 {name=l179 lab=VDD}
-C {lab_pin.sym} 20 3600 0 1 {name=l180 lab=VDD}
-T {16 uA source} 110 3580 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 3780 0 0 {name=MSSG0P l=0.6u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 3810 0 1 {name=l181 lab=OUTP}
-C {lab_pin.sym} -20 3780 0 0 {name=l182 lab=GBG0}
-C {lab_pin.sym} 20 3750 0 1 {name=l183 lab=PDG0P}
-C {lab_pin.sym} 20 3780 0 1 {name=l184 lab=VDD}
-T {switch, on while high} 110 3760 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3960 0 0 {name=MBSG0P l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 3930 0 1 {name=l185 lab=OUTP}
-C {lab_pin.sym} -20 3960 0 0 {name=l186 lab=GBG0}
-C {lab_pin.sym} 20 3990 0 1 {name=l187 lab=BSG0P}
-C {lab_pin.sym} 20 3960 0 1 {name=l188 lab=VSS}
-T {switch, on while low} 110 3940 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 3960 0 0 {name=MBCG0P l=1u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 3930 0 1 {name=l189 lab=BSG0P}
-C {lab_pin.sym} 400 3960 0 0 {name=l190 lab=IB}
-C {lab_pin.sym} 440 3990 0 1 {name=l191 lab=BDG0P}
-C {lab_pin.sym} 440 3960 0 1 {name=l192 lab=VSS}
-T {cascode, holds the bleed at the diode Vds} 530 3940 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 4140 0 0 {name=MBG0P l=8u w=2u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 4110 0 1 {name=l193 lab=BDG0P}
-C {lab_pin.sym} -20 4140 0 0 {name=l194 lab=NB}
-C {lab_pin.sym} 20 4170 0 1 {name=l195 lab=VSS}
-C {lab_pin.sym} 20 4140 0 1 {name=l196 lab=VSS}
-T {16 uA bleed} 110 4120 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 3600 0 0 {name=MSG0N l=4u w=1u ng=1 m=16 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 3630 0 1 {name=l197 lab=PDG0N}
-C {lab_pin.sym} 1240 3600 0 0 {name=l198 lab=PB}
-C {lab_pin.sym} 1280 3570 0 1 {name=l199 lab=VDD}
-C {lab_pin.sym} 1280 3600 0 1 {name=l200 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 3780 0 0 {name=MSSG0N l=0.6u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 3810 0 1 {name=l201 lab=OUTN}
-C {lab_pin.sym} 1240 3780 0 0 {name=l202 lab=GBG0}
-C {lab_pin.sym} 1280 3750 0 1 {name=l203 lab=PDG0N}
-C {lab_pin.sym} 1280 3780 0 1 {name=l204 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 3960 0 0 {name=MBSG0N l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 3930 0 1 {name=l205 lab=OUTN}
-C {lab_pin.sym} 1240 3960 0 0 {name=l206 lab=GBG0}
-C {lab_pin.sym} 1280 3990 0 1 {name=l207 lab=BSG0N}
-C {lab_pin.sym} 1280 3960 0 1 {name=l208 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 3960 0 0 {name=MBCG0N l=1u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 3930 0 1 {name=l209 lab=BSG0N}
-C {lab_pin.sym} 1660 3960 0 0 {name=l210 lab=IB}
-C {lab_pin.sym} 1700 3990 0 1 {name=l211 lab=BDG0N}
-C {lab_pin.sym} 1700 3960 0 1 {name=l212 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 4140 0 0 {name=MBG0N l=8u w=2u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 4110 0 1 {name=l213 lab=BDG0N}
-C {lab_pin.sym} 1240 4140 0 0 {name=l214 lab=NB}
-C {lab_pin.sym} 1280 4170 0 1 {name=l215 lab=VSS}
-C {lab_pin.sym} 1280 4140 0 1 {name=l216 lab=VSS}
 T {BIT LOGIC} -2280 -780 0 0 0.35 0.35 {}
 N -2200 -680 -1540 -680 {}
 C {lab_pin.sym} -2200 -680 0 0 {name=l300 lab=VDD}
