@@ -23,8 +23,10 @@ let onoise_v_rthz = onoise_spectrum
 echo "irn_v_rthz = $&irn_v_rthz"
 echo "onoise_v_rthz = $&onoise_v_rthz"
 
-* spectrum for the datasheet
+* spectrum for the datasheet; a swept noise run leaves its integrated plot
+* current, so its density curves are the plot before it
 noise v(outp,outn) vdiff dec 10 1e3 1e9
+setplot noise2
 wrdata noise_spectrum.txt inoise_spectrum
 .endc
 .end
