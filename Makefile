@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/pga.toml
 , := ,
 
-.PHONY: all netlists layout extracted layout-png typical blocks test check spread crossings soa steps tone rhigh clean
+.PHONY: all netlists layout extracted layout-png schematic-png typical blocks test check spread crossings soa steps tone rhigh clean
 
 all: netlists typical
 
@@ -40,6 +40,36 @@ build/extracted/pga_fine.merged.spice: build/layout/pga_fine.gds $(NETLISTS) lay
 
 layout-png: build/layout/pga_fine.gds
 	$(or $(PYTHON_EXE),python3) layout/png.py $< doc/pga_fine_layout.png
+
+# SCHEMATIC PICTURES
+# ImageMagick's own SVG reader gives up on xschem's CSS classes over a full
+# sheet, so the classes are written out as inline styles first. The kit's rhigh
+# symbol prints its value as an unevaluated expression, which is left out.
+SCHEMATIC_PNG ?= pga_dcoc pga_gain8
+SVG_INLINE = '/^\.l[0-9]+\{/ { name = substr($$0, 2, index($$0, "{") - 2); style = ""; inside = 1; next } \
+  inside && /^\}/ { styles[name] = style; inside = 0; next } \
+  inside { sub(/^ +/, ""); style = style $$0; next } \
+  />R=expr_eng/ { next } \
+  match($$0, /class="l[0-9]+"/) { \
+    name = substr($$0, RSTART + 7, RLENGTH - 8); \
+    $$0 = substr($$0, 1, RSTART - 1) "style=\"" styles[name] "\"" substr($$0, RSTART + RLENGTH); \
+    sub(/;" style="/, ";") } \
+  { print }'
+
+schematic-png: $(SCHEMATIC_PNG:%=doc/%_schematic.png)
+
+doc/%_schematic.png: xschem/%.sch
+	@mkdir -p build/schematic $(HOME)/.xschem
+	rm -f build/schematic/$*.svg build/schematic/$*.png
+	xschem --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0' -q -x \
+	  --svg --plotfile $(CURDIR)/build/schematic/$*.svg $<
+	test -s build/schematic/$*.svg
+	awk $(SVG_INLINE) build/schematic/$*.svg > build/schematic/$*.inline.svg
+	convert -limit thread 1 -font DejaVu-Sans -density 300 build/schematic/$*.inline.svg \
+	  -trim +repage -bordercolor white -border 20 -colors 64 -strip \
+	  PNG8:build/schematic/$*.png 2> build/schematic/$*.log || { cat build/schematic/$*.log; exit 1; }
+	@if [ -s build/schematic/$*.log ] || [ ! -s build/schematic/$*.png ]; then cat build/schematic/$*.log; exit 1; fi
+	cp build/schematic/$*.png $@
 
 # typical whole-chain run
 typical: netlists extracted
