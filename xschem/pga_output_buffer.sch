@@ -4,106 +4,80 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -260 -300 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -260 -270 0 0 {name=p2 lab=VSS}
-C {iopin.sym} -260 -240 0 0 {name=p3 lab=INP}
-C {iopin.sym} -260 -210 0 0 {name=p4 lab=INN}
-C {iopin.sym} -260 -180 0 0 {name=p5 lab=OUTP}
-C {iopin.sym} -260 -150 0 0 {name=p6 lab=OUTN}
-C {iopin.sym} -260 -120 0 0 {name=p7 lab=IB}
-T {BIAS MIRROR} 60 -40 0 0 0.3 0.3 {}
-T {CURRENT SOURCES} 440 -40 0 0 0.3 0.3 {}
-T {FOLLOWERS} 440 260 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 400 0 0 {name=MN1
-l=2u
-w=4u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 120 370 0 1 {name=l1 lab=IB}
-C {lab_pin.sym} 80 400 0 0 {name=l2 lab=IB}
-C {lab_pin.sym} 120 430 0 1 {name=l3 lab=VSS}
-C {lab_pin.sym} 120 400 0 1 {name=l4 lab=VSS}
-T {IB terminates here, long L for matching} 40 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 400 0 0 {name=MN2
-l=2u
-w=4u
-ng=1
-m=2
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 320 370 0 1 {name=l5 lab=PB}
-C {lab_pin.sym} 280 400 0 0 {name=l6 lab=IB}
-C {lab_pin.sym} 320 430 0 1 {name=l7 lab=VSS}
-C {lab_pin.sym} 320 400 0 1 {name=l8 lab=VSS}
-T {20 uA into the PMOS diode} 240 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 100 0 0 {name=MP1
-l=1u
-w=10u
-ng=2
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 320 70 0 1 {name=l9 lab=VDD}
-C {lab_pin.sym} 280 100 0 0 {name=l10 lab=PB}
-C {lab_pin.sym} 320 130 0 1 {name=l11 lab=PB}
-C {lab_pin.sym} 320 100 0 1 {name=l12 lab=VDD}
-T {unit of the sources} 240 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 100 0 0 {name=MP2
-l=1u
-w=10u
-ng=2
-m=15
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 520 70 0 1 {name=l13 lab=VDD}
-C {lab_pin.sym} 480 100 0 0 {name=l14 lab=PB}
-C {lab_pin.sym} 520 130 0 1 {name=l15 lab=OUTP}
-C {lab_pin.sym} 520 100 0 1 {name=l16 lab=VDD}
-T {300 uA, Vdsat near 0.25 V} 440 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 100 0 0 {name=MP3
-l=1u
-w=10u
-ng=2
-m=15
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 820 70 0 1 {name=l17 lab=VDD}
-C {lab_pin.sym} 780 100 0 0 {name=l18 lab=PB}
-C {lab_pin.sym} 820 130 0 1 {name=l19 lab=OUTN}
-C {lab_pin.sym} 820 100 0 1 {name=l20 lab=VDD}
-T {300 uA, Vdsat near 0.25 V} 740 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 400 0 0 {name=MS1
-l=0.4u
-w=300u
-ng=20
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 520 370 0 1 {name=l21 lab=OUTP}
-C {lab_pin.sym} 480 400 0 0 {name=l22 lab=INP}
-C {lab_pin.sym} 520 430 0 1 {name=l23 lab=VSS}
-C {lab_pin.sym} 520 400 0 1 {name=l24 lab=OUTP}
-T {gm 3.2 mS at 300 uA, body in own n-well} 440 460 0 0 0.2 0.2 {}
-T {L 0.4 um, L 0.6 um peaks 0.6 dB from 1 kohm} 440 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 400 0 0 {name=MS2
-l=0.4u
-w=300u
-ng=20
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 820 370 0 1 {name=l25 lab=OUTN}
-C {lab_pin.sym} 780 400 0 0 {name=l26 lab=INN}
-C {lab_pin.sym} 820 430 0 1 {name=l27 lab=VSS}
-C {lab_pin.sym} 820 400 0 1 {name=l28 lab=OUTN}
-T {gm 3.2 mS at 300 uA, body in own n-well} 740 460 0 0 0.2 0.2 {}
-T {L 0.4 um, L 0.6 um peaks 0.6 dB from 1 kohm} 740 490 0 0 0.2 0.2 {}
+N -200 -400 1090 -400 {lab=VDD}
+N -200 200 1040 200 {lab=VSS}
+N -200 20 100 20 {lab=IB}
+N 100 20 100 70 {lab=IB}
+N 100 20 180 20 {lab=IB}
+N 180 20 180 100 {lab=IB}
+N 140 100 180 100 {lab=IB}
+N 180 100 260 100 {lab=IB}
+N 100 130 100 200 {lab=VSS}
+N 100 100 50 100 {lab=VSS}
+N 50 100 50 200 {lab=VSS}
+N 300 130 300 200 {lab=VSS}
+N 300 100 350 100 {lab=VSS}
+N 350 100 350 200 {lab=VSS}
+N 300 70 300 -240 {lab=PB}
+N 300 -240 300 -270 {lab=PB}
+N 300 -240 380 -240 {lab=PB}
+N 380 -240 380 -300 {lab=PB}
+N 340 -300 380 -300 {lab=PB}
+N 380 -300 500 -300 {lab=PB}
+N 300 -330 300 -400 {lab=VDD}
+N 300 -300 250 -300 {lab=VDD}
+N 250 -300 250 -400 {lab=VDD}
+N 540 -330 540 -400 {lab=VDD}
+N 540 -300 590 -300 {lab=VDD}
+N 590 -300 590 -400 {lab=VDD}
+N 540 -270 540 -200 {lab=OUTP}
+N 540 -200 700 -200 {lab=OUTP}
+N 540 -200 540 -160 {lab=OUTP}
+N 540 -160 540 -110 {lab=OUTP}
+N 540 -80 590 -80 {lab=OUTP}
+N 590 -80 590 -160 {lab=OUTP}
+N 590 -160 540 -160 {lab=OUTP}
+N 440 -80 500 -80 {lab=INP}
+N 540 -50 540 200 {lab=VSS}
+N 1040 -330 1040 -400 {lab=VDD}
+N 1040 -300 1090 -300 {lab=VDD}
+N 1090 -300 1090 -400 {lab=VDD}
+N 1040 -270 1040 -200 {lab=OUTN}
+N 1040 -200 1200 -200 {lab=OUTN}
+N 1040 -200 1040 -160 {lab=OUTN}
+N 1040 -160 1040 -110 {lab=OUTN}
+N 1040 -80 1090 -80 {lab=OUTN}
+N 1090 -80 1090 -160 {lab=OUTN}
+N 1090 -160 1040 -160 {lab=OUTN}
+N 940 -80 1000 -80 {lab=INN}
+N 1040 -50 1040 200 {lab=VSS}
+C {iopin.sym} -200 -400 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -200 200 0 1 {name=p2 lab=VSS}
+C {iopin.sym} 440 -80 0 1 {name=p3 lab=INP}
+C {iopin.sym} 940 -80 0 1 {name=p4 lab=INN}
+C {iopin.sym} 700 -200 0 0 {name=p5 lab=OUTP}
+C {iopin.sym} 1200 -200 0 0 {name=p6 lab=OUTN}
+C {iopin.sym} -200 20 0 1 {name=p7 lab=IB}
+T {BIAS MIRROR} 0 -460 0 0 0.3 0.3 {}
+T {CURRENT SOURCES} 480 -460 0 0 0.3 0.3 {}
+T {FOLLOWERS} 360 -170 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 120 100 0 1 {name=MN1 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {IB terminates here,
+long L for matching} -100 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 280 100 0 0 {name=MN2 l=2u w=4u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {lab_wire.sym} 300 -100 0 0 {name=l1 lab=PB}
+T {20 uA into the
+PMOS diode} 370 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 -300 0 1 {name=MP1 l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {unit of the sources} 100 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 -300 0 0 {name=MP2 l=1u w=10u ng=2 m=15 model=sg13_hv_pmos spiceprefix=X}
+T {300 uA, Vdsat near 0.25 V} 610 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1020 -300 0 0 {name=MP3 l=1u w=10u ng=2 m=15 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1000 -300 0 0 {name=l2 lab=PB}
+T {300 uA, Vdsat near 0.25 V} 1110 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 -80 0 0 {name=MS1 l=0.4u w=300u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {gm 3.2 mS at 300 uA, body in own n-well} 610 -110 0 0 0.2 0.2 {}
+T {L 0.4 um, L 0.6 um peaks 0.6 dB from 1 kohm} 610 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1020 -80 0 0 {name=MS2 l=0.4u w=300u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {gm 3.2 mS at 300 uA, body in own n-well} 1110 -110 0 0 0.2 0.2 {}
+T {L 0.4 um, L 0.6 um peaks 0.6 dB from 1 kohm} 1110 -90 0 0 0.2 0.2 {}
