@@ -45,8 +45,13 @@ layout-png: build/layout/pga_fine.gds
 # ImageMagick's own SVG reader gives up on xschem's CSS classes over a full
 # sheet, so the classes are written out as inline styles first. The kit's rhigh
 # symbol prints its value as an unevaluated expression, which is left out.
+# xschem sizes the page from its own font metrics, and text at the right edge
+# runs past it in DejaVu, so the page is widened before the margins are trimmed.
 SCHEMATIC_PNG ?= pga_dcoc pga_gain8
-SVG_INLINE = '/^\.l[0-9]+\{/ { name = substr($$0, 2, index($$0, "{") - 2); style = ""; inside = 1; next } \
+SVG_INLINE = '/^<svg / && match($$0, /width="[0-9]+"/) { \
+    width = substr($$0, RSTART + 7, RLENGTH - 8); \
+    sub(/width="[0-9]+"/, "width=\"" int(width * 1.25) "\"") } \
+  /^\.l[0-9]+\{/ { name = substr($$0, 2, index($$0, "{") - 2); style = ""; inside = 1; next } \
   inside && /^\}/ { styles[name] = style; inside = 0; next } \
   inside { sub(/^ +/, ""); style = style $$0; next } \
   />R=expr_eng/ { next } \
@@ -66,7 +71,7 @@ doc/%_schematic.png: xschem/%.sch
 	test -s build/schematic/$*.svg
 	awk $(SVG_INLINE) build/schematic/$*.svg > build/schematic/$*.inline.svg
 	convert -limit thread 1 -font DejaVu-Sans -density 300 build/schematic/$*.inline.svg \
-	  -trim +repage -bordercolor white -border 20 -colors 64 -strip \
+	  -background white -flatten -trim +repage -bordercolor white -border 20 -colors 64 -strip \
 	  PNG8:build/schematic/$*.png 2> build/schematic/$*.log || { cat build/schematic/$*.log; exit 1; }
 	@if [ -s build/schematic/$*.log ] || [ ! -s build/schematic/$*.png ]; then cat build/schematic/$*.log; exit 1; fi
 	cp build/schematic/$*.png $@
