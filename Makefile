@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/pga.toml
 , := ,
 
-.PHONY: all netlists layout extracted layout-png schematic-png typical blocks test check spread crossings soa steps tone rhigh model-sweep shape headroom schematics-compare clean
+.PHONY: all netlists layout extracted layout-png schematic-png typical datasheet blocks test check spread crossings soa steps tone rhigh model-sweep shape headroom schematics-compare clean
 
 all: netlists typical
 
@@ -76,13 +76,18 @@ doc/%_schematic.png: xschem/%.sch
 	@if [ -s build/schematic/$*.log ] || [ ! -s build/schematic/$*.png ]; then cat build/schematic/$*.log; exit 1; fi
 	cp build/schematic/$*.png $@
 
-# typical whole-chain run
+# typical whole-chain run, with the gain curves drawn into build/plots/
 typical: netlists extracted
-	signoff sim $(CONFIG) gain --corner tt --samples 0
-	cat build/signoff/pga.sim.gain/spec/gain/tt/post.log
-	signoff sim $(CONFIG) bandwidth --corner tt --samples 0
-	signoff sim $(CONFIG) noise --corner tt --samples 0
-	signoff sim $(CONFIG) power --corner tt --samples 0
+	signoff sim $(CONFIG) gain hp bandwidth noise power --corner tt --samples 0 -j 4 --out build/typical
+	cat build/typical/spec/gain/tt/post.log
+	python3 -m pga.plots build/typical/spec build/plots gain_frequency step_error
+
+# the datasheet's curves and characteristics, from the folder that make check leaves
+SIGNOFF_OUT ?= build/signoff/pga
+
+datasheet:
+	python3 -m pga.plots $(SIGNOFF_OUT)/spec doc/plots
+	python3 -m pga.datasheet $(SIGNOFF_OUT) "$$(git -C $(SIGNOFF_OUT) describe --always --dirty)" doc/datasheet.md
 
 # block testbenches at tt, outside sign-off
 blocks: netlists

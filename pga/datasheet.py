@@ -1,4 +1,5 @@
 import csv
+import json
 import math
 import re
 import sys
@@ -35,6 +36,12 @@ CHARACTERISTICS = (
     ("Worst step error", "model.chain_step_error_db", "dB", 1, CHAIN, "same run as the model's"),
     ("Model against transistors", "model.step_error_diff_db", "dB", 1, MODEL, "difference of the worst step errors"),
     ("Input noise density", "model.model_irn_v_rthz", "nV/rtHz", 1e9, MODEL, "10 MHz, code 31"),
+    ("gain16 k", "model.model_gain16_k", "units", 1, MODEL, "k0 + M/2 in switched units"),
+    ("gain16 beta", "model.model_gain16_beta", "", 1, MODEL, "unit input gm over unit load gm"),
+    ("gain8 k", "model.model_gain8_k", "units", 1, MODEL, "k0 + M/2 in switched units"),
+    ("gain8 beta", "model.model_gain8_beta", "", 1, MODEL, "unit input gm over unit load gm"),
+    ("fine k", "model.model_fine_k", "half units", 1, MODEL, "k0 + M/2 in switched half units"),
+    ("fine beta", "model.model_fine_beta", "", 1, MODEL, "unit input gm over unit load gm"),
 )
 
 # parameter, row of the specification under mismatch, unit, scale
@@ -106,6 +113,31 @@ def mismatch(rows):
     return lines
 
 
+def headroom(spec, corner="slow_cold"):
+    """Each gain stage's input, tail and output levels at CORNER, from the model's block simulations."""
+    folder = Path(spec) / "model" / corner
+    try:
+        parameters = json.loads((folder / "parameters.json").read_text())
+        header = (folder / "header.spice").read_text()
+    except (OSError, json.JSONDecodeError) as error:
+        raise MeasureError(f"{folder}: {error}") from None
+    supply = re.search(r"^\.param vdd=(\S+)", header, re.MULTILINE)
+    if not supply:
+        raise MeasureError(f"{folder}: no supply in the header")
+    vdd = float(supply[1])
+    lines = [f"| Stage | Input common mode | Tail node | Output common mode | Load Vgs | Input Vgs |",
+             "|---|---|---|---|---|---|"]
+    for stage in ("gain16", "gain8", "fine"):
+        try:
+            levels = [float(parameters[stage][name]) for name in ("input_cm_v", "tail_v", "output_cm_v")]
+        except (KeyError, TypeError, ValueError):
+            raise MeasureError(f"{folder}: {stage} has no levels") from None
+        entry, tail, output = levels
+        lines.append(f"| {stage} | {entry:.2f} V | {tail:.2f} V | {output:.2f} V | {vdd - output:.2f} V | "
+                     f"{entry - tail:.2f} V |")
+    return vdd, lines
+
+
 def table(out_folder, revision):
     spec = Path(out_folder) / "spec"
     values = spec / "values.csv"
@@ -114,6 +146,7 @@ def table(out_folder, revision):
     with open(values, newline="") as handle:
         rows = list(csv.DictReader(handle))
     runs = collect(spec)
+    vdd, levels = headroom(spec)
     return "\n".join([
         BEGIN,
         "",
@@ -127,6 +160,11 @@ def table(out_folder, revision):
         "Under mismatch (transistors, fine stage extracted):",
         "",
         *mismatch(rows),
+        "",
+        f"Levels of the gain stages at slow_cold ({vdd:g} V, -40 C), every bit high, from the model's block "
+        "simulations in the same run:",
+        "",
+        *levels,
         "",
         END,
     ])

@@ -83,3 +83,22 @@ def test_step_error_plot_from_a_gain_run(tmp_path):
     lines = [f"1e6 {10 ** (code / 20):.9e} 0 1 0" for code in range(32)]
     (folder / "gain_codes.txt").write_text("\n".join(lines) + "\n")
     assert plots.step_error(tmp_path, tmp_path).stat().st_size > 1000
+
+
+def test_headroom_reads_the_model_levels(tmp_path):
+    import json
+    folder = tmp_path / "model" / "slow_cold"
+    folder.mkdir(parents=True)
+    stages = {name: {"input_cm_v": 1.9, "tail_v": 0.8, "output_cm_v": 1.7} for name in ("gain16", "gain8", "fine")}
+    (folder / "parameters.json").write_text(json.dumps(stages))
+    (folder / "header.spice").write_text("* slow_cold\n.param vdd=2.97\n")
+    vdd, lines = datasheet.headroom(tmp_path)
+    assert vdd == 2.97
+    assert lines[2] == "| gain16 | 1.90 V | 0.80 V | 1.70 V | 1.27 V | 1.10 V |"
+    del stages["fine"]["tail_v"]
+    (folder / "parameters.json").write_text(json.dumps(stages))
+    with pytest.raises(MeasureError):
+        datasheet.headroom(tmp_path)
+    (folder / "parameters.json").write_text("{")
+    with pytest.raises(MeasureError):
+        datasheet.headroom(tmp_path)
