@@ -33,7 +33,7 @@ The figures come from `signoff run signoff/pga.toml` as `make check` runs it in 
 | Output 1 dB compression (V peak diff.) | 0.5 min, stretch | 1.90 | 1.56 | 1.97 | 2.12 | met |
 | Whole-chain transient gain, code 31 over 0 (dB) | 30 to 32 | 31.06 | 31.15 | 30.99 | 31.00 | met |
 | Fine stage alone, worst step error (dB) | 0.5 max | 0.026 | 0.030 | 0.040 | 0.041 | met, extracted (`signoff/pga_fine.toml`) |
-| Model against transistors (dB) | 0.2 max | | | | | open, no model yet |
+| Model against transistors, worst step error (dB) | 0.2 max | 0.044 | 0.036 | 0.059 | 0.003 | met, model against the chain with the fine stage extracted |
 
 The hp and stability testbenches apply +20 mV and -20 mV of input offset and report the worse, and the offset testbench applies both signs to every sample. The code gain error spans every code at each corner.
 
@@ -51,6 +51,12 @@ The drawn fine stage passes the kit's KLayout DRC with no error and netgen's LVS
 Under mismatch at every corner and at 0.6 and 1.2 V of input common mode (`make spread`, fine stage extracted), every row is met, with the least margin on the smallest step at slow_cold and 1.2 V: 0.504 dB at 3 sigma against 0.5 dB.
 
 Open items are listed in `signoff/pending`. Among them, the 15-to-16 step spreads from 0.84 dB at slow_cold to 1.16 dB at fast_hot, and code 0 sits 0.3 to 0.85 dB below the 0 dB aim. The gain expands by up to 3 dB above 0.5 V peak differential before it compresses (p1db testbench).
+
+## Model
+
+A Python model (`model/`, numpy) gives the gain at all 32 codes and the input-referred noise from the gain cell's equations. For each stage it reads, from operating points of the block loaded by its next stage, each unit group's input gm and gds and its load gm, gmb and gds, and it forms the gain of every state as the input gm over the load conductance, which is beta (k + x)/(k - x) corrected for output conductance. The chain adds the input and output followers' gains and the offset loop's transfer at 1 MHz, and the noise of each block is referred to the input through the gains ahead of it. The model testbench (`python3 -m model.bench`, a command testbench of `signoff/pga.toml`) simulates the blocks through signoff's header and netlist, so the extracted fine stage is the one modelled, runs the model, simulates the 32-code chain on transistors in the same run, and prints step_error_diff_db, the difference of the two worst step errors. At tt the model gives 9.101 nV/rtHz of input noise against 9.101 nV/rtHz from the chain's `.noise`.
+
+`make model-sweep` runs the block simulations and the model over -40 to 85 C and 2.97, 3.3 and 3.63 V at tt and records the worst step and gain error of each point in `doc/runs/model_sweep.md`.
 
 ## Ports
 
@@ -78,12 +84,16 @@ The leaf cells are xschem schematics in `xschem/`, and the fine stage is also dr
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the schematics into `build/xschem/`, draws and extracts the fine stage, then runs the typical-corner whole-chain testbenches and prints the gain of all 32 codes, the bandwidth, the noise and the supply current |
+| `make` | netlists the schematics into `build/xschem/`, draws and extracts the fine stage, runs the typical-corner whole-chain testbenches, prints the gain of all 32 codes, and draws the gain against frequency and the step error into `build/plots/` |
 | `make check` | the test command: netlists, layout and extraction, the unit tests of the measurement code, then `signoff run` on `signoff/pga.toml` and `signoff/pga_fine.toml` |
 | `make layout`, `make extracted` | the fine stage's GDS in `build/layout/`, and Magic's netlist with its parallel units merged (`layout/parallel.py`) in `build/extracted/` |
 | `make layout-png` | redraws `doc/pga_fine_layout.png` from the GDS |
 | `make blocks` | the block testbenches in `benches/blocks/` at the typical corner |
-| `make spread`, `crossings`, `soa`, `steps`, `tone`, `rhigh` | the recorded runs outside CI, each written into `doc/runs/` (`JOBS=N` sets the cores) |
+| `make spread`, `crossings`, `soa`, `steps`, `tone`, `rhigh`, `model-sweep`, `headroom` | the recorded runs outside CI, each written into `doc/runs/` (`JOBS=N` sets the cores) |
+| `make shape` | the shape error of one pseudo-exponential stage from the model, into `doc/runs/shape.md` |
+| `make schematics-compare` | netlists the leaf schematics as they were before they were redrawn and as they are, and records the sorted comparison in `doc/runs/schematics.md` |
+| `make schematic-png` | redraws the gain-cell and offset-loop pictures in `doc/` from their schematics |
+| `make datasheet` | redraws the datasheet's curves (`doc/plots/`) and its characteristics table from the folder that `make check` leaves |
 
 `.ci/run` installs what the project uses and runs `make check` in a clean clone.
 
@@ -91,6 +101,7 @@ The project needs these tools: ngspice 45, xschem, Magic, netgen, KLayout, the I
 
 ## Documents
 
+- `doc/datasheet.md`: the datasheet, with the electrical characteristics over the corners and under mismatch, the curves, and the changes from the published circuit.
 - `doc/design_review.rst`: the review of the plan, its failing cases and the tests that cover them.
 - `doc/design_notes.md`: design failures met, with cause and fix.
 - `doc/runs/`: the recorded runs, generated by the make targets above.

@@ -67,3 +67,15 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Dummies with a gate on a bias line stay in LVS.** Such a dummy counts as an extra device. Every terminal of a dummy is now on a supply.
 - **Procedure names broke the kit's generator.** Script procedures named `split` or `units` replaced commands that the generator calls (`units internal`). They were renamed.
 - **NW.e1, M1.d, M2.c1, M2.d, M2.b, M4.c1 and M4.d.** The n-well stopped 0.5 um past the ends of the well ties (0.62 um needed, now 0.8 um). The generator's contact metal is under the Metal1 area rule on units narrower than 1 um, so extra Metal1 is drawn on each source and drain. The tie vias had Metal2 on one side only. The dummy tie bars left notches against the 0.29 um gate pads, and the supply straps stopped short of the top tie's via.
+
+## Model
+
+- **Magic names either end of a channel the drain.** In the extracted fine stage some load units have OUTP as drain and VDD as source, so a search for loads by drain found none. The model's netlist reader now takes a device by the two nets of its channel. The PSP model reports gm, gmb and gds in its own forward frame, so a reversed device reads the same as one drawn the other way round (a two-device deck at tt).
+- **The offset loop lifts the 1 MHz gain at code 31.** The model's first loop term, A_f/(1 + A_f |H|), lowered code 31 where the transistors raised it. The loop transfer H at 1 MHz has a real part near half its imaginary part (GP filter and mirror lag), so 1 - A_f H is below 1 in magnitude and the loop adds about 0.24 dB at code 31 at tt. The model now uses the complex H measured at 1 MHz at both states of G4.
+- **The model reads gain8's range 0.04 dB high and gain16's 0.05 dB low** at tt against the 32-code chain. The sources' and bleeds' output conductance is left out, and the fixed units' figures are the mean of the all-high and all-low operating points. The worst-step-error difference stays at 0.06 dB or less at every corner.
+
+## Testbenches
+
+- **A swept noise run leaves its integrated plot current.** After the 10 MHz point the noise testbench runs a sweep for the datasheet's spectrum, and `inoise_spectrum` was not found, because ngspice makes the swept run's density plot (noise2) and then its integrated plot (noise3), which stays current. The testbench selects noise2 before it writes the spectrum.
+- **Swapping the OTA's input ports on the drawn sheet swaps nothing.** On the redrawn pga_dcoc sheet the two input ports are joined to the pair by wires, and exchanging their labels also exchanges their order in the subcircuit's port list, so the top level still reached the same gates. The planted fault swaps the two sense nets where the core instantiates the offset loop.
+- **ImageMagick cannot read xschem's SVG as written.** Its own renderer stops with "vector graphics nested too deeply" on the style classes and draws no text without a font. `make schematic-png` writes the classes inline with awk, sets DejaVu Sans and a light colour scheme, and fails on any message from `convert`.
