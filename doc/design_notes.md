@@ -71,7 +71,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 ## Model
 
 - **Magic names either end of a channel the drain.** In the extracted fine stage some load units have OUTP as drain and VDD as source, so a search for loads by drain found none. The model's netlist reader now takes a device by the two nets of its channel. The PSP model reports gm, gmb and gds in its own forward frame, so a reversed device reads the same as one drawn the other way round (a two-device deck at tt).
-- **The offset loop lifts the 1 MHz gain at code 31.** The model's first loop term, A_f/(1 + A_f |H|), lowered code 31 where the transistors raised it. The loop transfer H at 1 MHz has a real part near half its imaginary part (GP filter and mirror lag), so 1 - A_f H is below 1 in magnitude and the loop adds about 0.24 dB at code 31 at tt. The model now uses the complex H measured at 1 MHz at both states of G4.
+- **The offset loop lifts the 1 MHz gain at code 31.** The loop transfer H at 1 MHz has a real part near half its imaginary part (GP filter and mirror lag), so 1 - A_f H is below 1 in magnitude and the loop adds 0.24 dB at code 31 at tt (model_loop_loss_code31_db = -0.237, model testbench). A loop term built on the magnitude of H alone would lower code 31 instead, so the model uses the complex H measured at 1 MHz at both states of G4.
 - **The model reads gain8's range 0.04 dB high and gain16's 0.05 dB low** at tt against the 32-code chain. The sources' and bleeds' output conductance is left out, and the fixed units' figures are the mean of the all-high and all-low operating points. The worst-step-error difference stays at 0.06 dB or less at every corner.
 
 ## Testbenches
