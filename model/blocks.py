@@ -10,7 +10,6 @@ from model.stages import FIXED, STAGES
 RESULT = re.compile(r"^@@ (\S+) (\S+)\s*$")
 OP_NAMES = ("gm", "gmb", "gds")
 BIAS = "xbias vdd 0 ibias ib_in ib_dcoc ib_g16 ib_g8 ib_fine ib_out pga_bias"
-MINUTES = 10
 
 # The 100 ohm source of the chain's testbenches, split around the input common mode.
 SOURCE = """vdiff d 0 dc 0 ac {drive}
@@ -53,12 +52,9 @@ def run_deck(folder, name, title, body, header, netlist):
     deck = folder / f"{name}.sp"
     deck.write_text(f"{title}\n.include {Path(header).resolve()}\n.include {Path(netlist).resolve()}\n{body}\n.end\n")
     log = folder / f"{name}.log"
-    try:
-        with open(log, "w") as output:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
-                                  stderr=subprocess.STDOUT, timeout=MINUTES * 60)
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"{name}: ngspice ran past {MINUTES} minutes") from None
+    # signoff's own time-out on the testbench bounds the run
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if done.returncode != 0 or re.search(r"^\s*Error", text, re.MULTILINE | re.IGNORECASE):
         raise ModelError(f"{name}: ngspice failed, see {log}")
