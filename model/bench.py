@@ -1,5 +1,4 @@
 import json
-import math
 import os
 import sys
 from pathlib import Path
@@ -110,12 +109,7 @@ def main(argv):
     except ModelError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"model: {name} is not a number", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.print_figures(figures, "model")
 
 
 if __name__ == "__main__":

@@ -84,6 +84,19 @@ def need(found, key, name):
 
 # DECKS
 
+def gain_and_noise(plus, minus):
+    """Control lines: the gain from the input pins at 1 MHz and the input noise at 10 MHz."""
+    return f"""let a = (v({plus}) - v({minus}))/(v(inp) - v(inn))
+let a_re = real(a)
+let a_im = imag(a)
+echo "@@ gain.re $&a_re"
+echo "@@ gain.im $&a_im"
+noise v({plus},{minus}) vdiff lin 1 10e6 10e6
+let irn = inoise_spectrum
+echo "@@ noise $&irn"
+.endc"""
+
+
 FRONT_AC = """* loop transfer at both G4 states
 alterparam inject = 1
 foreach state 1 0
@@ -104,15 +117,7 @@ alterparam drive = 1
 alterparam g4_level = 1
 reset
 ac lin 1 1e6 1e6
-let a = (v(bufp) - v(bufn))/(v(inp) - v(inn))
-let a_re = real(a)
-let a_im = imag(a)
-echo "@@ gain.re $&a_re"
-echo "@@ gain.im $&a_im"
-noise v(bufp,bufn) vdiff lin 1 10e6 10e6
-let irn = inoise_spectrum
-echo "@@ noise $&irn"
-.endc"""
+""" + gain_and_noise("bufp", "bufn")
 
 
 def front_deck(sense_cm, vicm, dc_only=False):
@@ -201,15 +206,7 @@ op
 let output_cm = (v(outp) + v(outn))/2
 echo "@@ output_cm $&output_cm"
 ac lin 1 1e6 1e6
-let a = (v(outp) - v(outn))/(v(inp) - v(inn))
-let a_re = real(a)
-let a_im = imag(a)
-echo "@@ gain.re $&a_re"
-echo "@@ gain.im $&a_im"
-noise v(outp,outn) vdiff lin 1 10e6 10e6
-let irn = inoise_spectrum
-echo "@@ noise $&irn"
-.endc"""
+""" + gain_and_noise("outp", "outn")
 
 
 LOADS = {

@@ -236,9 +236,14 @@ def run(argv, benches, program):
     except MeasureError as error:
         print(f"{program} {argv[1]}: {error}", file=sys.stderr)
         return 1
+    return print_figures(figures, f"{program} {argv[1]}")
+
+
+def print_figures(figures, source):
+    """Print each figure as 'name = value'; a figure that is not a number fails."""
     for name, value in figures.items():
         if not math.isfinite(value):
-            print(f"{program} {argv[1]}: {name} is not a number", file=sys.stderr)
+            print(f"{source}: {name} is not a number", file=sys.stderr)
             return 1
         print(f"{name} = {value:.6g}")
     return 0
