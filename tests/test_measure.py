@@ -365,8 +365,8 @@ def test_compression_point_not_reached():
         compression_point(inputs, 0.9 * inputs)
 
 
-@pytest.mark.parametrize("case", ["missing", "length", "nan", "zero", "order", "drop"])
-def test_compression_point_garbled(case):
+def garbled_curve(case):
+    """A compressing curve spoilt in the way CASE names, with its drop."""
     inputs = np.linspace(0.1, 1.0, 10)
     outputs = np.tanh(inputs * 3)
     drop = 1.0
@@ -382,8 +382,17 @@ def test_compression_point_garbled(case):
         inputs = inputs[::-1]
     elif case == "drop":
         drop = -1.0
+    elif case == "flat":
+        drop = 0.0
+    elif case == "text":
+        outputs = ["0.1"] * 9 + ["clipped"]
+    return inputs, outputs, drop
+
+
+@pytest.mark.parametrize("case", ["missing", "length", "nan", "zero", "order", "drop"])
+def test_compression_point_garbled(case):
     with pytest.raises(MeasureError):
-        compression_point(inputs, outputs, drop)
+        compression_point(*garbled_curve(case))
 
 
 # HARMONICS
@@ -474,27 +483,10 @@ def test_gain_expansion_is_relative_to_the_smallest_input():
     assert gain_expansion(inputs, 3.0 * outputs_for(inputs, [0.0, 0.7, -2.0])) == pytest.approx(0.7)
 
 
-@pytest.mark.parametrize("case", ["missing", "length", "nan", "zero", "order", "drop", "text"])
+@pytest.mark.parametrize("case", ["missing", "length", "nan", "zero", "order", "flat", "text"])
 def test_gain_expansion_garbled(case):
-    inputs = np.linspace(0.1, 1.0, 10)
-    outputs = np.tanh(inputs * 3)
-    drop = 1.0
-    if case == "missing":
-        outputs = None
-    elif case == "length":
-        outputs = outputs[:-1]
-    elif case == "nan":
-        outputs[4] = np.nan
-    elif case == "zero":
-        outputs[0] = 0.0
-    elif case == "order":
-        inputs = inputs[::-1]
-    elif case == "drop":
-        drop = 0.0
-    elif case == "text":
-        outputs = ["0.1"] * 9 + ["clipped"]
     with pytest.raises(MeasureError):
-        gain_expansion(inputs, outputs, drop)
+        gain_expansion(*garbled_curve(case))
 
 
 def test_gain_expansion_up_to_an_output_level():
