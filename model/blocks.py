@@ -220,22 +220,26 @@ LOADS = {
 # PARAMETERS
 
 def stage_parameters(stage, found, inputs, loads):
-    """Each group's input figures with its bit high and load figures with it low; the fixed group's are averaged."""
+    """Each switched group's input figures with its bit high and load figures with it low.
+
+    The fixed group is on in both states, and its figures are kept for each:
+    NAME_high with every bit high and NAME_low with every bit low.
+    """
     def total(state, devices, name):
         return sum(need(found, f"{device.name}.{name}.{state}", stage.short) for device in devices)
 
     groups = {}
     for group in inputs:
+        units = sum(device.fingers for device in inputs[group])
         if group == FIXED:
-            states = ("1", "0")
+            figures = {}
+            for suffix, state in (("high", "1"), ("low", "0")):
+                figures.update({f"{name}_input_{suffix}": total(state, inputs[group], name) for name in ("gm", "gds")})
+                figures.update({f"{name}_load_{suffix}": total(state, loads[group], name) for name in OP_NAMES})
         else:
-            states = ("1",)
-        input_figures = {f"{name}_input": sum(total(s, inputs[group], name) for s in states) / len(states)
-                         for name in ("gm", "gds")}
-        load_states = ("1", "0") if group == FIXED else ("0",)
-        load_figures = {f"{name}_load": sum(total(s, loads[group], name) for s in load_states) / len(load_states)
-                        for name in OP_NAMES}
-        groups[group] = {**input_figures, **load_figures, "units": sum(d.fingers for d in inputs[group])}
+            figures = {f"{name}_input": total("1", inputs[group], name) for name in ("gm", "gds")}
+            figures.update({f"{name}_load": total("0", loads[group], name) for name in OP_NAMES})
+        groups[group] = {**figures, "units": units}
     return groups
 
 

@@ -21,18 +21,38 @@ def unit_gain(beta, k, x, intrinsic_gain=math.inf):
 def stage_gain(groups, high):
     """Gain of a stage whose groups in HIGH are inputs and the rest loads.
 
-    Each group gives gm_input and gds_input while its units are inputs, and
-    gm_load + gmb_load + gds_load while they are loads; the fixed group is both.
+    Each switched group gives gm_input and gds_input while its units are
+    inputs, and gm_load + gmb_load + gds_load while they are loads. The fixed
+    group is both; where its figures are given for every bit high and every bit
+    low, they are taken in proportion to the switched units on the input side.
     """
-    inputs = [FIXED] + [group for group in groups if group != FIXED and group in high]
-    loads = [FIXED] + [group for group in groups if group != FIXED and group not in high]
-    transconductance = sum(_get(groups, group, "gm_input") for group in inputs)
-    conductance = (sum(_get(groups, group, "gm_load") + _get(groups, group, "gmb_load")
-                       + _get(groups, group, "gds_load") for group in loads)
-                   + sum(_get(groups, group, "gds_input") for group in inputs))
+    switched = [group for group in groups if group != FIXED]
+    inputs = [group for group in switched if group in high]
+    loads = [group for group in switched if group not in high]
+    share = _input_share(groups, inputs, switched)
+    transconductance = _fixed(groups, "gm_input", share) + sum(_get(groups, g, "gm_input") for g in inputs)
+    conductance = (_fixed(groups, "gm_load", share) + _fixed(groups, "gmb_load", share)
+                   + _fixed(groups, "gds_load", share) + _fixed(groups, "gds_input", share)
+                   + sum(_get(groups, g, "gm_load") + _get(groups, g, "gmb_load") + _get(groups, g, "gds_load")
+                         for g in loads)
+                   + sum(_get(groups, g, "gds_input") for g in inputs))
     if conductance <= 0:
         raise ModelError("a stage has no load conductance")
     return transconductance / conductance
+
+
+def _input_share(groups, inputs, switched):
+    """The share of the switched units that are inputs."""
+    total = sum(_get(groups, g, "units") for g in switched)
+    return sum(_get(groups, g, "units") for g in inputs) / total if total else 0.0
+
+
+def _fixed(groups, name, share):
+    """A figure of the fixed group: one value, or its all-high and all-low values weighted by SHARE."""
+    fixed = groups.get(FIXED, {})
+    if f"{name}_high" in fixed or f"{name}_low" in fixed:
+        return share * _get(groups, FIXED, f"{name}_high") + (1 - share) * _get(groups, FIXED, f"{name}_low")
+    return _get(groups, FIXED, name)
 
 
 def stage_units(groups):
@@ -50,7 +70,7 @@ def stage_units(groups):
     load_unit = sum(_get(groups, g, "gm_load") + _get(groups, g, "gmb_load") + _get(groups, g, "gds_load")
                     for g in switched) / sum(units.values())
     movable = sum(units.values())
-    fixed = _get(groups, FIXED, "gm_input") / gm_unit
+    fixed = _fixed(groups, "gm_input", 0.5) / gm_unit
     return {"beta": gm_unit / load_unit, "k": fixed + movable / 2, "m": movable}
 
 

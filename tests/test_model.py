@@ -75,6 +75,23 @@ def test_output_conductance_lowers_the_high_state_as_expected():
     assert 20 * math.log10(ideal / expected) == pytest.approx(20 * math.log10(1 + 5 * 1.6 / 40 / 2), rel=1e-9)
 
 
+def test_fixed_group_figures_follow_the_state():
+    # fixed loads of 2e-4 S with every bit low and 4e-4 S with every bit high
+    groups = unit_groups(1.6, 2, [4, 2], gm=1e-4)
+    fixed = groups.pop("fixed")
+    groups["fixed"] = {"gm_input_high": 2e-4, "gm_input_low": 2e-4, "gds_input_high": 0.0, "gds_input_low": 0.0,
+                       "gm_load_high": 4e-4, "gm_load_low": 2e-4, "gmb_load_high": 0.0, "gmb_load_low": 0.0,
+                       "gds_load_high": 0.0, "gds_load_low": 0.0, "units": fixed["units"]}
+    load = 1e-4 / 1.6
+    assert gain.stage_gain(groups, {"fixed", "b0", "b1"}) == pytest.approx(8e-4 / 4e-4)
+    assert gain.stage_gain(groups, {"fixed"}) == pytest.approx(2e-4 / (2e-4 + 6 * load))
+    # four of six switched units high: two thirds of the way to the all-high figure
+    assert gain.stage_gain(groups, {"fixed", "b0"}) == pytest.approx(6e-4 / (2e-4 + 2e-4 * 2 / 3 + 2 * load))
+    del groups["fixed"]["gm_load_low"]
+    with pytest.raises(ModelError):
+        gain.stage_gain(groups, {"fixed"})
+
+
 def test_stage_units_recover_beta_and_k():
     units = gain.stage_units(unit_groups(1.6, 2, [3]))
     assert units["beta"] == pytest.approx(1.6)
