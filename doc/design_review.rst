@@ -161,15 +161,21 @@ and are recorded, failures included, in ``doc/runs/``.
      - Code 0 sat at -1.24 to -1.76 dB, so the IP gave about -1.4 to 29.7 dB
        and not 0 to 31 dB.
      - moderate
-     - Code 0 is aimed at 0 dB within 0.5 dB at every corner (a design
-       target), through the stages' beta.
+     - Code 0 is aimed at 0 dB within 0.5 dB at every corner, through
+       gain16's beta: its unit loads are 2.8/0.7 um and its fixed loads
+       6.4/0.8 um, because at L = 0.6 um beta fell 0.5 dB at slow_cold. Code
+       0 reads +0.29, +0.05, -0.27 and +0.26 dB at tt, slow_cold, slow_hot
+       and fast_hot.
      - ``gain`` prints gain_code00_db at four corners.
    * - 16
      - The 15-to-16 step spread from 0.95 dB at slow_cold to 1.24 dB at
        fast_hot, because gain16's range and the sum of gain8's and fine's
        ranges tracked differently.
      - serious
-     - gain16's range is made to track the other two stages.
+     - Partly fixed. gain16's fixed loads are lengthened to 0.8 um, which
+       raises its range at -40 C against 85 C: the step now runs from 0.89 dB
+       (slow_cold) to 1.09 dB (fast_hot), with 0.91 dB at slow_hot. The
+       remaining spread is listed in ``signoff/pending``.
      - ``gain`` at four corners, and ``make spread``: the gain mismatch rows
        and the offset row at every corner, and gain, bandwidth and offset at
        0.6 and 1.2 V of input common mode at slow_cold and fast_hot
