@@ -52,6 +52,10 @@ Under mismatch at every corner and at 0.6 and 1.2 V of input common mode (`make 
 
 Open items are listed in `signoff/pending`. Among them, the 15-to-16 step spreads from 0.84 dB at slow_cold to 1.16 dB at fast_hot, and code 0 sits 0.3 to 0.85 dB below the 0 dB aim. The gain expands by up to 3 dB above 0.5 V peak differential before it compresses (p1db testbench).
 
+## Release
+
+`signoff run --release` has not been run. Every row of the specification is met, but `signoff/pending` still holds the project's own design aims that are not met and not shown out of reach by three recorded attempts, and they keep the IP from release: step_15_16_tracking (the 15-to-16 step spreads from 0.89 to 1.09 dB over the corners), node_error_gain16 (gain16's high-state gain spread against the 0.5% node budget) and fine_off_load_rail (3.07 V from gate to drain on the fine stage's off load units at fast_hot).
+
 ## Model
 
 A Python model (`model/`, numpy) gives the gain at all 32 codes and the input-referred noise from the gain cell's equations. For each stage it reads, from operating points of the block loaded by its next stage, each unit group's input gm and gds and its load gm, gmb and gds, and it forms the gain of every state as the input gm over the load conductance, which is beta (k + x)/(k - x) corrected for output conductance. The chain adds the input and output followers' gains and the offset loop's transfer at 1 MHz, and the noise of each block is referred to the input through the gains ahead of it. The model testbench (`python3 -m model.bench`, a command testbench of `signoff/pga.toml`) simulates the blocks through signoff's header and netlist, so the extracted fine stage is the one modelled, runs the model, simulates the 32-code chain on transistors in the same run, and prints step_error_diff_db, the difference of the two worst step errors. At tt the model gives 9.101 nV/rtHz of input noise against 9.101 nV/rtHz from the chain's `.noise`.
