@@ -117,4 +117,4 @@ The gain law and the offset loop follow "A binary-weighted 64-dB programmable ga
 - Start-up: after the supply ramps, the input followers take up to 26 us at code 0 and 5.7 us at code 31 to come within 10 % of their current (function testbench, table above).
 - Linearity: the gain rises by up to 0.45 dB below 0.5 V peak differential output at 10 MHz and code 31, and by up to 3 dB above it before it compresses (p1db testbench, linearity curve).
 - Ratings: at 3.63 V the gain-pin inverters and the switches that they drive see the full supply across their gates, and the fine stage's off load units see up to 3.07 V from gate to drain at fast_hot, over the kit's 3.0 V rating (`make soa`, `doc/runs/soa.md`).
-- The 15-to-16 step spreads from 0.84 dB at slow_cold to 1.16 dB at fast_hot, code 0 sits 0.31 to 0.85 dB below 0 dB, and gain16's high-state gain spreads by 0.042 dB (1 sigma) against the plan's 0.5 % node budget. Every row of the specification is still met. These items, with every other open one, are listed in `signoff/pending`.
+- The 15-to-16 step spreads from 0.89 dB at slow_cold to 1.09 dB at fast_hot (characteristics table), and gain16's high-state gain spread by 0.042 dB (1 sigma) against the plan's 0.5 % node budget when last measured, before its loads were lengthened. Every row of the specification is still met. These items, with every other open one, are listed in `signoff/pending`.
