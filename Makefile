@@ -126,6 +126,7 @@ spread: netlists extracted
 	$(call record,gain_mismatch,$(CONFIG) gain --corner $(CORNERS) --samples 20,Gain under mismatch at every corner,$(RUNS)/spread.md)
 	$(call record,offset_mismatch,$(CONFIG) offset --corner $(CORNERS) --samples 30,Offset under mismatch at every corner,$(RUNS)/spread.md)
 	$(call record,common_mode,$(CONFIG) gain bandwidth offset --corner slow_cold$(,)fast_hot --at vicm=0.6$(,)1.2,Input common mode of 0.6 and 1.2 V,$(RUNS)/spread.md)
+	$(call record,common_mode_1v1,$(CONFIG) gain --corner slow_cold --samples 20 --at vicm=1.1,Gain under mismatch at slow_cold and 1.1 V of input common mode,$(RUNS)/spread.md)
 	cp $(RUNS)/spread.md doc/runs/spread.md
 
 # each block's shortest testbench at the crossings of the ranges

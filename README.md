@@ -48,7 +48,7 @@ Other figures of the same run, from the testbenches' own prints:
 
 The drawn fine stage passes the kit's KLayout DRC with no error and netgen's LVS, and covers 54,686 um2 (`signoff run signoff/pga_fine.toml`). Runs too long for CI are recorded in `doc/runs/`: the crossings of the ranges (fast_cold, fast_hot at 2.97 V, slow_cold at 3.63 V and the passives skewed against the transistors), mismatch at every corner and the input common-mode range, the kit's rating check at 3.63 V, code-step settling, the 1 MHz tone and the offset OTA's rhigh in pieces. Each names the command and revision that made it.
 
-Under mismatch at every corner and at 0.6 and 1.2 V of input common mode (`make spread`, fine stage extracted), every row is met, with the least margin on the smallest step at slow_cold and 1.2 V: 0.504 dB at 3 sigma against 0.5 dB.
+Under mismatch at every corner (`make spread` at revision 0677ba3, fine stage extracted) every row is met, with the least margin on the smallest step at slow_cold: 0.716 dB at 3 sigma against 0.5 dB. At 1.2 V of input common mode and slow_cold that step is 0.496 dB at 3 sigma, which misses the row, so the stated input common-mode range ends at 1.1 V, where it is 0.572 dB. The 1.2 V case is listed in `signoff/pending`. The crossings were recorded before gain16's loads were lengthened (revision dd942ec) and have not been run again.
 
 Open items are listed in `signoff/pending`. Among them, the 15-to-16 step spreads from 0.84 dB at slow_cold to 1.16 dB at fast_hot, and code 0 sits 0.3 to 0.85 dB below the 0 dB aim. The gain expands by up to 3 dB above 0.5 V peak differential before it compresses (p1db testbench).
 
@@ -67,7 +67,7 @@ A Python model (`model/`, numpy) gives the gain at all 32 codes and the input-re
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 2.97 to 3.63 V |
-| INP, INN | input | differential input, common mode 0.6 to 1.2 V (0.9 V nominal), from 100 ohm differential |
+| INP, INN | input | differential input, common mode 0.6 to 1.1 V (0.9 V nominal), from 100 ohm differential |
 | OUTP, OUTN | output | differential output, 2 pF per side |
 | G4, G3, G2, G1, G0 | input | static gain code, 3.3 V CMOS levels; code = 16 G4 + 8 G3 + 4 G2 + 2 G1 + G0 dB above code 0 |
 | IBIAS | input | 10 uA bias current into the pin (an NMOS diode to VSS) |

@@ -35,7 +35,7 @@ where beta is a unit's input gm over its load gm (gmb included). In dB this is c
 |---|---|---|---|---|
 | Supply | 2.97 | 3.3 | 3.63 | V |
 | Temperature | -40 | 27 | 85 | C |
-| Input common mode | 0.6 | 0.9 | 1.2 | V |
+| Input common mode | 0.6 | 0.9 | 1.1 | V |
 | Load per output | | 2 | | pF |
 | Bias current into IBIAS | | 10 | | uA |
 | Source impedance, differential | | 100 | | ohm |
@@ -47,7 +47,7 @@ Transistor figures are from the whole chain on transistors, with the fine stage 
 <!-- BEGIN characteristics (written by pga/datasheet.py) -->
 <!-- END characteristics -->
 
-The crossings that the corners leave out (fast_cold, fast_hot at 2.97 V, slow_cold at 3.63 V, and the passives skewed against the transistors) meet every row (`make crossings`, recorded in `doc/runs/crossings.md`). Mismatch at every corner and at 0.6 and 1.2 V of input common mode meets every row too, with the least margin on the smallest step at slow_cold and 1.2 V (`make spread`, `doc/runs/spread.md`).
+Mismatch at every corner meets every row, with the least margin on the smallest step at slow_cold, 0.716 dB at 3 sigma (`make spread` at revision 0677ba3, `doc/runs/spread.md`). At slow_cold with 1.2 V of input common mode that step is 0.496 dB at 3 sigma and misses the row, so the input common-mode range is stated up to 1.1 V, where it is 0.572 dB (same record). The crossings that the corners leave out (fast_cold, fast_hot at 2.97 V, slow_cold at 3.63 V, and the passives skewed against the transistors) met every row before gain16's loads were lengthened (`make crossings` at revision dd942ec, `doc/runs/crossings.md`) and have not been run again since.
 
 ## Curves
 
