@@ -54,7 +54,7 @@ Open items are listed in `signoff/pending`. Among them, the 15-to-16 step spread
 
 ## Release
 
-`signoff run --release` has not been run. Every row of the specification is met, but `signoff/pending` still holds the project's own design aims that are not met and not shown out of reach by three recorded attempts, and they keep the IP from release: step_15_16_tracking (the 15-to-16 step spreads from 0.89 to 1.09 dB over the corners), node_error_gain16 (gain16's high-state gain spread against the 0.5% node budget) and fine_off_load_rail (3.07 V from gate to drain on the fine stage's off load units at fast_hot).
+`signoff run --release` has not been run. Every row of the specification is met, but `signoff/pending` still holds the project's own design aims that are not met and not shown out of reach by three recorded attempts, and they keep the IP from release: step_15_16_tracking (the 15-to-16 step spreads from 0.89 to 1.09 dB over the corners), node_error_gain16 (gain16's high-state gain spread against the 0.5% node budget), fine_off_load_rail (3.07 V from gate to drain on the fine stage's off load units at fast_hot).
 
 ## Model
 
