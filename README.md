@@ -18,22 +18,24 @@ The figures come from `signoff run signoff/pga.toml` as `make check` runs it in 
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| Smallest gain step (dB) | 0.5 min | 0.978 | 0.836 | 0.972 | 0.963 | met |
-| Largest gain step (dB) | 1.5 max | 1.047 | 1.055 | 1.131 | 1.162 | met |
-| Code gain error (dB) | within 1 | -0.05 to 0.06 | -0.04 to 0.13 | -0.11 to 0.06 | -0.15 to 0.06 | met |
-| Steps under mismatch, 3 sigma (dB) | 0.5 to 1.5 | 0.921 to 1.185 | | | | met |
-| Gain error under mismatch, 3 sigma (dB) | within 1 | -0.14 to 0.29 | | | | met |
-| Bandwidth at code 31 (MHz) | 60 min | 98.9 | 123.3 | 93.6 | 80.2 | met, fine stage extracted |
+| Smallest gain step (dB) | 0.5 min | 0.978 | 0.888 | 0.906 | 0.963 | met |
+| Largest gain step (dB) | 1.5 max | 1.061 | 1.072 | 1.142 | 1.114 | met |
+| Code gain error (dB) | within 1 | -0.05 to 0.08 | 0.00 to 0.23 | -0.18 to 0.07 | -0.15 to 0.03 | met |
+| Steps under mismatch, 3 sigma (dB) | 0.5 to 1.5 | 0.885 to 1.168 | | | | met |
+| Gain error under mismatch, 3 sigma (dB) | within 1 | -0.15 to 0.31 | | | | met |
+| Bandwidth at code 31 (MHz) | 60 min | 96.2 | 119.7 | 92.0 | 78.3 | met, fine stage extracted |
 | Residual output offset, 3 sigma (mV) | within 20 | 8.9 | 12.2 | 8.9 | 6.5 | met |
-| High-pass corner, worst code (kHz) | 200 max | 92.4 | 61.3 | 69.0 | 135.7 | met |
-| Peaking above the 10 MHz gain (dB) | 1 max | 0.29 | 0.18 | 0.32 | 0.47 | met |
-| Offset-loop phase margin (deg) | 45 min | 85.3 | 86.5 | 85.9 | 83.3 | met |
-| Input-referred noise at 10 MHz (nV/rtHz) | 15 max | 9.10 | 7.86 | 10.64 | 10.17 | met |
+| High-pass corner, worst code (kHz) | 200 max | 99.4 | 68.6 | 72.5 | 143.3 | met |
+| Peaking above the 10 MHz gain (dB) | 1 max | 0.31 | 0.19 | 0.33 | 0.49 | met |
+| Offset-loop phase margin (deg) | 45 min | 85.1 | 86.2 | 85.8 | 82.9 | met |
+| Input-referred noise at 10 MHz (nV/rtHz) | 15 max | 9.01 | 7.75 | 10.56 | 10.09 | met |
 | Supply current at code 31 (mA) | 4 max | 2.42 | | | | met (typical only) |
-| Output 1 dB compression (V peak diff.) | 0.5 min, stretch | 1.90 | 1.56 | 1.97 | 2.12 | met |
-| Whole-chain transient gain, code 31 over 0 (dB) | 30 to 32 | 31.06 | 31.15 | 30.99 | 31.00 | met |
+| Output 1 dB compression (V peak diff.) | 0.5 min, stretch | 1.89 | 1.56 | 1.97 | 2.12 | met |
+| Whole-chain transient gain, code 31 over 0 (dB) | 30 to 32 | 31.08 | 31.27 | 30.93 | 30.97 | met |
 | Fine stage alone, worst step error (dB) | 0.5 max | 0.026 | 0.030 | 0.040 | 0.041 | met, extracted (`signoff/pga_fine.toml`) |
-| Model against transistors, worst step error (dB) | 0.2 max | 0.044 | 0.036 | 0.059 | 0.003 | met, model against the chain with the fine stage extracted |
+| Model against transistors, worst step error (dB) | 0.2 max | 0.002 | 0.003 | 0.011 | 0.011 | met, model against the chain with the fine stage extracted |
+
+Both configurations sign off: `signoff run signoff/pga.toml` and `signoff run signoff/pga_fine.toml` end in SIGNOFF PASS (`make check` in a clean clone at revision f9a5c43, 29.5 minutes on 8 cores). Only SIGNOFF PASS is signed off.
 
 The hp and stability testbenches apply +20 mV and -20 mV of input offset and report the worse, and the offset testbench applies both signs to every sample. The code gain error spans every code at each corner.
 
@@ -41,16 +43,16 @@ Other figures of the same run, from the testbenches' own prints:
 
 | Figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| Gain at code 0 (dB), aimed at 0 | -0.39 | -0.85 | -0.79 | -0.31 |
-| Gain above small signal up to 0.5 V peak diff. out, 10 MHz, code 31 (dB) | 0.22 | 0.45 | 0.00 | 0.02 |
-| HD3 at 0.5 V peak diff. out, 10 MHz, code 31 (dBc) | -39.9 | -34.0 | -47.0 | -46.1 |
-| Followers within 10% of final current after power-up, code 0 / 31 (us) | 17.0 / 3.4 | 26.0 / 5.7 | 18.7 / 4.2 | 11.0 / 1.9 |
+| Gain at code 0 (dB), aimed at 0 | +0.29 | +0.04 | -0.27 | +0.26 |
+| Gain above small signal up to 0.5 V peak diff. out, 10 MHz, code 31 (dB) | 0.21 | 0.45 | 0.00 | 0.02 |
+| HD3 at 0.5 V peak diff. out, 10 MHz, code 31 (dBc) | -40.0 | -34.1 | -47.0 | -46.1 |
+| Followers within 10% of final current after power-up, code 0 / 31 (us) | 15.7 / 3.4 | 23.7 / 5.7 | 17.7 / 4.2 | 10.3 / 1.9 |
 
 The drawn fine stage passes the kit's KLayout DRC with no error and netgen's LVS, and covers 54,686 um2 (`signoff run signoff/pga_fine.toml`). Runs too long for CI are recorded in `doc/runs/`: the crossings of the ranges (fast_cold, fast_hot at 2.97 V, slow_cold at 3.63 V and the passives skewed against the transistors), mismatch at every corner and the input common-mode range, the kit's rating check at 3.63 V, code-step settling, the 1 MHz tone and the offset OTA's rhigh in pieces. Each names the command and revision that made it.
 
 Under mismatch at every corner (`make spread` at revision 0677ba3, fine stage extracted) every row is met, with the least margin on the smallest step at slow_cold: 0.716 dB at 3 sigma against 0.5 dB. At 1.2 V of input common mode and slow_cold that step is 0.496 dB at 3 sigma, which misses the row, so the stated input common-mode range ends at 1.1 V, where it is 0.572 dB. The 1.2 V case is listed in `signoff/pending`. The crossings were recorded before gain16's loads were lengthened (revision dd942ec) and have not been run again.
 
-Open items are listed in `signoff/pending`. Among them, the 15-to-16 step spreads from 0.84 dB at slow_cold to 1.16 dB at fast_hot, and code 0 sits 0.3 to 0.85 dB below the 0 dB aim. The gain expands by up to 3 dB above 0.5 V peak differential before it compresses (p1db testbench).
+Open items are listed in `signoff/pending`. Among them, the 15-to-16 step spreads from 0.89 dB at slow_cold to 1.09 dB at fast_hot. The gain expands by up to 3 dB above 0.5 V peak differential before it compresses (p1db testbench).
 
 ## Release
 
@@ -58,7 +60,7 @@ Open items are listed in `signoff/pending`. Among them, the 15-to-16 step spread
 
 ## Model
 
-A Python model (`model/`, numpy) gives the gain at all 32 codes and the input-referred noise from the gain cell's equations. For each stage it reads, from operating points of the block loaded by its next stage, each unit group's input gm and gds and its load gm, gmb and gds, and it forms the gain of every state as the input gm over the load conductance, which is beta (k + x)/(k - x) corrected for output conductance. The chain adds the input and output followers' gains and the offset loop's transfer at 1 MHz, and the noise of each block is referred to the input through the gains ahead of it. The model testbench (`python3 -m model.bench`, a command testbench of `signoff/pga.toml`) simulates the blocks through signoff's header and netlist, so the extracted fine stage is the one modelled, runs the model, simulates the 32-code chain on transistors in the same run, and prints step_error_diff_db, the difference of the two worst step errors. At tt the model gives 9.101 nV/rtHz of input noise against 9.101 nV/rtHz from the chain's `.noise`.
+A Python model (`model/`) gives the gain at all 32 codes and the input-referred noise from the gain cell's equations. For each stage it reads, from operating points of the block loaded by its next stage, each unit group's input gm and gds and its load gm, gmb and gds, and it forms the gain of every state as the input gm over the load conductance, which is beta (k + x)/(k - x) corrected for output conductance. The chain adds the input and output followers' gains and the offset loop's transfer at 1 MHz, and the noise of each block is referred to the input through the gains ahead of it. The model testbench (`python3 -m model.bench`, a command testbench of `signoff/pga.toml`) simulates the blocks through signoff's header and netlist, so the extracted fine stage is the one modelled, runs the model, simulates the 32-code chain on transistors in the same run, and prints step_error_diff_db, the difference of the two worst step errors. At tt the model gives 9.010 nV/rtHz of input noise against 9.009 nV/rtHz from the chain's `.noise` (clean-clone run at revision f9a5c43).
 
 `make model-sweep` runs the block simulations and the model over -40 to 85 C and 2.97, 3.3 and 3.63 V at tt and records the worst step and gain error of each point in `doc/runs/model_sweep.md`.
 
