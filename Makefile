@@ -1,5 +1,6 @@
 CELLS := pga_bias pga_input_buffer pga_dcoc pga_gain16 pga_gain8 pga_fine pga_output_buffer
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM_NETLIST := xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -n -s -q -x
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/pga.toml
 , := ,
@@ -14,8 +15,7 @@ netlists: $(NETLISTS)
 # so that the block testbenches can include the netlists as they are.
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -n -s -q -x \
-	  -o $(CURDIR)/build/xschem --netlist_filename $*.spice $<
+	$(XSCHEM_NETLIST) -o $(CURDIR)/build/xschem --netlist_filename $*.spice $<
 	sed -i 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' $@
 	grep -q '^\.subckt $* ' $@
 
@@ -196,8 +196,7 @@ schematics-compare:
 	  for revision in $(REDRAWN_FROM) $(REDRAWN_TO); do \
 	    mkdir -p build/compare/$$revision/xschem build/compare/$$revision/netlists; \
 	    git show $$revision:xschem/$$cell.sch > build/compare/$$revision/xschem/$$cell.sch || exit 1; \
-	    xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -n -s -q -x \
-	      -o $(CURDIR)/build/compare/$$revision/netlists --netlist_filename $$cell.spice \
+	    $(XSCHEM_NETLIST) -o $(CURDIR)/build/compare/$$revision/netlists --netlist_filename $$cell.spice \
 	      build/compare/$$revision/xschem/$$cell.sch || exit 1; \
 	    grep -v '^\*\* sch_path' build/compare/$$revision/netlists/$$cell.spice | sort > build/compare/$$revision/$$cell.sorted; \
 	  done; \

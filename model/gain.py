@@ -23,8 +23,8 @@ def stage_gain(groups, high):
 
     Each switched group gives gm_input and gds_input while its units are
     inputs, and gm_load + gmb_load + gds_load while they are loads. The fixed
-    group is both; where its figures are given for every bit high and every bit
-    low, they are taken in proportion to the switched units on the input side.
+    group is both, and its figures, given with every bit high and with every
+    bit low, are taken in proportion to the switched units on the input side.
     """
     switched = [group for group in groups if group != FIXED]
     inputs = [group for group in switched if group in high]
@@ -48,11 +48,8 @@ def _input_share(groups, inputs, switched):
 
 
 def _fixed(groups, name, share):
-    """A figure of the fixed group: one value, or its all-high and all-low values weighted by SHARE."""
-    fixed = groups.get(FIXED, {})
-    if f"{name}_high" in fixed or f"{name}_low" in fixed:
-        return share * _get(groups, FIXED, f"{name}_high") + (1 - share) * _get(groups, FIXED, f"{name}_low")
-    return _get(groups, FIXED, name)
+    """A figure of the fixed group, its all-high and all-low values weighted by SHARE."""
+    return share * _get(groups, FIXED, f"{name}_high") + (1 - share) * _get(groups, FIXED, f"{name}_low")
 
 
 def stage_units(groups):

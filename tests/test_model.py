@@ -17,7 +17,10 @@ def unit_groups(beta, k0, units, gds_ratio=0.0, gm=1e-4):
         load = gm / beta
         return {"gm_input": count * gm, "gds_input": count * gm * gds_ratio,
                 "gm_load": count * load, "gmb_load": 0.0, "gds_load": 0.0, "units": count}
-    groups = {"fixed": group(k0)}
+    fixed = group(k0)
+    groups = {"fixed": {f"{name}_{state}": value for name, value in fixed.items() if name != "units"
+                        for state in ("high", "low")}}
+    groups["fixed"]["units"] = k0
     for index, count in enumerate(units):
         groups[f"b{index}"] = group(count)
     return groups
@@ -25,8 +28,9 @@ def unit_groups(beta, k0, units, gds_ratio=0.0, gm=1e-4):
 
 def flat_stage(gain_value):
     """A stage whose gain is GAIN_VALUE in every state."""
-    return {"groups": {"fixed": {"gm_input": gain_value * 1e-3, "gds_input": 0.0, "gm_load": 1e-3,
-                                 "gmb_load": 0.0, "gds_load": 0.0, "units": 1},
+    fixed = {"gm_input": gain_value * 1e-3, "gds_input": 0.0, "gm_load": 1e-3, "gmb_load": 0.0, "gds_load": 0.0}
+    return {"groups": {"fixed": {**{f"{name}_{state}": value for name, value in fixed.items()
+                                    for state in ("high", "low")}, "units": 1},
                        "g": {"gm_input": 0.0, "gds_input": 0.0, "gm_load": 0.0, "gmb_load": 0.0,
                              "gds_load": 0.0, "units": 1}},
             "noise_v_rthz": 1e-9}
@@ -78,10 +82,7 @@ def test_output_conductance_lowers_the_high_state_as_expected():
 def test_fixed_group_figures_follow_the_state():
     # fixed loads of 2e-4 S with every bit low and 4e-4 S with every bit high
     groups = unit_groups(1.6, 2, [4, 2], gm=1e-4)
-    fixed = groups.pop("fixed")
-    groups["fixed"] = {"gm_input_high": 2e-4, "gm_input_low": 2e-4, "gds_input_high": 0.0, "gds_input_low": 0.0,
-                       "gm_load_high": 4e-4, "gm_load_low": 2e-4, "gmb_load_high": 0.0, "gmb_load_low": 0.0,
-                       "gds_load_high": 0.0, "gds_load_low": 0.0, "units": fixed["units"]}
+    groups["fixed"].update(gm_load_high=4e-4, gm_load_low=2e-4)
     load = 1e-4 / 1.6
     assert gain.stage_gain(groups, {"fixed", "b0", "b1"}) == pytest.approx(8e-4 / 4e-4)
     assert gain.stage_gain(groups, {"fixed"}) == pytest.approx(2e-4 / (2e-4 + 6 * load))
