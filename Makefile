@@ -19,27 +19,33 @@ build/xschem/%.spice: xschem/%.sch
 	sed -i 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' $@
 	grep -q '^\.subckt $* ' $@
 
-# fine-stage layout, from the repository root so that the script's paths are relative
+# DRAWN BLOCKS
+# Each drawn cell has its Magic script in layout/ and its own configuration in signoff/.
+# Scripts run from the repository root, so that their paths are relative.
+DRAWN := pga_fine
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/pga_fine.gds
+layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/pga_fine.gds: layout/pga_fine.tcl
+build/layout/%.gds: layout/%.tcl layout/rows.tcl
 	@mkdir -p $(@D)
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pga_fine.tcl < /dev/null > $(@D)/magic.log 2>&1
-	@if grep -q '^Error' $(@D)/magic.log || [ ! -s $@ ]; then tail -20 $(@D)/magic.log; rm -f $@; exit 1; fi
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.log 2>&1
+	@if grep -q '^Error' $(@D)/$*.log || [ ! -s $@ ]; then tail -20 $(@D)/$*.log; rm -f $@; exit 1; fi
+	@grep '^centroid' $(@D)/$*.log || true
 
 # Magic's netlist with the parallel units merged, which the benches simulate
-extracted: build/extracted/pga_fine.merged.spice
+extracted: $(DRAWN:%=build/extracted/%.merged.spice)
 
-build/extracted/pga_fine.merged.spice: build/layout/pga_fine.gds $(NETLISTS) layout/parallel.py
-	signoff extract signoff/pga_fine.toml pga_fine -D fine_netlist= --to build/magic
+build/extracted/%.merged.spice: build/layout/%.gds $(NETLISTS) layout/parallel.py
+	signoff extract signoff/$*.toml $* -D netlist= --to build/magic
 	@mkdir -p $(@D)
-	python3 layout/parallel.py build/magic/pga_fine.spice $@
+	python3 layout/parallel.py build/magic/$*.spice $@
 
-layout-png: build/layout/pga_fine.gds
-	$(or $(PYTHON_EXE),python3) layout/png.py $< doc/pga_fine_layout.png
+layout-png: $(DRAWN:%=doc/%_layout.png)
+
+doc/%_layout.png: build/layout/%.gds layout/png.py
+	$(or $(PYTHON_EXE),python3) layout/png.py $< $@
 
 # SCHEMATIC PICTURES
 # ImageMagick's own SVG reader gives up on xschem's CSS classes over a full
@@ -104,7 +110,7 @@ test:
 
 check: netlists extracted test
 	signoff run $(CONFIG)
-	signoff run signoff/pga_fine.toml
+	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
 
 # RECORDED RUNS
 # Runs too long for CI. Each one writes its figures, failures included, into

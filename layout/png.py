@@ -1,4 +1,4 @@
-# Generates doc/pga_fine_layout.png from the fine stage's GDS (make layout-png).
+# Generates doc/CELL_layout.png from a drawn cell's GDS (make layout-png).
 import os
 import sys
 
