@@ -15,8 +15,8 @@ set bit_tails {64 32 16}
 set bit_sources {64 32 16}          ;# per side
 set bit_bleeds {32 16 8}            ;# per side
 set reference_n 5                   ;# NB diode
-set feeder_n 3                      ;# PB feeder
-set reference_p 6                   ;# PB diode
+set feeder_n 12                     ;# PB feeder
+set reference_p 24                  ;# PB diode
 set rail_source 1
 
 set l_switch 0.6
@@ -27,7 +27,7 @@ set bit_source_switch {3.2 1.6 1}
 set l_cascode 1
 set bit_cascode {64 32 16}
 set w_bias_cascode 10
-set w_feeder_cascode 6
+set w_feeder_cascode 24
 set rail_diode {0.5 8}
 set inverter {2 1 0.6}              ;# PMOS w, NMOS w, l
 

@@ -533,7 +533,7 @@ N -1820 670 -1820 740 {}
 N -1820 740 -1760 740 {}
 N -2140 740 -2140 770 {}
 N -2140 770 -2140 840 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -1740 420 0 0 {name=MPD l=4u w=1u ng=1 m=6 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1740 420 0 0 {name=MPD l=4u w=1u ng=1 m=24 model=sg13_hv_pmos spiceprefix=X}
 T {pmos reference diode} -1650 400 0 0 0.20 0.20 {}
 N -1720 390 -1720 340 {}
 N -1720 420 -1720 390 {}
@@ -546,13 +546,13 @@ N -1720 490 -1480 490 {}
 C {lab_wire.sym} -1560 490 0 0 {name=l404 lab=PB}
 N -1480 490 -1480 420 {}
 N -1480 420 -1440 420 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -1740 600 0 0 {name=MFC l=1u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1740 600 0 0 {name=MFC l=1u w=24u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -1720 600 0 1 {name=l405 lab=VSS}
 T {cascode} -1650 580 0 0 0.20 0.20 {}
 N -1720 630 -1720 710 {}
 C {lab_wire.sym} -1720 680 0 0 {name=l406 lab=FD}
-C {sg13g2_pr/sg13_hv_nmos.sym} -1740 740 0 0 {name=MFD l=8u w=2u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
-T {feeds the pmos reference, 6 uA} -1650 720 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1740 740 0 0 {name=MFD l=8u w=2u ng=1 m=12 model=sg13_hv_nmos spiceprefix=X}
+T {feeds the pmos reference, 24 uA, four times the area for matching} -1650 720 0 0 0.20 0.20 {}
 N -1720 740 -1720 770 {}
 N -1720 770 -1720 840 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -1420 420 0 0 {name=MRS l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}

@@ -246,15 +246,15 @@ C {sg13g2_pr/sg13_hv_nmos.sym} -2060 480 0 0 {name=MBD l=4u w=2u ng=1 m=20 model
 N -2040 480 -2040 510 {lab=VSS}
 N -2040 510 -2040 640 {lab=VSS}
 T {10 uA, long L for matching} -1940 460 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -1640 320 0 0 {name=MFC l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1640 320 0 0 {name=MFC l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N -1620 320 -1540 320 {lab=VSS}
 C {lab_pin.sym} -1540 320 0 1 {name=l54 lab=VSS}
 T {cascode} -1490 300 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -1640 480 0 0 {name=MFD l=4u w=2u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1640 480 0 0 {name=MFD l=4u w=2u ng=1 m=40 model=sg13_hv_nmos spiceprefix=X}
 N -1620 480 -1620 510 {lab=VSS}
 N -1620 510 -1620 640 {lab=VSS}
-T {feeds the pmos reference} -1520 460 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -1640 100 0 0 {name=MPD l=4u w=1u ng=1 m=10 model=sg13_hv_pmos spiceprefix=X}
+T {feeds the pmos reference, 20 uA, four times the area for matching} -1520 460 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1640 100 0 0 {name=MPD l=4u w=1u ng=1 m=40 model=sg13_hv_pmos spiceprefix=X}
 N -1620 100 -1620 70 {lab=VDD}
 N -1620 70 -1620 0 {lab=VDD}
 T {pmos reference diode} -1520 80 0 0 0.20 0.20 {}
