@@ -21,7 +21,7 @@ foreach amp 2m 6m 10m 12m 14m 16m 18m 22m 26m 32m 40m 50m 64m 80m
   alterparam code = 31
   alterparam amp = $amp
   reset
-  tran 1n 4u 3u 1n
+  tran 2n 4u 3u 2n
   let vout = v(outp) - v(outn)
   let vin = v(inp) - v(inn)
   wrdata p1db_runs.txt vout vin

@@ -8,11 +8,15 @@ from pga.measure import MeasureError
 
 STEP_BAND_V = 1e-3
 TONE_STEPS = 5
-GATE_LIMITS = ("Vgs", "Vgd", "Vgb")
-JUNCTION_LIMITS = ("Vds", "Vdb", "Vsb")
+OXIDE_AND_CHANNEL = ("Vgs", "Vgd", "Vds")
+RATING_V = 3.0
 SOA_LINE = re.compile(
     r"OSDI\(debug\) (?P<device>\S+): \S+: (?P<quantity>V[a-z]{2})=(?P<value>\S+) has exceeded V[a-z]{2}_max=(?P<limit>\S+)"
 )
+# The gain-pin inverters of the gain stages and the offset OTA's mode inverter swing rail to
+# rail by design, so the full supply stands across their gates.
+LOGIC_DEVICE = re.compile(r"\.xm[np]g\d+\.|\.xdcoc\.xm1[12]\.")
+WINDOW_LINE = re.compile(r"^@@ window (?P<code>\S+)(?: (?P<window>\S+))?$")
 
 
 # MEASURES
@@ -119,21 +123,44 @@ def tone(folder):
     return figures
 
 
+def soa_windows(text):
+    """The kit check's reports split at the testbench's window markers, each reduced to its worst."""
+    reports = {}
+    current = None
+    for line in text.splitlines():
+        marker = WINDOW_LINE.match(line.strip())
+        if marker:
+            if marker["code"] == "end":
+                current = None
+                continue
+            current = f"{marker['code']}_{marker['window']}"
+            if current in reports:
+                raise MeasureError(f"window {current} opens twice")
+            reports[current] = []
+        elif "has exceeded" in line:
+            if current is None:
+                raise MeasureError(f"check report outside a window: {line.strip()}")
+            reports[current].append(line)
+    if not reports:
+        raise MeasureError("no window markers in the log")
+    return {window: soa_report("\n".join(lines)) for window, lines in reports.items()}
+
+
 def soa(folder):
     log = folder / "run.log"
     if not log.is_file():
         raise MeasureError(f"{log}: missing")
-    worst = soa_report(log.read_text(errors="replace"))
-    lines = [f"{device} {quantity} {value:.3f} {limit:g}" for (device, quantity), (value, limit) in sorted(worst.items())]
-    (folder / "soa_devices.txt").write_text("\n".join(lines) + "\n")
-    gate = {device for device, quantity in worst if quantity in GATE_LIMITS}
-    junction = {device for device, quantity in worst if quantity in JUNCTION_LIMITS}
-    gate_values = [abs(value) for (device, quantity), (value, _) in worst.items() if quantity in GATE_LIMITS]
-    return {
-        "soa_gate_devices": float(len(gate)),
-        "soa_junction_devices": float(len(junction)),
-        "soa_gate_max_v": max(gate_values) if gate_values else 0.0,
-    }
+    figures = {}
+    for window, worst in soa_windows(log.read_text(errors="replace")).items():
+        lines = [f"{device} {quantity} {value:.3f} {limit:g}" for (device, quantity), (value, limit) in sorted(worst.items())]
+        (folder / f"soa_{window}.txt").write_text("\n".join(lines) + "\n")
+        over = {key: abs(value) for key, (value, _) in worst.items()
+                if key[1] in OXIDE_AND_CHANNEL and abs(value) > RATING_V}
+        analog = {key: value for key, value in over.items() if not LOGIC_DEVICE.search(key[0])}
+        figures[f"soa_{window}_devices"] = float(len({device for device, _ in analog}))
+        figures[f"soa_{window}_max_v"] = max(analog.values(), default=0.0)
+        figures[f"soa_{window}_logic_devices"] = float(len({device for device, _ in over}) - len({device for device, _ in analog}))
+    return figures
 
 
 BENCHES = {"steps": steps, "tone": tone, "soa": soa}

@@ -129,18 +129,27 @@ def test_tone_refuses_a_missing_step(tmp_path):
 # SAFE OPERATING AREA
 
 SOA_LOG = """\
+@@ window code31 startup
+OSDI(debug) n.xdut.xcore.xout.xms1.nsg13_hv_pmos: PSP103VA: Vds=-3.4 has exceeded Vds_max=3
+OSDI(debug) n.xdut.xcore.xfine.xmng22.nsg13_hv_nmos: PSP103VA: Vgs=3.6 has exceeded Vgs_max=3
+@@ window code31 settled
 OSDI(debug) n.xdut.xcore.xfine.xmng22.nsg13_hv_nmos: PSP103VA: Vgs=3.2 has exceeded Vgs_max=3
 OSDI(debug) n.xdut.xcore.xfine.xmng22.nsg13_hv_nmos: PSP103VA: Vgs=3.6 has exceeded Vgs_max=3
-OSDI(debug) n.xdut.xcore.xg8.xmtf.nsg13_hv_nmos: PSP103VA: Vdb=2.1 has exceeded Vdb_max=1.6
+OSDI(debug) n.xdut.xcore.xout.xms1.nsg13_hv_pmos: PSP103VA: Vds=-3.1 has exceeded Vds_max=3
+OSDI(debug) n.xdut.xcore.xout.xms2.nsg13_hv_pmos: PSP103VA: Vds=-2.9 has exceeded Vds_max=3
+OSDI(debug) n.xdut.xcore.xg8.xmtf.nsg13_hv_nmos: PSP103VA: Vdb=3.5 has exceeded Vdb_max=1.6
+@@ window end
 Note: Simulation executed from .control section
 """
 
 
 def test_soa_report_keeps_the_worst_in_either_order():
-    for text in (SOA_LOG, "\n".join(reversed(SOA_LOG.splitlines()))):
+    lines = [line for line in SOA_LOG.splitlines() if "has exceeded" in line]
+    for text in ("\n".join(lines), "\n".join(reversed(lines))):
         worst = runs.soa_report(text)
         assert worst[("n.xdut.xcore.xfine.xmng22.nsg13_hv_nmos", "Vgs")] == (3.6, 3.0)
-        assert len(worst) == 2
+        assert worst[("n.xdut.xcore.xout.xms1.nsg13_hv_pmos", "Vds")] == (-3.4, 3.0)
+        assert len(worst) == 4
 
 
 def test_soa_report_fails_on_an_unread_line():
@@ -148,11 +157,36 @@ def test_soa_report_fails_on_an_unread_line():
         runs.soa_report("OSDI(debug) garbled: Vgs has exceeded\n")
 
 
-def test_soa_counts_gate_and_junction_devices(tmp_path):
+def test_soa_windows_keep_their_own_reports():
+    windows = runs.soa_windows(SOA_LOG)
+    assert set(windows) == {"code31_startup", "code31_settled"}
+    assert windows["code31_startup"][("n.xdut.xcore.xout.xms1.nsg13_hv_pmos", "Vds")] == (-3.4, 3.0)
+    assert windows["code31_settled"][("n.xdut.xcore.xout.xms1.nsg13_hv_pmos", "Vds")] == (-3.1, 3.0)
+
+
+def test_soa_windows_refuse_a_report_outside_a_window():
+    with pytest.raises(MeasureError):
+        runs.soa_windows(SOA_LOG + "OSDI(debug) n.x.xm1.nsg13_hv_nmos: PSP103VA: Vgs=3.2 has exceeded Vgs_max=3\n")
+
+
+def test_soa_windows_refuse_a_log_without_markers():
+    with pytest.raises(MeasureError):
+        runs.soa_windows("\n".join(line for line in SOA_LOG.splitlines() if not line.startswith("@@")))
+
+
+def test_soa_windows_refuse_a_window_opened_twice():
+    with pytest.raises(MeasureError):
+        runs.soa_windows(SOA_LOG.replace("@@ window code31 settled", "@@ window code31 startup"))
+
+
+def test_soa_counts_analog_devices_apart_from_the_logic(tmp_path):
     (tmp_path / "run.log").write_text(SOA_LOG)
     figures = runs.soa(tmp_path)
-    assert figures == {"soa_gate_devices": 1.0, "soa_junction_devices": 1.0, "soa_gate_max_v": 3.6}
-    assert "xmng22" in (tmp_path / "soa_devices.txt").read_text()
+    assert figures["soa_code31_settled_devices"] == 1.0
+    assert figures["soa_code31_settled_max_v"] == pytest.approx(3.1)
+    assert figures["soa_code31_settled_logic_devices"] == 1.0
+    assert figures["soa_code31_startup_max_v"] == pytest.approx(3.4)
+    assert "xmtf" in (tmp_path / "soa_code31_settled.txt").read_text()
 
 
 def test_soa_refuses_a_missing_log(tmp_path):
