@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 CELLS := pga_bias pga_input_buffer pga_dcoc pga_gain16 pga_gain8 pga_fine pga_output_buffer
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_NETLIST := xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -n -s -q -x
@@ -108,9 +109,13 @@ blocks: netlists
 test:
 	python3 -m pytest -q tests
 
+# Each configuration prints its own CPU time, children included.
 check: netlists extracted test
-	signoff run $(CONFIG)
-	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
+	TIMEFORMAT="cpu time of $(CONFIG): %U s user, %S s system, %R s elapsed"; time signoff run $(CONFIG)
+	for cell in $(DRAWN); do \
+	  TIMEFORMAT="cpu time of signoff/$$cell.toml: %U s user, %S s system, %R s elapsed"; \
+	  time signoff run signoff/$$cell.toml || exit 1; \
+	done
 
 # RECORDED RUNS
 # Runs too long for CI. Each one writes its figures, failures included, into

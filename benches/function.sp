@@ -40,9 +40,9 @@ foreach first 0 1
   * a reset drops device probes, so they are saved after it
   save outp outn g4 vdd xdut.xcore.gp xdut.xcore.gn @n.xdut.xcore.xin.xm8.nsg13_hv_pmos[ids] @n.xdut.xcore.xin.xm9.nsg13_hv_pmos[ids]
   if $first = 0
-    tran 5n $&stop_code0 uic
+    tran 50n $&stop_code0 uic
   else
-    tran 5n $&stop_code31 uic
+    tran 50n $&stop_code31 uic
   end
   let vout = v(outp) - v(outn)
   let follower_p = @n.xdut.xcore.xin.xm8.nsg13_hv_pmos[ids]

@@ -12,16 +12,25 @@ vsp sp 0 dc {vicm + offset/2} ac 0.5
 vsn sn 0 dc {vicm - offset/2} ac 0.5 180
 xdut vdd 0 inp inn outp outn g4 g3 g2 g1 g0 ibias pga
 
+* Offset and gain pins are set with alter and not alterparam, because a reset reloads the
+* whole netlist and its models.
 .control
 set num_threads=1
 set appendwrite
 set wr_singlescale
+option noopiter
+let supply = @vdd[dc]
+let common = (@vsp[dc] + @vsn[dc])/2
 foreach offset 20m -20m
-  alterparam offset = $offset
+  alter vsp dc = common + $offset/2
+  alter vsn dc = common - $offset/2
   let code = 0
   while code < 32
-    alterparam code = $&code
-    reset
+    alter vg4 dc = supply*floor(code/16)
+    alter vg3 dc = supply*(floor(code/8) - 2*floor(code/16))
+    alter vg2 dc = supply*(floor(code/4) - 2*floor(code/8))
+    alter vg1 dc = supply*(floor(code/2) - 2*floor(code/4))
+    alter vg0 dc = supply*(code - 2*floor(code/2))
     ac dec 20 10 1e9
     let vout = v(outp) - v(outn)
     let vin = v(inp) - v(inn)

@@ -22,15 +22,25 @@ cinjn injn sensen 1e3
 vinjp injp 0 dc 0 ac 0.5
 vinjn injn 0 dc 0 ac 0.5 180
 
+* Codes 15 and 16 flank the G4 flip, where the offset OTA changes its Gm. Offset and gain
+* pins are set with alter, so that no reset reloads the netlist.
 .control
 set num_threads=1
 set appendwrite
 set wr_singlescale
+option noopiter
+let supply = @vdd[dc]
+let common = (@vsp[dc] + @vsn[dc])/2
 foreach offset 20m -20m
-  alterparam offset = $offset
-  foreach code 0 31
-    alterparam code = $code
-    reset
+  alter vsp dc = common + $offset/2
+  alter vsn dc = common - $offset/2
+  foreach code 0 15 16 31
+    let bits = $code
+    alter vg4 dc = supply*floor(bits/16)
+    alter vg3 dc = supply*(floor(bits/8) - 2*floor(bits/16))
+    alter vg2 dc = supply*(floor(bits/4) - 2*floor(bits/8))
+    alter vg1 dc = supply*(floor(bits/2) - 2*floor(bits/4))
+    alter vg0 dc = supply*(bits - 2*floor(bits/2))
     ac dec 10 1e-3 1e9
     let returned = v(outp) - v(outn)
     let injected = v(sensep) - v(sensen)

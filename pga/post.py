@@ -53,7 +53,7 @@ def bandwidth(folder):
 
 
 OFFSET_SIGNS = ("positive", "negative")
-LOOP_CODES = (0, 31)
+LOOP_CODES = (0, 15, 16, 31)
 
 
 def hp(folder):
@@ -78,7 +78,7 @@ def hp(folder):
 
 
 def stability(folder):
-    # runs at +20 mV and then -20 mV of input offset, codes 0 and 31 each
+    # runs at +20 mV and then -20 mV of input offset, codes 0, 15, 16 and 31 each
     runs = sweeps(folder / "loop_gain.txt", 2, len(OFFSET_SIGNS) * len(LOOP_CODES))
     figures = {}
     margins = {code: [] for code in LOOP_CODES}

@@ -105,7 +105,7 @@ def test_hp_refuses_a_missing_sweep(tmp_path, count):
 # STABILITY
 
 def loop_record(path, gains):
-    """The deck's order: codes 0 and 31 at +20 mV, then at -20 mV."""
+    """The deck's order: codes 0, 15, 16 and 31 at +20 mV, then at -20 mV."""
     freq = np.logspace(1, 9, 161)
     for number, loop_gain in enumerate(gains):
         # the deck writes the returned signal, which is minus the loop gain
@@ -122,12 +122,13 @@ def two_pole(freq):
     return gain / (1 + 1j * freq / 1e6) ** 2
 
 
-RUN_NAMES = ["code0_positive", "code31_positive", "code0_negative", "code31_negative"]
+CODES = (0, 15, 16, 31)
+RUN_NAMES = [f"code{code}_{sign}" for sign in ("positive", "negative") for code in CODES]
 
 
-@pytest.mark.parametrize("worst", range(4))
+@pytest.mark.parametrize("worst", range(8))
 def test_stability_takes_the_smallest_margin(tmp_path, worst):
-    gains = [one_pole] * 4
+    gains = [one_pole] * 8
     gains[worst] = two_pole
     loop_record(tmp_path / "loop_gain.txt", gains)
     figures = post.stability(tmp_path)
@@ -135,22 +136,33 @@ def test_stability_takes_the_smallest_margin(tmp_path, worst):
     for number, name in enumerate(RUN_NAMES):
         expected = 45.0 if number == worst else 90.0
         assert figures[f"phase_margin_{name}_deg"] == pytest.approx(expected, abs=1)
-    code = (0, 31)[worst % 2]
-    other = (0, 31)[1 - worst % 2]
-    assert figures[f"phase_margin_code{code}_deg"] == pytest.approx(45.0, abs=0.5)
-    assert figures[f"phase_margin_code{other}_deg"] == pytest.approx(90.0, abs=1)
+    code = CODES[worst % 4]
+    for other in CODES:
+        expected = 45.0 if other == code else 90.0
+        assert figures[f"phase_margin_code{other}_deg"] == pytest.approx(expected, abs=1)
 
 
 def test_stability_reports_an_inverted_loop(tmp_path):
-    loop_record(tmp_path / "loop_gain.txt", (one_pole, one_pole, one_pole, lambda f: -one_pole(f)))
+    gains = [one_pole] * 8
+    gains[7] = lambda f: -one_pole(f)
+    loop_record(tmp_path / "loop_gain.txt", gains)
     figures = post.stability(tmp_path)
     assert figures["phase_margin_deg"] == -180.0
     assert figures["dc_loop_gain_code31"] == pytest.approx(-100, rel=1e-3)
     assert figures["dc_loop_gain_code0"] == pytest.approx(100, rel=1e-3)
 
 
+def test_stability_keeps_each_code_apart(tmp_path):
+    # a loop gain of 100 at code 16 and 10 elsewhere, at either offset
+    gains = [one_pole if code == 16 else (lambda f: 0.1 * one_pole(f)) for _ in range(2) for code in CODES]
+    loop_record(tmp_path / "loop_gain.txt", gains)
+    figures = post.stability(tmp_path)
+    assert figures["dc_loop_gain_code16"] == pytest.approx(100, rel=1e-3)
+    assert figures["dc_loop_gain_code15"] == pytest.approx(10, rel=1e-3)
+
+
 def test_stability_refuses_a_single_offset(tmp_path):
-    loop_record(tmp_path / "loop_gain.txt", (one_pole, one_pole))
+    loop_record(tmp_path / "loop_gain.txt", [one_pole] * 4)
     with pytest.raises(MeasureError):
         post.stability(tmp_path)
 
