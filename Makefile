@@ -4,6 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_NETLIST := xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -n -s -q -x
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/pga.toml
+RECORDED := benches/recorded.toml
 , := ,
 
 .PHONY: all netlists layout extracted layout-png schematic-png typical datasheet blocks test check spread crossings soa steps tone rhigh model-sweep shape headroom schematics-compare clean
@@ -97,14 +98,8 @@ datasheet:
 	python3 -m pga.datasheet $(SIGNOFF_OUT) "$$(git -C $(SIGNOFF_OUT) describe --always --dirty)" doc/datasheet.md
 
 # block testbenches at tt, outside sign-off
-blocks: netlists
-	@mkdir -p build/blocks
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/xschem/.spiceinit
-	for deck in benches/blocks/*.sp; do \
-	  name=$$(basename $$deck .sp); \
-	  (cd build/xschem && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/$$deck) > build/blocks/$$name.log 2>&1 || exit 1; \
-	  grep -E '^[a-z_0-9]+ += ' build/blocks/$$name.log; \
-	done
+blocks: netlists extracted
+	signoff sim $(RECORDED) gain_stages offset_loop output_buffer --corner tt --samples 0 -j 3 --out build/blocks
 
 test:
 	python3 -m pytest -q tests
@@ -141,7 +136,6 @@ spread: netlists extracted
 	cp $(RUNS)/spread.md doc/runs/spread.md
 
 # each block's shortest testbench at the crossings of the ranges
-RECORDED := benches/recorded.toml
 CROSSINGS := fast_cold,fast_hot_low,slow_cold_high,fast_passives_slow,slow_passives_fast
 crossings: netlists extracted
 	@mkdir -p $(RUNS) doc/runs

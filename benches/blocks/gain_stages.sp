@@ -1,13 +1,8 @@
 * pga_gain16, pga_gain8 and pga_fine block testbench
 
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param vdd=3.3
-.include pga_gain16.spice
-.include pga_gain8.spice
-.include pga_fine.spice
+.include build/xschem/pga_gain16.spice
+.include build/xschem/pga_gain8.spice
+.include build/xschem/pga_fine.spice
 
 .param vicm=1.9      $ input buffer output common mode
 .param cwire=20f

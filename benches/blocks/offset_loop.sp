@@ -1,13 +1,8 @@
 * offset loop block testbench (pga_bias, pga_input_buffer, pga_dcoc)
 
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param vdd=3.3
-.include pga_bias.spice
-.include pga_input_buffer.spice
-.include pga_dcoc.spice
+.include build/xschem/pga_bias.spice
+.include build/xschem/pga_input_buffer.spice
+.include build/xschem/pga_dcoc.spice
 
 .param sense_cm=2.75   $ output common mode at tt, 2.5 V at slow_cold, 3.1 V at fast_hot
 .param gp_shift=0      $ trim gate P against the natural level, 10 turns the trim off

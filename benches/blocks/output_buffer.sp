@@ -1,11 +1,6 @@
 * pga_output_buffer block testbench
 
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param vdd=3.3
-.include pga_output_buffer.spice
+.include build/xschem/pga_output_buffer.spice
 
 .param amp=0.1       $ differential peak at the source, transient
 .param cload=2.05p   $ 2 pF pin load, 20 fF of wire, the offset loop's sense input
