@@ -5,6 +5,7 @@ set pitch 0.56                      ;# routing tracks
 set track_w 0.26
 set stub_w 0.20
 set via_w 0.20
+set well_gap 4.9                    ;# extra diffusion gap between wells on different nets
 
 # DEVICES
 # name kind w_unit l units drain gate source
@@ -12,6 +13,20 @@ set devices {}
 proc device {name kind w l units d g s} {
     lappend ::devices $name
     set ::dev($name) [list $kind $w $l $units $d $g $s]
+}
+
+# A PMOS device in an n-well of its own, tied to the given net. Consecutive units on the same
+# net share one well, and the row leaves room between wells on different nets.
+proc well {name net} {set ::well($name) $net}
+
+proc well_net {name supply} {
+    expr {[info exists ::well($name)] ? $::well($name) : $supply}
+}
+
+proc own_wells {row} {
+    if {[lindex $row 0] ne "row"} {return 0}
+    foreach name [lindex $row 2] {if {[info exists ::well($name)]} {return 1}}
+    return 0
 }
 
 # A single device is split into fingers of at most finger_max, each on the 10 nm grid.
@@ -206,11 +221,14 @@ proc draw {cell} {
             # units, with a dummy at either end
             set names [lindex $row 2]
             set units {}
+            set wells {}
             foreach name [concat [lindex $names 0] $names [lindex $names end]] \
                     role [concat dummy [lrepeat [llength $names] unit] dummy] {
                 lassign $::dev($name) k w l n d g s
-                if {$role eq "dummy"} {lassign [list $supply $supply $supply] d g s}
+                set body [well_net $name $supply]
+                if {$role eq "dummy"} {lassign [list $body $body $body] d g s}
                 lappend units [list $k [finger $name] $l $d $g $s]
+                lappend wells $body
             }
             set top 0
             foreach u $units {
@@ -230,9 +248,17 @@ proc draw {cell} {
             set row_top [expr {$yc + $top}]
 
             set x $x0
-            foreach u $units {
+            set islands {}
+            foreach u $units body $wells {
                 lassign $u k w l d g s
                 set dx [expr {$l + 2 * [reach $w] + 0.3}]
+                if {[llength $islands] && [lindex $islands end 0] ne $body} {
+                    set x [expr {$x + $::well_gap}]
+                }
+                if {![llength $islands] || [lindex $islands end 0] ne $body} {
+                    lappend islands [list $body $x $x]
+                }
+                lset islands end 2 [expr {$x + $dx}]
                 set x [expr {$x + $dx / 2}]
                 place $k $w $l $x $yc
                 set yd [expr {$yc - 0.095}]
@@ -376,12 +402,25 @@ proc draw {cell} {
         }
 
         # tie below the row, joined to the supply track at both ends
-        set tx1 [expr {$x0 - 0.8}]
-        set tx2 [expr {$x_end + 0.8}]
-        set ends [list [expr {$tx1 + 0.3}] [expr {$tx2 - 0.3}]]
-        tie $kind $tx1 $tx2 $ytap $ends
-        foreach xt $ends {lappend terminals [list m2 $xt [expr {$ytap + 0.15}] $supply]}
-        if {$kind eq "p"} {lappend nwell [list [expr {$tx1 - 0.8}] [expr {$ytap - 0.9}] [expr {$tx2 + 0.8}] [expr {$row_top + 0.9}]]}
+        if {[own_wells $row]} {
+            # one tie and one n-well for each group of units on a net
+            foreach island $islands {
+                lassign $island net a b
+                set tx1 [expr {$a - 0.8}]
+                set tx2 [expr {$b + 0.8}]
+                set ends [list [expr {$tx1 + 0.3}] [expr {$tx2 - 0.3}]]
+                tie $kind $tx1 $tx2 $ytap $ends
+                foreach xt $ends {lappend terminals [list m2 $xt [expr {$ytap + 0.15}] $net]}
+                rect nwell [expr {$tx1 - 0.8}] [expr {$ytap - 0.9}] [expr {$tx2 + 0.8}] [expr {$row_top + 0.9}]
+            }
+        } else {
+            set tx1 [expr {$x0 - 0.8}]
+            set tx2 [expr {$x_end + 0.8}]
+            set ends [list [expr {$tx1 + 0.3}] [expr {$tx2 - 0.3}]]
+            tie $kind $tx1 $tx2 $ytap $ends
+            foreach xt $ends {lappend terminals [list m2 $xt [expr {$ytap + 0.15}] $supply]}
+            if {$kind eq "p"} {lappend nwell [list [expr {$tx1 - 0.8}] [expr {$ytap - 0.9}] [expr {$tx2 + 0.8}] [expr {$row_top + 0.9}]]}
+        }
         foreach t $terminals {
             set net [lindex $t 3]
             if {[lindex $t 0] ne "up" && $net ni $sd_nets} {lappend sd_nets $net}
@@ -426,17 +465,20 @@ proc draw {cell} {
         }
         dict for {key span} $spans {dict lappend tracks [lindex $key 0] [list [lindex $key 1] {*}$span]}
 
-        # The well edge needs room before the first NMOS row.
+        # The well edge needs room before the first NMOS row, and between wells on different nets.
         set y [expr {$y - 0.3}]
-        if {$kind eq "p" && [lindex $rows [expr {$r + 1}] 1] ne "p"} {set y [expr {$y - 3.0}]}
+        set next [lindex $rows [expr {$r + 1}]]
+        if {$kind eq "p" && ([lindex $next 1] ne "p" || [own_wells $row] || [own_wells $next])} {set y [expr {$y - 3.0}]}
     }
 
-    # n-well over the PMOS rows
-    set wx1 [tcl::mathfunc::min {*}[lmap w $nwell {lindex $w 0}]]
-    set wy1 [tcl::mathfunc::min {*}[lmap w $nwell {lindex $w 1}]]
-    set wx2 [tcl::mathfunc::max {*}[lmap w $nwell {lindex $w 2}]]
-    set wy2 [tcl::mathfunc::max {*}[lmap w $nwell {lindex $w 3}]]
-    rect nwell $wx1 $wy1 $wx2 $wy2
+    # n-well over the PMOS rows on the supply
+    if {[llength $nwell]} {
+        set wx1 [tcl::mathfunc::min {*}[lmap w $nwell {lindex $w 0}]]
+        set wy1 [tcl::mathfunc::min {*}[lmap w $nwell {lindex $w 1}]]
+        set wx2 [tcl::mathfunc::max {*}[lmap w $nwell {lindex $w 2}]]
+        set wy2 [tcl::mathfunc::max {*}[lmap w $nwell {lindex $w 3}]]
+        rect nwell $wx1 $wy1 $wx2 $wy2
+    }
 
     # SPINES
     # Nets that reach more than one channel, and every port, get a metal 4 spine left of the rows.
