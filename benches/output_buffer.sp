@@ -38,16 +38,18 @@ let out_cm_v = (v(outp) + v(outn))/2
 print in_cm_v out_cm_v
 
 ac dec 40 1e5 1e9
-let response = db((v(outp) - v(outn))/(v(finep) - v(finen)))
-let path = db((v(outp) - v(outn))/(v(sp) - v(sn)))
+* The response is taken from the fine stage's input, so that the fine stage's output impedance
+* sees the buffer's gate nets, as in the chain. The buffer's own response is printed beside it.
+let response = db((v(outp) - v(outn))/(v(sp) - v(sn)))
+let follower = db((v(outp) - v(outn))/(v(finep) - v(finen)))
 meas ac gain_db find response at=1e6
 meas ac peak_db max response
 let peaking_db = peak_db - gain_db
 let corner_db = gain_db - 3
 meas ac bw_hz when response=corner_db fall=1
-meas ac path_db find path at=1e6
-let path_corner_db = path_db - 3
-meas ac path_bw_hz when path=path_corner_db fall=1
+meas ac follower_db find follower at=1e6
+let follower_corner_db = follower_db - 3
+meas ac follower_bw_hz when follower=follower_corner_db fall=1
 print peaking_db
 .endc
 .end
