@@ -221,14 +221,19 @@ proc draw {cell} {
             # units, with a dummy at either end
             set names [lindex $row 2]
             set units {}
-            set wells {}
             foreach name [concat [lindex $names 0] $names [lindex $names end]] \
                     role [concat dummy [lrepeat [llength $names] unit] dummy] {
                 lassign $::dev($name) k w l n d g s
-                set body [well_net $name $supply]
-                if {$role eq "dummy"} {lassign [list $body $body $body] d g s}
+                if {$role eq "dummy"} {lassign [list $supply $supply $supply] d g s}
                 lappend units [list $k [finger $name] $l $d $g $s]
-                lappend wells $body
+            }
+
+            # A dummy in a well of its own has every terminal on the well's net, because on a
+            # supply its junctions would either conduct into the well or load it.
+            set wells [lmap name [concat [lindex $names 0] $names [lindex $names end]] {well_net $name $supply}]
+            foreach end {0 end} {
+                set body [lindex $wells $end]
+                if {$body ne $supply} {lset units $end [lreplace [lindex $units $end] 3 5 $body $body $body]}
             }
             set top 0
             foreach u $units {
