@@ -72,6 +72,48 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Procedure names broke the kit's generator.** Script procedures named `split` or `units` replaced commands that the generator calls (`units internal`). They were renamed.
 - **NW.e1, M1.d, M2.c1, M2.d, M2.b, M4.c1 and M4.d.** The n-well stopped 0.5 um past the ends of the well ties (0.62 um needed, now 0.8 um). The generator's contact metal is under the Metal1 area rule on units narrower than 1 um, so extra Metal1 is drawn on each source and drain. The tie vias had Metal2 on one side only. The dummy tie bars left notches against the 0.29 um gate pads, and the supply straps stopped short of the top tie's via.
 
+## Buffer layout
+
+Both buffers are drawn with the row procedures of the fine stage, one PMOS row of followers, one PMOS row of sources and one NMOS row for the reference. Each follower sits in n-wells on its own source (OUTP or OUTN), each well with its own tie under the row, and units of one side that stand next to each other share a well. Wells on different nets are 2.0 um apart (NW.b1 asks for 1.8 um), which leaves 5.2 um between their units. The sources of both sides and their diode share one row in common centroid, with the dummies at the ends on VDD.
+
+| Row | Input buffer | Output buffer |
+|---|---|---|
+| Followers | XM8, XM9: 6 fingers of 10/0.5 um per side in 7 wells, ordered P NN PP NN PP NN P | XMS1, XMS2: 20 fingers of 15/0.4 um per side in 11 wells of 4 fingers, 2 at either end |
+| Sources | XM4, XM5: 13 units of 4/2 um; trims XM6, XM7: 4 fingers of 6.43/1.1 um; diode XM3 | XMP2, XMP3: 30 units of 5/1 um; diode XMP1: 2 units |
+| Reference | XM1, XM2: 10 units of 1/4 um each | XMN1: 1 unit, XMN2: 2 units of 4/2 um |
+| Area (CELL.area_um2) | 4908 um2 | 6332 um2 |
+
+Both pass the kit's DRC with no error and match their schematics in LVS (`signoff run signoff/pga_input_buffer.toml` and `signoff run signoff/pga_output_buffer.toml`).
+
+The input buffer's bandwidth is taken from the 100 ohm differential source to the buffer's outputs, with gain16 and gain8 high and the trim gates settled. The output buffer's is taken from the fine stage's input at code 7 to the outputs, with 2 pF per side, so that the fine stage's output impedance sees the followers' gate nets as in the chain. The fine stage is its extracted layout there.
+
+| Corner | Input buffer, schematic | Input buffer, extracted | Output buffer, schematic | Output buffer, extracted |
+|---|---|---|---|---|
+| tt | 669.4 MHz | 504.1 MHz | 163.8 MHz | 153.5 MHz |
+| slow_cold | 696.9 MHz | 525.2 MHz | 189.3 MHz | 177.0 MHz |
+| slow_hot | 583.2 MHz | 436.5 MHz | 155.1 MHz | 145.5 MHz |
+| fast_hot | 644.5 MHz | 484.9 MHz | 136.3 MHz | 128.1 MHz |
+
+The schematic figures come from `signoff sim signoff/CELL.toml BENCH --corner CORNER --schematic`, the extracted ones from the `signoff run` above. Peaking stays under 0.001 dB at every corner. The output buffer alone, from its own inputs, reaches 228.5 MHz on the schematic and 210.5 MHz extracted at tt.
+
+With both buffers extracted the whole chain keeps its rows at tt:
+
+| Figure at tt | Buffers on the schematic | Buffers extracted |
+|---|---|---|
+| Bandwidth at code 31 | 95.8 MHz | 90.2 MHz |
+| Input noise at 10 MHz | 9.01 nV/rtHz | 8.88 nV/rtHz |
+| Nominal offset (offset_v) | -0.204 mV | -0.204 mV |
+| Model against the chain (step_error_diff_db) | 0.0020 dB | 0.0021 dB |
+
+These come from `signoff sim signoff/pga.toml bandwidth noise gain --corner tt -j 2`, `signoff sim signoff/pga.toml offset --corner tt --samples 0 -j 2` and `signoff sim signoff/pga.toml model --corner tt`, with the fine stage extracted in both columns and the buffers' layout keys left out of or added to the configuration.
+
+- **The input buffer lost a quarter of its bandwidth to its output wiring.** Extraction puts 84 to 86 fF of wiring on each output, most of it to VDD (32 fF) and VSS (24 fF), and the bandwidth falls from 669 to 504 MHz at tt. With the wiring capacitors taken out of the extracted netlist the bench gives 695 MHz, and the gate nets alone cost under 2%. The margin over 60 MHz stays above seven times, so the row was left as drawn.
+- **The output buffer's gate nets cost the chain 4.8 MHz.** With only the output buffer extracted the chain reaches 91.0 MHz against 95.8 MHz (bandwidth testbench, tt). The 15.5 fF between the INP and INN gate tracks, which the fine stage sees twice in differential mode, accounts for 1.6 MHz. The rest was not split further. The input buffer extracted alone costs 1.0 MHz.
+- **INP carries more wiring than INN in the output buffer.** The dummies at both ends of the follower row are in OUTP wells, so their gate track on OUTP runs next to the INP track: INP has 59.6 fF and INN 45.8 fF, of which 35.9 and 20.2 fF go to their own outputs. The follower bootstraps that part, and taking it out of the netlist lowers the chain's bandwidth by 0.6 MHz, so the imbalance was left.
+- **A dummy in a follower's well cannot sit on a supply.** On VDD its source and drain would conduct into the well at OUTP, and on VSS its junctions would load the output. Every terminal of such a dummy is on the well's net, and LVS drops it as a shorted device.
+- **The fine stage's fault patch stopped applying.** The first change to the row procedure rewrote the line that sets a dummy's terminals, which is the context of the fine stage's planted fault, and `signoff run signoff/pga_fine.toml` failed with a rejected hunk. That line is kept as it was, and the dummies of a well on another net are set after the loop. The fine stage's extracted netlist is identical to the one before the change, and its configuration passes with the fault found.
+- **The input noise reads 1.5% lower with the input buffer extracted.** The chain gives 8.88 nV/rtHz against 9.01 (noise testbench, tt). The same drop appears on the schematic when each follower is written as six single-finger devices in place of one device with ng = 6 (8.89 nV/rtHz), so it comes from the kit model's finger dependence and not from the layout.
+
 ## Model
 
 - **Magic names either end of a channel the drain.** In the extracted fine stage some load units have OUTP as drain and VDD as source, so a search for loads by drain found none. The model's netlist reader now takes a device by the two nets of its channel. The PSP model reports gm, gmb and gds in its own forward frame, so a reversed device reads the same as one drawn the other way round (a two-device deck at tt).
