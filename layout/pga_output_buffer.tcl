@@ -4,6 +4,7 @@ set follower {300 0.4 20}           ;# total width, l, fingers per side
 set group 4                         ;# follower fingers in one well
 set source {10 1 2}                 ;# total width, l, fingers of one source
 set source_units 15                 ;# per side
+set drain_diode {20 0.5 4}          ;# total width, l, fingers per side
 set reference_n {4 2}               ;# NMOS mirror unit, w l
 set reference_units 2
 
@@ -14,9 +15,11 @@ source layout/rows.tcl
 
 # followers, each in wells on its own source
 lassign $follower wf lf nf
-foreach in {INP INN} out {OUTP OUTN} number {1 2} {
-    device XMS$number p [expr {double($wf) / $nf}] $lf $nf VSS $in $out
+lassign $drain_diode wd ld nd
+foreach in {INP INN} out {OUTP OUTN} drain {DP DN} number {1 2} {
+    device XMS$number p [expr {double($wf) / $nf}] $lf $nf $drain $in $out
     well XMS$number $out
+    device XMD$number n [expr {double($wd) / $nd}] $ld $nd $drain $drain VSS
 }
 
 # sources
@@ -44,6 +47,7 @@ lappend followers {*}[lrepeat $half XMS1]
 set rows {}
 lappend rows [list row p $followers]
 lappend rows [list row p [centroid [unit_counts {XMP2 XMP1 XMP3}]]]
+lappend rows [list row n [centroid [unit_counts {XMD1 XMD2}]]]
 lappend rows [list row n [centroid [unit_counts {XMN2 XMN1}]]]
 
 draw pga_output_buffer

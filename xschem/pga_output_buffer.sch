@@ -38,7 +38,13 @@ N 540 -80 590 -80 {lab=OUTP}
 N 590 -80 590 -160 {lab=OUTP}
 N 590 -160 540 -160 {lab=OUTP}
 N 440 -80 500 -80 {lab=INP}
-N 540 -50 540 200 {lab=VSS}
+N 540 -50 540 20 {lab=DP}
+N 540 20 540 40 {lab=DP}
+N 480 20 540 20 {lab=DP}
+N 480 20 480 70 {lab=DP}
+N 480 70 500 70 {lab=DP}
+N 540 100 540 200 {lab=VSS}
+N 540 70 580 70 {lab=VSS}
 N 1040 -330 1040 -400 {lab=VDD}
 N 1040 -300 1090 -300 {lab=VDD}
 N 1090 -300 1090 -400 {lab=VDD}
@@ -50,7 +56,13 @@ N 1040 -80 1090 -80 {lab=OUTN}
 N 1090 -80 1090 -160 {lab=OUTN}
 N 1090 -160 1040 -160 {lab=OUTN}
 N 940 -80 1000 -80 {lab=INN}
-N 1040 -50 1040 200 {lab=VSS}
+N 1040 -50 1040 20 {lab=DN}
+N 1040 20 1040 40 {lab=DN}
+N 980 20 1040 20 {lab=DN}
+N 980 20 980 70 {lab=DN}
+N 980 70 1000 70 {lab=DN}
+N 1040 100 1040 200 {lab=VSS}
+N 1040 70 1080 70 {lab=VSS}
 C {iopin.sym} -200 -400 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -200 200 0 1 {name=p2 lab=VSS}
 C {iopin.sym} 440 -80 0 1 {name=p3 lab=INP}
@@ -81,3 +93,11 @@ T {L 0.4 um, L 0.6 um peaks 0.6 dB from 1 kohm} 610 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1020 -80 0 0 {name=MS2 l=0.4u w=300u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {gm 3.2 mS at 300 uA, body in own n-well} 1110 -110 0 0 0.2 0.2 {}
 T {L 0.4 um, L 0.6 um peaks 0.6 dB from 1 kohm} 1110 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 70 0 0 {name=MD1 l=0.5u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 70 0 1 {name=l3 lab=VSS}
+T {drain diode, 0.9 to 1.05 V at 300 uA,
+keeps the follower under 3.0 V} 600 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1020 70 0 0 {name=MD2 l=0.5u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 70 0 1 {name=l4 lab=VSS}
+T {drain diode, 0.9 to 1.05 V at 300 uA,
+keeps the follower under 3.0 V} 1100 50 0 0 0.2 0.2 {}
