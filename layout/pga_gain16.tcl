@@ -30,8 +30,8 @@ set rail_diode {0.5 8}
 set inverter {2 1 0.6}              ;# PMOS w, NMOS w, l
 
 set finger_max 5                    ;# widest finger of a split device
-set pmos_rows 16                    ;# unit rows of the mirror arrays
-set nmos_rows 32
+set pmos_rows 32                    ;# unit rows of the mirror arrays
+set nmos_rows 48
 
 set ports {VDD VSS INP INN OUTP OUTN G IB}
 
