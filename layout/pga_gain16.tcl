@@ -8,6 +8,7 @@ set bit_units 3                     ;# input and load units per side
 
 set mirror_n {2 4}                  ;# NMOS mirror unit, w l
 set mirror_p {1 4}                  ;# PMOS mirror unit, w l
+set merged_p 2                      ;# PMOS mirror units in one drawn unit
 set tail_fixed 195
 set bit_tails 312
 set bit_sources 156                 ;# per side
@@ -30,7 +31,7 @@ set rail_diode {0.5 8}
 set inverter {2 1 0.6}              ;# PMOS w, NMOS w, l
 
 set finger_max 5                    ;# widest finger of a split device
-set pmos_rows 32                    ;# unit rows of the mirror arrays
+set pmos_rows 16                    ;# unit rows of the mirror arrays
 set nmos_rows 48
 
 set ports {VDD VSS INP INN OUTP OUTN G IB}
@@ -62,8 +63,12 @@ device MTG n $wn $ln $bit_tails TDG NB VSS
 fingered MSWG n $w_tail_switch $l_switch CSG GTG TDG
 
 # SOURCES AND BLEEDS
+# The source and PB diode units are drawn two mirror units wide. Every drawn unit brings about
+# 1 fF of strap and via wiring, and on PDGP and PDGN it hangs on the outputs through the closed
+# source switches.
+set wpd [expr {$wp * $merged_p}]
 foreach side {P N} out {OUTP OUTN} {
-    device MSG$side p $wp $lp $bit_sources PDG$side PB VDD
+    device MSG$side p $wpd $lp [expr {$bit_sources / $merged_p}] PDG$side PB VDD
     fingered MSSG$side p $w_source_switch $l_switch $out GBG PDG$side
     fingered MBSG$side n $w_bleed_switch $l_switch $out GBG BSG$side
     fingered MBCG$side n $w_bleed_cascode $l_cascode BSG$side IB BDG$side
@@ -84,7 +89,7 @@ fingered MBC n $w_bias_cascode $l_cascode IB IB NB
 device MBD n $wn $ln $reference_n NB NB VSS
 fingered MFC n $w_feeder_cascode $l_cascode PB IB FD
 device MFD n $wn $ln $feeder_n FD NB VSS
-device MPD p $wp $lp $reference_p PB PB VDD
+device MPD p $wpd $lp [expr {$reference_p / $merged_p}] PB PB VDD
 device MRS p $wp $lp $rail_source RAIL PB VDD
 device MRD n [lindex $rail_diode 0] [lindex $rail_diode 1] 1 RAIL RAIL VSS
 
