@@ -72,6 +72,36 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Procedure names broke the kit's generator.** Script procedures named `split` or `units` replaced commands that the generator calls (`units internal`). They were renamed.
 - **NW.e1, M1.d, M2.c1, M2.d, M2.b, M4.c1 and M4.d.** The n-well stopped 0.5 um past the ends of the well ties (0.62 um needed, now 0.8 um). The generator's contact metal is under the Metal1 area rule on units narrower than 1 um, so extra Metal1 is drawn on each source and drain. The tie vias had Metal2 on one side only. The dummy tie bars left notches against the 0.29 um gate pads, and the supply straps stopped short of the top tie's via.
 
+## Gain16 layout
+
+gain16 is drawn with the fine stage's procedures. Its input units (13/0.6 um) and load units (2.8/0.7 um) are one finger each, and the fixed devices are two fingers each (12.19/0.6 um inputs, 3.2/0.8 um loads), so every input and load row holds one side's five devices in common centroid between two dummies. The mirror family sits in two centred arrays. The PMOS array holds MSGP and MSGN with MPD innermost, and the NMOS array holds MTG, MTF, MBGP and MBGN with MBD and MFD innermost. Every centroid lies within 0.01 um of its array's centre, the largest offset being MTF's, whose odd unit sits in the centre column. DRC is clean, LVS matches 35 devices and 8 ports, and the cell covers 49900 um2 (`signoff run signoff/pga_gain16.toml`, SIGNOFF PASS).
+
+The PMOS array's units are drawn 2/4 um, each two of the schematic's 1/4 um mirror units, so MSGP and MSGN are 78 drawn units and MPD 80. The ratios and the area are the schematic's, and LVS compares the merged widths. The rail source MRS stays one 1/4 um unit in the switch row.
+
+The step error below comes from benches/gain16.sp, which drives the stage through the input buffer from 100 ohm at 0.9 V of input common mode and loads it with gain8 (G3 low) and the fine stage. The schematic column is from `signoff sim signoff/pga_gain16.toml gain16 --corner tt,slow_cold,slow_hot,fast_hot --schematic`, and the extracted column from `signoff run signoff/pga_gain16.toml`. One run takes about 2.5 s of CPU.
+
+| Corner | Step error, schematic (dB) | Step error, extracted (dB) |
+|---|---|---|
+| tt | 0.037 | 0.033 |
+| slow_cold | 0.022 | 0.026 |
+| slow_hot | 0.123 | 0.120 |
+| fast_hot | 0.072 | 0.069 |
+
+At tt the stage reads -3.91 dB with G low and +12.06 dB with G high, extracted.
+
+The whole chain at tt, with the fine stage extracted in both columns. Bandwidth and noise come from `signoff sim signoff/pga.toml bandwidth noise gain --corner tt -j 2`, the offset from `signoff sim signoff/pga.toml offset --corner tt --samples 0 -j 2` and the model's agreement from `signoff sim signoff/pga.toml model --corner tt`. The first column is revision 8419e3f, with gain16 simulated from its schematic.
+
+| Figure | gain16 schematic | gain16 extracted |
+|---|---|---|
+| Bandwidth, code 31 | 95.8 MHz | 80.6 MHz |
+| Input noise at 10 MHz | 9.01 nV/rtHz | 9.00 nV/rtHz |
+| Offset, nominal (+20 mV and -20 mV input) | +0.188 and -0.204 mV | +0.188 and -0.204 mV |
+| Model agreement, worst step | 0.0020 dB | 0.0021 dB |
+
+The bandwidth at the other corners is 119.6, 92.0 and 77.5 MHz with gain16's schematic and 105.7, 81.1 and 65.0 MHz with its layout (slow_cold, slow_hot, fast_hot, `signoff sim signoff/pga.toml bandwidth --corner slow_cold,slow_hot,fast_hot`, the first three from the configuration at 8419e3f). The model testbench reads the extracted netlist without change.
+
+- **Bandwidth fell from 95.8 to 78.6 MHz at tt on the first extraction**, and from 77.5 to 63.4 MHz at fast_hot against the 60 MHz limit (bandwidth testbench, both stages extracted). With the PMOS array drawn in 1/4 um units, the source drain nets PDGP and PDGN carried 168 and 156 fF of wiring (182 and 162 fF with 16 rows instead of 32), and at code 31 they hang on the outputs through the closed source switches. Taking those capacitors out of the extracted netlist gave 93.5 MHz, and taking out the 64 and 59 fF on OUTP and OUTN gave 84.0 MHz. The wiring follows the source width, not the arrangement: each drain strap runs 0.34 um from the next column's VDD strap, and the contact strips of each unit face the neighbouring unit's source. We drew the PMOS units 2/4 um, which leaves 146 and 135 fF and gives 80.6 MHz at tt and 65.0 MHz at fast_hot. Units of 4/4 um left 142 and 137 fF, so we went no further. The rest of the loss is open. It needs the array's drain straps kept away from the supply straps, for example with every other column mirrored so that drains face drains, which is a change to the shared layout procedures.
+
 ## Model
 
 - **Magic names either end of a channel the drain.** In the extracted fine stage some load units have OUTP as drain and VDD as source, so a search for loads by drain found none. The model's netlist reader now takes a device by the two nets of its channel. The PSP model reports gm, gmb and gds in its own forward frame, so a reversed device reads the same as one drawn the other way round (a two-device deck at tt).
