@@ -78,7 +78,7 @@ gain16 is drawn with the fine stage's procedures. Its input units (13/0.6 um) an
 
 The PMOS array's units are drawn 2/4 um, each two of the schematic's 1/4 um mirror units, so MSGP and MSGN are 78 drawn units and MPD 80. The ratios and the area are the schematic's, and LVS compares the merged widths. The rail source MRS stays one 1/4 um unit in the switch row.
 
-The step error below comes from benches/gain16.sp, which drives the stage through the input buffer from 100 ohm at 0.9 V of input common mode and loads it with gain8 (G3 low) and the fine stage. The schematic column is from `signoff sim signoff/pga_gain16.toml gain16 --corner tt,slow_cold,slow_hot,fast_hot --schematic`, and the extracted column from `signoff run signoff/pga_gain16.toml`. One run takes about 2.5 s of CPU.
+The step error below comes from benches/gain16.sp, which drives the stage through the input buffer from 100 ohm at 0.9 V of input common mode and loads it with gain8 (G3 low) and the fine stage. The schematic column is from `signoff sim signoff/pga_gain16.toml gain16 --corner tt,slow_cold,slow_hot,fast_hot --schematic`, and the extracted column from `signoff run signoff/pga_gain16.toml`. One run takes 2 to 3 s of CPU.
 
 | Corner | Step error, schematic (dB) | Step error, extracted (dB) |
 |---|---|---|
