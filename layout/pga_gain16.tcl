@@ -63,9 +63,8 @@ device MTG n $wn $ln $bit_tails TDG NB VSS
 fingered MSWG n $w_tail_switch $l_switch CSG GTG TDG
 
 # SOURCES AND BLEEDS
-# The source and PB diode units are drawn two mirror units wide. Every drawn unit brings about
-# 1 fF of strap and via wiring, and on PDGP and PDGN it hangs on the outputs through the closed
-# source switches.
+# The source and PB diode units are drawn two mirror units wide, which takes about 20 fF of
+# wiring off PDGP and PDGN. Those nets hang on the outputs through the closed source switches.
 set wpd [expr {$wp * $merged_p}]
 foreach side {P N} out {OUTP OUTN} {
     device MSG$side p $wpd $lp [expr {$bit_sources / $merged_p}] PDG$side PB VDD
