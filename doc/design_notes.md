@@ -113,6 +113,35 @@ These come from `signoff sim signoff/pga.toml bandwidth noise gain --corner tt -
 - **A dummy in a follower's well cannot sit on a supply.** On VDD its source and drain would conduct into the well at OUTP, and on VSS its junctions would load the output. Every terminal of such a dummy is on the well's net, and LVS drops it as a shorted device.
 - **The fine stage's fault patch stopped applying.** The first change to the row procedure rewrote the line that sets a dummy's terminals, which is the context of the fine stage's planted fault, and `signoff run signoff/pga_fine.toml` failed with a rejected hunk. That line is kept as it was, and the dummies of a well on another net are set after the loop. The fine stage's extracted netlist is identical to the one before the change, and its configuration passes with the fault found.
 - **The input noise reads 1.5% lower with the input buffer extracted.** The chain gives 8.88 nV/rtHz against 9.01 (noise testbench, tt). The same drop appears on the schematic when each follower is written as six single-finger devices in place of one device with ng = 6 (8.89 nV/rtHz), so it comes from the kit model's finger dependence and not from the layout.
+## Gain16 layout
+
+gain16 is drawn with the fine stage's procedures. Its input units (13/0.6 um) and load units (2.8/0.7 um) are one finger each, and the fixed devices are two fingers each (12.19/0.6 um inputs, 3.2/0.8 um loads), so every input and load row holds one side's five devices in common centroid between two dummies. The mirror family sits in two centred arrays. The PMOS array holds MSGP and MSGN with MPD innermost, and the NMOS array holds MTG, MTF, MBGP and MBGN with MBD and MFD innermost. Every centroid lies within 0.01 um of its array's centre, the largest offset being MTF's, whose odd unit sits in the centre column. DRC is clean, LVS matches 35 devices and 8 ports, and the cell covers 49900 um2 (`signoff run signoff/pga_gain16.toml`, SIGNOFF PASS).
+
+The PMOS array's units are drawn 2/4 um, each two of the schematic's 1/4 um mirror units, so MSGP and MSGN are 78 drawn units and MPD 80. The ratios and the area are the schematic's, and LVS compares the merged widths. The rail source MRS stays one 1/4 um unit in the switch row.
+
+The step error below comes from benches/gain16.sp, which drives the stage through the input buffer from 100 ohm at 0.9 V of input common mode and loads it with gain8 (G3 low) and the fine stage. The schematic column is from `signoff sim signoff/pga_gain16.toml gain16 --corner tt,slow_cold,slow_hot,fast_hot --schematic`, and the extracted column from `signoff run signoff/pga_gain16.toml`. One run takes 2 to 3 s of CPU.
+
+| Corner | Step error, schematic (dB) | Step error, extracted (dB) |
+|---|---|---|
+| tt | 0.037 | 0.033 |
+| slow_cold | 0.022 | 0.026 |
+| slow_hot | 0.123 | 0.120 |
+| fast_hot | 0.072 | 0.069 |
+
+At tt the stage reads -3.91 dB with G low and +12.06 dB with G high, extracted.
+
+The whole chain at tt, with the fine stage extracted in both columns. Bandwidth and noise come from `signoff sim signoff/pga.toml bandwidth noise gain --corner tt -j 2`, the offset from `signoff sim signoff/pga.toml offset --corner tt --samples 0 -j 2` and the model's agreement from `signoff sim signoff/pga.toml model --corner tt`. The first column is revision 8419e3f, with gain16 simulated from its schematic.
+
+| Figure | gain16 schematic | gain16 extracted |
+|---|---|---|
+| Bandwidth, code 31 | 95.8 MHz | 80.6 MHz |
+| Input noise at 10 MHz | 9.01 nV/rtHz | 9.00 nV/rtHz |
+| Offset, nominal (+20 mV and -20 mV input) | +0.188 and -0.204 mV | +0.188 and -0.204 mV |
+| Model agreement, worst step | 0.0020 dB | 0.0021 dB |
+
+The bandwidth at the other corners is 119.6, 92.0 and 77.5 MHz with gain16's schematic and 105.7, 81.1 and 65.0 MHz with its layout (slow_cold, slow_hot, fast_hot, `signoff sim signoff/pga.toml bandwidth --corner slow_cold,slow_hot,fast_hot`, the first three from the configuration at 8419e3f). The model testbench reads the extracted netlist without change.
+
+- **Bandwidth fell from 95.8 to 78.6 MHz at tt on the first extraction**, and from 77.5 to 63.4 MHz at fast_hot against the 60 MHz limit (bandwidth testbench, both stages extracted). With the PMOS array drawn in 1/4 um units, the source drain nets PDGP and PDGN carried 168 and 156 fF of wiring (182 and 162 fF with 16 rows instead of 32), and at code 31 they hang on the outputs through the closed source switches. Taking those capacitors out of the extracted netlist gave 93.5 MHz, and taking out the 64 and 59 fF on OUTP and OUTN gave 84.0 MHz. The wiring follows the source width, not the arrangement: each drain strap runs 0.34 um from the next column's VDD strap, and the contact strips of each unit face the neighbouring unit's source. We drew the PMOS units 2/4 um, which leaves 146 and 135 fF and gives 80.6 MHz at tt and 65.0 MHz at fast_hot. Units of 4/4 um left 142 and 137 fF, so we went no further. The rest of the loss is open. It needs the array's drain straps kept away from the supply straps, for example with every other column mirrored so that drains face drains, which is a change to the shared layout procedures.
 
 ## Model
 
