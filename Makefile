@@ -22,7 +22,7 @@ build/xschem/%.spice: xschem/%.sch
 # DRAWN BLOCKS
 # Each drawn cell has its Magic script in layout/ and its own configuration in signoff/.
 # Scripts run from the repository root, so that their paths are relative.
-DRAWN := pga_fine
+DRAWN := pga_fine pga_gain8
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: $(DRAWN:%=build/layout/%.gds)
