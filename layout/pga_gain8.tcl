@@ -32,7 +32,7 @@ set rail_diode {0.5 8}
 set inverter {2 1 0.6}              ;# PMOS w, NMOS w, l
 
 set finger_max 5                    ;# widest finger of a split device
-set pmos_rows 20                    ;# unit rows of the mirror arrays
+set pmos_rows 24                    ;# unit rows of the mirror arrays
 set nmos_rows 32
 
 set ports {VDD VSS INP INN OUTP OUTN G IB}
