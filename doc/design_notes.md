@@ -72,6 +72,30 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Procedure names broke the kit's generator.** Script procedures named `split` or `units` replaced commands that the generator calls (`units internal`). They were renamed.
 - **NW.e1, M1.d, M2.c1, M2.d, M2.b, M4.c1 and M4.d.** The n-well stopped 0.5 um past the ends of the well ties (0.62 um needed, now 0.8 um). The generator's contact metal is under the Metal1 area rule on units narrower than 1 um, so extra Metal1 is drawn on each source and drain. The tie vias had Metal2 on one side only. The dummy tie bars left notches against the 0.29 um gate pads, and the supply straps stopped short of the top tie's via.
 
+## Gain8 layout
+
+The gain8 stage is drawn with the fine stage's shared procedures and floorplan: the PMOS mirror array on top, the switch and inverter rows, one load row and one input row per side, the tail switches, the cascodes and the NMOS mirror array at the bottom. The fixed input and load devices are 11.46 units wide in 11 fingers, and no finger width on the 10 nm grid divides 26.36 or 4.58 um by 11. Seven fingers of each are therefore drawn 10 nm wider than the other four (2.40 and 2.39 um, 0.42 and 0.41 um), which keeps the totals exact. The NMOS mirror array is 32 rows by 25 columns and the PMOS array 24 rows by 11 columns, dummies aside, and every mirror device's centroid lies within 0.021 um of its array's centre. Each load and input row holds two odd counts (11 fixed fingers and 7 units) in an even number of places, which cannot be centred exactly, so one of each sits in the middle and their centroids lie 0.07 um and 0.11 um to either side (under a tenth of a unit pitch). DRC and LVS are clean and the cell is 35195 um2 (`signoff run signoff/pga_gain8.toml`).
+
+The step of the stage on its own, driven through gain16 and loaded by the fine stage, stays well inside its 0.5 dB limit, and the extracted layout moves it by under 1 mdB (gain8 testbench, `signoff sim signoff/pga_gain8.toml gain8 --schematic` at each corner for the schematic, `signoff run signoff/pga_gain8.toml` for the extracted layout).
+
+| Corner | Step, extracted (dB) | Step error, schematic (dB) | Step error, extracted (dB) |
+|---|---|---|---|
+| tt | 7.958 | 0.0425 | 0.0421 |
+| slow_cold | 8.056 | 0.0560 | 0.0565 |
+| slow_hot | 8.007 | 0.0064 | 0.0067 |
+| fast_hot | 7.888 | 0.1119 | 0.1115 |
+
+The whole chain at tt, with the fine stage extracted in both columns, before (gain8 schematic, revision 8419e3f) and after (gain8 extracted, revision f70ca23). Bandwidth and noise come from `signoff sim signoff/pga.toml bandwidth noise gain --corner tt -j 2`, the offset from `signoff sim signoff/pga.toml offset --corner tt --samples 0 -j 2` and the model agreement from `signoff sim signoff/pga.toml model --corner tt`.
+
+| Figure at tt | gain8 schematic | gain8 extracted |
+|---|---|---|
+| Bandwidth at code 31 (MHz) | 95.8 | 85.0 |
+| Input-referred noise at 10 MHz, code 31 (nV/rtHz) | 9.009 | 9.004 |
+| Residual output offset at code 31, nominal (mV) | -0.204 | -0.204 |
+| Model agreement (dB) | 0.0020 | 0.0022 |
+
+- **The chain lost 12% of its bandwidth on the first extraction.** With the PMOS array in 20 rows the chain fell from 95.8 to 84.3 MHz at code 31 (bandwidth testbench, tt). The source drain nets carried 114 fF (PDGP, 83 fF of it to VDD) and 106 fF (PDGN) of wiring, and at code 31 both hang on gain8's outputs through the closed source switches. In 24 rows each source device fills two nearly full columns per half instead of three at three quarters, which took the nets to 102 and 97 fF and the chain to 85.0 MHz. With the capacitors of the extracted gain8 taken out net by net, the bandwidth testbench's tt deck reads 93.0 MHz without those on PDGP and PDGN, 89.9 MHz without those on OUTP and OUTN and 99.4 MHz without any. The capacitance grows with the number of units, from each unit's drain pads and from a drain strap that runs 0.6 um from the next column's supply strap, so a further cut needs a change to the shared array procedure. The bandwidth row (60 MHz) is still met.
+
 ## Model
 
 - **Magic names either end of a channel the drain.** In the extracted fine stage some load units have OUTP as drain and VDD as source, so a search for loads by drain found none. The model's netlist reader now takes a device by the two nets of its channel. The PSP model reports gm, gmb and gds in its own forward frame, so a reversed device reads the same as one drawn the other way round (a two-device deck at tt).
