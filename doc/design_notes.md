@@ -142,6 +142,29 @@ The whole chain at tt, with the fine stage extracted in both columns. Bandwidth 
 The bandwidth at the other corners is 119.6, 92.0 and 77.5 MHz with gain16's schematic and 105.7, 81.1 and 65.0 MHz with its layout (slow_cold, slow_hot, fast_hot, `signoff sim signoff/pga.toml bandwidth --corner slow_cold,slow_hot,fast_hot`, the first three from the configuration at 8419e3f). The model testbench reads the extracted netlist without change.
 
 - **Bandwidth fell from 95.8 to 78.6 MHz at tt on the first extraction**, and from 77.5 to 63.4 MHz at fast_hot against the 60 MHz limit (bandwidth testbench, both stages extracted). With the PMOS array drawn in 1/4 um units, the source drain nets PDGP and PDGN carried 168 and 156 fF of wiring (182 and 162 fF with 16 rows instead of 32), and at code 31 they hang on the outputs through the closed source switches. Taking those capacitors out of the extracted netlist gave 93.5 MHz, and taking out the 64 and 59 fF on OUTP and OUTN gave 84.0 MHz. The wiring follows the source width, not the arrangement: each drain strap runs 0.34 um from the next column's VDD strap, and the contact strips of each unit face the neighbouring unit's source. We drew the PMOS units 2/4 um, which leaves 146 and 135 fF and gives 80.6 MHz at tt and 65.0 MHz at fast_hot. Units of 4/4 um left 142 and 137 fF, so we went no further. The rest of the loss is open. It needs the array's drain straps kept away from the supply straps, for example with every other column mirrored so that drains face drains, which is a change to the shared layout procedures.
+## Gain8 layout
+
+The gain8 stage is drawn with the fine stage's shared procedures and floorplan: the PMOS mirror array on top, the switch and inverter rows, one load row and one input row per side, the tail switches, the cascodes and the NMOS mirror array at the bottom. The fixed input and load devices are 11.46 units wide in 11 fingers, and no finger width on the 10 nm grid divides 26.36 or 4.58 um by 11. Seven fingers of each are therefore drawn 10 nm wider than the other four (2.40 and 2.39 um, 0.42 and 0.41 um), which keeps the totals exact. The NMOS mirror array is 32 rows by 25 columns and the PMOS array 24 rows by 11 columns, dummies aside, and every mirror device's centroid lies within 0.021 um of its array's centre. Each load and input row holds two odd counts (11 fixed fingers and 7 units) in an even number of places, which cannot be centred exactly, so one of each sits in the middle and their centroids lie 0.07 um and 0.11 um to either side (under a tenth of a unit pitch). DRC and LVS are clean and the cell is 35195 um2 (`signoff run signoff/pga_gain8.toml`).
+
+The step of the stage on its own, driven through gain16 and loaded by the fine stage, stays well inside its 0.5 dB limit, and the extracted layout moves it by under 1 mdB (gain8 testbench, `signoff sim signoff/pga_gain8.toml gain8 --schematic` at each corner for the schematic, `signoff run signoff/pga_gain8.toml` for the extracted layout).
+
+| Corner | Step, extracted (dB) | Step error, schematic (dB) | Step error, extracted (dB) |
+|---|---|---|---|
+| tt | 7.958 | 0.0425 | 0.0421 |
+| slow_cold | 8.056 | 0.0560 | 0.0565 |
+| slow_hot | 8.007 | 0.0064 | 0.0067 |
+| fast_hot | 7.888 | 0.1119 | 0.1115 |
+
+The whole chain at tt, with the fine stage extracted in both columns, before (gain8 schematic, revision 8419e3f) and after (gain8 extracted, revision f70ca23). Bandwidth and noise come from `signoff sim signoff/pga.toml bandwidth noise gain --corner tt -j 2`, the offset from `signoff sim signoff/pga.toml offset --corner tt --samples 0 -j 2` and the model agreement from `signoff sim signoff/pga.toml model --corner tt`.
+
+| Figure at tt | gain8 schematic | gain8 extracted |
+|---|---|---|
+| Bandwidth at code 31 (MHz) | 95.8 | 85.0 |
+| Input-referred noise at 10 MHz, code 31 (nV/rtHz) | 9.009 | 9.004 |
+| Residual output offset at code 31, nominal (mV) | -0.204 | -0.204 |
+| Model agreement (dB) | 0.0020 | 0.0022 |
+
+- **The chain lost 12% of its bandwidth on the first extraction.** With the PMOS array in 20 rows the chain fell from 95.8 to 84.3 MHz at code 31 (bandwidth testbench, tt). The source drain nets carried 114 fF (PDGP, 83 fF of it to VDD) and 106 fF (PDGN) of wiring, and at code 31 both hang on gain8's outputs through the closed source switches. In 24 rows each source device fills two nearly full columns per half instead of three at three quarters, which took the nets to 102 and 97 fF and the chain to 85.0 MHz. With the capacitors of the extracted gain8 taken out net by net, the bandwidth testbench's tt deck reads 93.0 MHz without those on PDGP and PDGN, 89.9 MHz without those on OUTP and OUTN and 99.4 MHz without any. The capacitance grows with the number of units, from each unit's drain pads and from a drain strap that runs 0.6 um from the next column's supply strap, so a further cut needs a change to the shared array procedure. The bandwidth row (60 MHz) is still met.
 
 ## Model
 
