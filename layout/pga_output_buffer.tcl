@@ -4,7 +4,8 @@ set follower {300 0.4 20}           ;# total width, l, fingers per side
 set group 4                         ;# follower fingers in one well
 set source {10 1 2}                 ;# total width, l, fingers of one source
 set source_units 15                 ;# per side
-set drain_diode {20 0.5 4}          ;# total width, l, fingers per side
+set hold_units 2                    ;# per side, into the drain diode
+set drain_diode {20 1 4}            ;# total width, l, fingers per side
 set reference_n {4 2}               ;# NMOS mirror unit, w l
 set reference_units 2
 
@@ -28,6 +29,8 @@ set wu [expr {double($ws) / $fs}]
 device XMP1 p $wu $ls $fs PB PB VDD
 device XMP2 p $wu $ls [expr {$source_units * $fs}] OUTP PB VDD
 device XMP3 p $wu $ls [expr {$source_units * $fs}] OUTN PB VDD
+device XMP4 p $wu $ls [expr {$hold_units * $fs}] DP PB VDD
+device XMP5 p $wu $ls [expr {$hold_units * $fs}] DN PB VDD
 
 # reference
 lassign $reference_n wn ln
@@ -46,7 +49,7 @@ lappend followers {*}[lrepeat $half XMS1]
 
 set rows {}
 lappend rows [list row p $followers]
-lappend rows [list row p [centroid [unit_counts {XMP2 XMP1 XMP3}]]]
+lappend rows [list row p [centroid [unit_counts {XMP2 XMP4 XMP1 XMP5 XMP3}]]]
 lappend rows [list row n [centroid [unit_counts {XMD1 XMD2}]]]
 lappend rows [list row n [centroid [unit_counts {XMN2 XMN1}]]]
 

@@ -1,6 +1,7 @@
 # RULES
 set grid 0.005
 set unit_gap 0.30                   ;# diffusion to diffusion in a row
+set column_gap 1.30                 ;# between an array's columns
 set pitch 0.56                      ;# routing tracks
 set track_w 0.26
 set stub_w 0.20
@@ -201,7 +202,7 @@ proc tie {kind x1 x2 y places} {
 # channel below. Every terminal drops a stub to its net's metal 3 track: metal 2 from a row,
 # metal 4 from an array's column straps.
 proc draw {cell} {
-    global rows pitch track_w stub_w unit_gap near ports
+    global rows pitch track_w stub_w unit_gap column_gap near ports
     set ::cell $cell
     load $cell
     set tracks [dict create]
@@ -292,7 +293,7 @@ proc draw {cell} {
             set first [lsearch -inline -not -exact [concat {*}$grid] ""]
             lassign $::dev($first) k w l
             set w [finger $first]
-            set dx [expr {$l + 2 * [reach $w] + 0.3 + $unit_gap}]
+            set dx [expr {$l + 2 * [reach $w] + 0.3 + $column_gap}]
             set row_pitch [expr {$w + 0.85}]
 
             # Ties sit every six rows counted from the middle, so that the rows lie symmetric
@@ -316,7 +317,7 @@ proc draw {cell} {
             lappend ties $ybottom
             set row_top [expr {[lindex $ties 0] + 0.3}]
 
-            set x [expr {$x0 + $dx / 2 - $unit_gap / 2}]
+            set x [expr {$x0 + $dx / 2 - $column_gap / 2}]
             set xc [expr {$x + $dx * ([llength $grid] - 1) / 2.0}]
             set strap_x {}
             set places [dict create]
@@ -382,7 +383,7 @@ proc draw {cell} {
                 }
                 set x [expr {$x + $dx}]
             }
-            set x_end [expr {$x - $dx / 2 + $unit_gap / 2}]
+            set x_end [expr {$x - $dx / 2 + $column_gap / 2}]
 
             # centroid of each device against the array's centre
             set yc [expr {([lindex $levels 1] + [lindex $levels $rows_used]) / 2}]

@@ -93,11 +93,32 @@ T {L 0.4 um, L 0.6 um peaks 0.6 dB from 1 kohm} 610 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1020 -80 0 0 {name=MS2 l=0.4u w=300u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {gm 3.2 mS at 300 uA, body in own n-well} 1110 -110 0 0 0.2 0.2 {}
 T {L 0.4 um, L 0.6 um peaks 0.6 dB from 1 kohm} 1110 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 70 0 0 {name=MD1 l=0.5u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 70 0 0 {name=MD1 l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 70 0 1 {name=l3 lab=VSS}
-T {drain diode, 0.9 to 1.05 V at 300 uA,
+T {drain diode, 1.10 to 1.26 V at 340 uA,
 keeps the follower under 3.0 V} 600 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1020 70 0 0 {name=MD2 l=0.5u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1020 70 0 0 {name=MD2 l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1080 70 0 1 {name=l4 lab=VSS}
-T {drain diode, 0.9 to 1.05 V at 300 uA,
+T {drain diode, 1.10 to 1.26 V at 340 uA,
 keeps the follower under 3.0 V} 1100 50 0 0 0.2 0.2 {}
+C {lab_wire.sym} 480 20 0 0 {name=l7 lab=DP}
+C {lab_wire.sym} 980 20 0 0 {name=l8 lab=DN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 880 -300 0 0 {name=MP4 l=1u w=10u ng=2 m=2 model=sg13_hv_pmos spiceprefix=X}
+N 900 -330 900 -400 {lab=VDD}
+N 900 -300 940 -300 {lab=VDD}
+N 940 -300 940 -400 {lab=VDD}
+C {lab_pin.sym} 860 -300 0 0 {name=l5 lab=PB}
+N 900 -270 900 -230 {lab=DP}
+C {lab_pin.sym} 900 -230 0 1 {name=l6 lab=DP}
+T {40 uA holds the diode on
+when the follower cuts off} 910 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 -300 0 0 {name=MP5 l=1u w=10u ng=2 m=2 model=sg13_hv_pmos spiceprefix=X}
+N 1280 -330 1280 -360 {lab=VDD}
+C {lab_pin.sym} 1280 -360 0 1 {name=l9 lab=VDD}
+N 1280 -300 1320 -300 {lab=VDD}
+C {lab_pin.sym} 1320 -300 0 1 {name=l10 lab=VDD}
+C {lab_pin.sym} 1240 -300 0 0 {name=l11 lab=PB}
+N 1280 -270 1280 -230 {lab=DN}
+C {lab_pin.sym} 1280 -230 0 1 {name=l12 lab=DN}
+T {40 uA holds the diode on
+when the follower cuts off} 1290 -260 0 0 0.2 0.2 {}
