@@ -3,7 +3,7 @@
 set input_unit {13 0.6}             ;# w l
 set input_fixed {24.38 2}           ;# total width, fingers
 set load_unit {2.8 0.7}
-set load_fixed {6.4 0.8 2}          ;# total width, l, fingers
+set load_fixed {6.16 0.8 2}         ;# total width, l, fingers
 set bit_units 3                     ;# input and load units per side
 
 set mirror_n {2 4}                  ;# NMOS mirror unit, w l

@@ -37,12 +37,12 @@ T {k0 = 1.875 units of 13u at 26 uA, gm/Id 12, 5.5 nV/rtHz} -540 -110 0 0 0.20 0
 C {sg13g2_pr/sg13_hv_nmos.sym} 180 0 0 1 {name=MIFN l=0.6u w=24.38u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 160 0 80 0 {lab=VSS}
 C {lab_pin.sym} 80 0 0 0 {name=l2 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 180 -300 0 1 {name=MLFP l=0.8u w=6.4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 180 -300 0 1 {name=MLFP l=0.8u w=6.16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 160 -300 80 -300 {lab=VSS}
 C {lab_pin.sym} 80 -300 0 0 {name=l3 lab=VSS}
 T {beta 4.3 dB, L 0.7 holds it at slow_cold
 fixed loads at L 0.8 track gain8 and fine} 230 -240 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -180 -300 0 0 {name=MLFN l=0.8u w=6.4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -180 -300 0 0 {name=MLFN l=0.8u w=6.16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 N -160 -300 -80 -300 {lab=VSS}
 C {lab_pin.sym} -80 -300 0 1 {name=l4 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} -540 0 0 1 {name=MIGP l=0.6u w=13u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
