@@ -42,7 +42,7 @@ extracted: $(DRAWN:%=build/extracted/%.merged.spice)
 build/extracted/%.merged.spice: build/layout/%.gds $(NETLISTS) layout/parallel.py
 	signoff extract signoff/$*.toml $* -D netlist= --to build/magic
 	@mkdir -p $(@D)
-	python3 layout/parallel.py build/magic/$*.spice $@
+	python3 layout/parallel.py build/magic/$*.spice $@ build/xschem/$*.spice
 
 layout-png: $(DRAWN:%=doc/%_layout.png)
 

@@ -85,9 +85,50 @@ def merge(lines):
     return out
 
 
+# Magic numbers its devices, so a testbench that probes a device by name (the input followers'
+# currents) would find nothing in an extracted cell. A merged device takes the schematic's
+# name where exactly one schematic device has its model and nets, and no other merged device
+# does.
+def schematic_devices(lines):
+    """Name -> (model, gate, body, channel nets) of each MOS device of a schematic netlist."""
+    devices = {}
+    for line in lines:
+        fields = line.split()
+        if not fields or fields[0][:1].upper() != "X" or not any(m in line for m in ("sg13_hv_nmos", "sg13_hv_pmos")):
+            continue
+        if len(fields) < 6:
+            raise NetlistError(f"not a MOS instance: {line.strip()}")
+        name, drain, gate, source, body, model = (field.lower() if index else field for index, field in enumerate(fields[:6]))
+        devices[name] = (model, gate, body, tuple(sorted((drain, source))))
+    if not devices:
+        raise NetlistError("the schematic holds no MOS device")
+    return devices
+
+
+def rename(merged, devices):
+    nets = {}
+    for index, line in enumerate(merged):
+        fields = line.split()
+        if fields and fields[0][:1].upper() == "X" and len(fields) >= 6:
+            name, low, gate, high, body, model = (field.lower() for field in fields[:6])
+            nets.setdefault((model, gate, body, tuple(sorted((low, high)))), []).append(index)
+    matches = {}
+    for name, key in devices.items():
+        matches.setdefault(key, []).append(name)
+    taken = {line.split()[0].lower() for line in merged if line[:1].upper() == "X"}
+    out = list(merged)
+    for key, indices in nets.items():
+        names = matches.get(key, [])
+        if len(indices) == 1 and len(names) == 1 and names[0].lower() not in taken:
+            fields = out[indices[0]].split(" ", 1)
+            out[indices[0]] = f"{names[0]} {fields[1]}"
+            taken.add(names[0].lower())
+    return out
+
+
 def main(argv):
-    if len(argv) != 3:
-        print("usage: python3 layout/parallel.py EXTRACTED MERGED", file=sys.stderr)
+    if len(argv) not in (3, 4):
+        print("usage: python3 layout/parallel.py EXTRACTED MERGED [SCHEMATIC]", file=sys.stderr)
         return 2
     source, target = Path(argv[1]), Path(argv[2])
     try:
@@ -95,6 +136,8 @@ def main(argv):
         if not any(line.lower().startswith(".subckt") for line in lines):
             raise NetlistError(f"{source}: no subcircuit")
         merged = merge(lines)
+        if len(argv) == 4:
+            merged = rename(merged, schematic_devices(Path(argv[3]).read_text().splitlines()))
     except (OSError, NetlistError) as error:
         print(f"parallel: {error}", file=sys.stderr)
         return 1

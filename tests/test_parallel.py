@@ -58,3 +58,35 @@ def test_a_unit_with_m_fails():
 
 def test_a_missing_netlist_fails(tmp_path):
     assert parallel.main(["parallel", str(tmp_path / "none.spice"), str(tmp_path / "out.spice")]) == 1
+
+
+SCHEMATIC = """\
+.subckt cell A B G VSS
+XMA B G A VSS sg13_hv_nmos w=4u l=8u ng=1 m=1
+XMB A G B VSS sg13_hv_nmos w=1u l=8u ng=1 m=1
+XMC A A B VSS sg13_hv_nmos w=1u l=8u ng=1 m=1
+.ends cell
+""".splitlines()
+
+
+def test_a_merged_device_takes_the_one_schematic_name_on_its_nets():
+    devices = parallel.schematic_devices(SCHEMATIC)
+    renamed = parallel.rename(parallel.merge(NETLIST), devices)
+    # XMA and XMB share model and nets, so neither name is taken; XMC has no merged device
+    assert [line.split()[0] for line in renamed if line.startswith("X")] == ["X0", "X2"]
+
+
+def test_a_unique_match_is_renamed():
+    devices = parallel.schematic_devices(SCHEMATIC[:2] + SCHEMATIC[3:])
+    renamed = parallel.rename(parallel.merge(NETLIST[:3] + NETLIST[5:]), devices)
+    assert instance(renamed, "XMA")[1:6] == ["A", "G", "B", "VSS", "sg13_hv_nmos"]
+
+
+def test_a_schematic_without_devices_fails():
+    with pytest.raises(parallel.NetlistError):
+        parallel.schematic_devices([".subckt cell A", ".ends cell"])
+
+
+def test_a_garbled_schematic_device_fails():
+    with pytest.raises(parallel.NetlistError):
+        parallel.schematic_devices(["XM1 A sg13_hv_nmos"])
