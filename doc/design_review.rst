@@ -6,7 +6,10 @@ part in it and who worked concrete cases through it by hand. A second reading
 of the plan added two cases on the offset loop (rows 12 and 13), a review of
 the first cut's netlists and waveforms added rows 14 to 17, and the change to
 the offset loop's power-up was reviewed in the same way before it was built
-(rows 18 to 20). Each row below
+(rows 18 to 20). A reading of the signed-off PGA's netlists, layout script and
+records added rows 21 to 23, and the changes made for them (the output
+followers' drain diodes, the larger references and feeders, the centred mirror
+arrays) were reviewed before they were kept (rows 24 to 26). Each row below
 gives the failing case, its severity, the fix that is in the design, and the
 testbench or run that shows it. The runs named ``make ...`` are too long for CI
 and are recorded, failures included, in ``doc/runs/``.
@@ -217,3 +220,66 @@ and are recorded, failures included, in ``doc/runs/``.
      - minor
      - None beyond row 19's faster loop, which absorbs it.
      - ``function`` prints trim_drive_start_v, GP - GN 1 us after the ramp.
+   * - 21
+     - At 3.63 V and -40 C the rating record showed the output followers at
+       3.63 V from drain to source, the fine stage's P output at 3.15 V and
+       its rail at 0.16 V. The record started the tone with the supply ramp,
+       so start-up and signal were mixed.
+     - serious
+     - The rating testbench stops at each window's end and splits the kit
+       check's reports into start-up, settled and clipped windows. With the
+       larger feeders the rails and PB come up within the ramp. Each output
+       follower has an NMOS diode in its drain, so it keeps its drain-source
+       and gate-drain voltages under 3.0 V with signal.
+     - ``make soa`` at fast_cold and fast_hot at 3.63 V prints each window's
+       devices past 3.0 V, the rails and the fine outputs
+       (``doc/runs/soa.md``).
+   * - 22
+     - At slow_cold the smallest step under mismatch was 0.572 dB at 1.1 V and
+       0.496 dB at 1.2 V of input common mode, and the mismatch rows ran at tt
+       only in CI.
+     - serious
+     - The PMOS references and their feeders have four times the area in all
+       three stages, and gain16's fixed loads are narrowed to 6.16 um, which
+       lifts its range by about 0.07 dB at every corner.
+     - The gain mismatch rows run at every corner in CI. ``make spread`` runs
+       them at 0.6, 1.1 and 1.2 V at every corner and with ss MOS and bcs
+       passives, and prints each stage's high-state gain spread from the
+       block testbench (``doc/runs/spread.md``).
+   * - 23
+     - The fine stage's mirror arrays put the NB reference four columns right
+       of centre and two bit tails left of it, so a gradient moved each output
+       node's balance where neither mismatch simulation nor LVS sees it.
+     - moderate
+     - Every mirror array is centrosymmetric: the right half is the left half
+       turned by 180 degrees, odd units sit in a centre column about its
+       middle row, and the references and feeder are innermost.
+     - The layout scripts print each mirror device's centroid offset
+       (``make layout``). All are zero but the fine stage's MBD (5 units,
+       0.375 um), gain16's MTF (195 units, 0.010 um) and gain8's sources
+       and bleeds (91 units each, 0.015 and 0.021 um).
+   * - 24
+     - With the drain diode alone, a clipped output at VDD cuts the follower
+       off, the diode node decays to 0.23 to 0.33 V, and the follower sees
+       3.29 V from source to drain at 10 MHz and 3.40 V at 1 MHz (review's
+       own half-circuit at 3.63 V and -40 C).
+     - serious
+     - A 40 uA source from the buffer's PB mirror holds each diode on, so its
+       node stays at 0.73 V or more.
+     - ``make soa`` drives a 200 mV tone at 1 MHz into the chain at code 31 in
+       a window of its own (clipped) and lists every device past 3.0 V there.
+   * - 25
+     - A feeder multiplied by four with its cascode left at one unit would
+       drop its drain to 0.14 V at slow_cold and deliver 10% less current.
+     - minor
+     - None needed: each feeder's cascode was widened with it (80, 20 and
+       24 um).
+     - The schematics, and LVS of each drawn stage.
+   * - 26
+     - A unit left over from an odd count sits in the centre column off the
+       middle row, so a gradient of g per row moves that device by g y/n.
+     - minor
+     - None: the leftovers are single units of large devices, and the printed
+       offsets are at most 0.375 um.
+     - The centroid offsets printed by ``make layout``.
+

@@ -55,6 +55,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Peaking with L = 0.6 um.** A 450/0.6 um follower, meant to keep the gate within 2.5 V, raised Cgs from the 1 kohm source and peaked 0.16 to 0.56 dB. The follower stays at L = 0.4 um. Its gate-drain voltage reaches 2.33 V DC at fast_cold and about 2.5 to 2.6 V at the peaks of a 0.25 V signal per side at the fast corners.
 - **Peaking grows with the source impedance.** At slow_cold a 2 kohm source gives 0.74 dB and 3 kohm gives 1.5 dB. The fine stage's output impedance must stay near 1 kohm.
 
+- **The followers went over the kit's 3.0 V at 3.63 V.** With a 0.5 V peak differential tone at fast_cold the output reached 3.11 V and 3.13 V while each follower's drain sat at VSS (rating testbench, settled window). Each follower now has an NMOS diode (20/1 um) in its drain. A review of that change showed the next case: when the output clips at VDD the follower cuts off, the diode node decays towards VSS, and the follower would see 3.3 to 3.4 V again. A 40 uA PMOS source from the buffer's own PB mirror now holds each diode on, so the drain stays at 0.73 V or more at every corner, and 1.10 to 1.26 V at the follower's 340 uA (a deck of the diode alone). The drain diode lowers the follower's gate-to-drain voltage too, from about 2.4 V to 1.3 V. It costs 80 uA of supply.
+
 ## Whole chain
 
 - **Gain expansion before compression.** At code 31 and 10 MHz the gain rises about 3 dB above its small-signal value between 0.3 and 0.9 V peak differential output before the output clips near 1 V (p1db bench, tt). The diode loads of the high-gain states carry less current than the input units, so a large swing starves the loads on one side and their impedance rises. The 1 dB compression row is a stretch row, and the expansion is listed for the linearity work.
@@ -71,6 +73,9 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Dummies with a gate on a bias line stay in LVS.** Such a dummy counts as an extra device. Every terminal of a dummy is now on a supply.
 - **Procedure names broke the kit's generator.** Script procedures named `split` or `units` replaced commands that the generator calls (`units internal`). They were renamed.
 - **NW.e1, M1.d, M2.c1, M2.d, M2.b, M4.c1 and M4.d.** The n-well stopped 0.5 um past the ends of the well ties (0.62 um needed, now 0.8 um). The generator's contact metal is under the Metal1 area rule on units narrower than 1 um, so extra Metal1 is drawn on each source and drain. The tie vias had Metal2 on one side only. The dummy tie bars left notches against the 0.29 um gate pads, and the supply straps stopped short of the top tie's via.
+
+- **The mirror arrays were not common-centroid.** Each device filled whole columns from the bottom, a column count left odd went to the middle, and the reference diode MBD sat four columns right of centre in the lower rows while two bit tails sat left of it. The arrays are now built by the shared procedure `centred`: the left half holds half of every device's units, column by column, and the right half is the left turned by 180 degrees, so a linear gradient cancels for every device. A unit left over from an odd count goes in a centre column about its middle row, the references and feeder are the innermost group, and tie rows sit every six rows counted from the middle so that the rows lie symmetric too. A column may now hold up to three drain nets, one strap each. The script prints every device's centroid offset: all are 0.000 um except MBD (5 units, dy -0.375 um), whose odd unit sits in the centre column (`make layout`).
+- **Fingers wider than finger_max.** `fingered` divided integer widths in integer arithmetic, so 16 um over 5 um gave three fingers of 5.33 um. The division is now in floating point.
 
 ## Buffer layout
 
@@ -113,6 +118,7 @@ These come from `signoff sim signoff/pga.toml bandwidth noise gain --corner tt -
 - **A dummy in a follower's well cannot sit on a supply.** On VDD its source and drain would conduct into the well at OUTP, and on VSS its junctions would load the output. Every terminal of such a dummy is on the well's net, and LVS drops it as a shorted device.
 - **The fine stage's fault patch stopped applying.** The first change to the row procedure rewrote the line that sets a dummy's terminals, which is the context of the fine stage's planted fault, and `signoff run signoff/pga_fine.toml` failed with a rejected hunk. That line is kept as it was, and the dummies of a well on another net are set after the loop. The fine stage's extracted netlist is identical to the one before the change, and its configuration passes with the fault found.
 - **The input noise reads 1.5% lower with the input buffer extracted.** The chain gives 8.88 nV/rtHz against 9.01 (noise testbench, tt). The same drop appears on the schematic when each follower is written as six single-finger devices in place of one device with ng = 6 (8.89 nV/rtHz), so it comes from the kit model's finger dependence and not from the layout.
+
 ## Gain16 layout
 
 gain16 is drawn with the fine stage's procedures. Its input units (13/0.6 um) and load units (2.8/0.7 um) are one finger each, and the fixed devices are two fingers each (12.19/0.6 um inputs, 3.2/0.8 um loads), so every input and load row holds one side's five devices in common centroid between two dummies. The mirror family sits in two centred arrays. The PMOS array holds MSGP and MSGN with MPD innermost, and the NMOS array holds MTG, MTF, MBGP and MBGN with MBD and MFD innermost. Every centroid lies within 0.01 um of its array's centre, the largest offset being MTF's, whose odd unit sits in the centre column. DRC is clean, LVS matches 35 devices and 8 ports, and the cell covers 49900 um2 (`signoff run signoff/pga_gain16.toml`, SIGNOFF PASS).
@@ -141,7 +147,8 @@ The whole chain at tt, with the fine stage extracted in both columns. Bandwidth 
 
 The bandwidth at the other corners is 119.6, 92.0 and 77.5 MHz with gain16's schematic and 105.7, 81.1 and 65.0 MHz with its layout (slow_cold, slow_hot, fast_hot, `signoff sim signoff/pga.toml bandwidth --corner slow_cold,slow_hot,fast_hot`, the first three from the configuration at 8419e3f). The model testbench reads the extracted netlist without change.
 
-- **Bandwidth fell from 95.8 to 78.6 MHz at tt on the first extraction**, and from 77.5 to 63.4 MHz at fast_hot against the 60 MHz limit (bandwidth testbench, both stages extracted). With the PMOS array drawn in 1/4 um units, the source drain nets PDGP and PDGN carried 168 and 156 fF of wiring (182 and 162 fF with 16 rows instead of 32), and at code 31 they hang on the outputs through the closed source switches. Taking those capacitors out of the extracted netlist gave 93.5 MHz, and taking out the 64 and 59 fF on OUTP and OUTN gave 84.0 MHz. The wiring follows the source width, not the arrangement: each drain strap runs 0.34 um from the next column's VDD strap, and the contact strips of each unit face the neighbouring unit's source. We drew the PMOS units 2/4 um, which leaves 146 and 135 fF and gives 80.6 MHz at tt and 65.0 MHz at fast_hot. Units of 4/4 um left 142 and 137 fF, so we went no further. The rest of the loss is open. It needs the array's drain straps kept away from the supply straps, for example with every other column mirrored so that drains face drains, which is a change to the shared layout procedures.
+- **Bandwidth fell from 95.8 to 78.6 MHz at tt on the first extraction**, and from 77.5 to 63.4 MHz at fast_hot against the 60 MHz limit (bandwidth testbench, both stages extracted). With the PMOS array drawn in 1/4 um units, the source drain nets PDGP and PDGN carried 168 and 156 fF of wiring (182 and 162 fF with 16 rows instead of 32), and at code 31 they hang on the outputs through the closed source switches. Taking those capacitors out of the extracted netlist gave 93.5 MHz, and taking out the 64 and 59 fF on OUTP and OUTN gave 84.0 MHz. The wiring follows the source width, not the arrangement: each drain strap runs 0.34 um from the next column's VDD strap, and the contact strips of each unit face the neighbouring unit's source. We drew the PMOS units 2/4 um, which leaves 146 and 135 fF and gives 80.6 MHz at tt and 65.0 MHz at fast_hot. Units of 4/4 um left 142 and 137 fF, so we went no further. The rest of the loss was taken back later by spacing the array columns (see the section on the drawn blocks together).
+
 ## Gain8 layout
 
 The gain8 stage is drawn with the fine stage's shared procedures and floorplan: the PMOS mirror array on top, the switch and inverter rows, one load row and one input row per side, the tail switches, the cascodes and the NMOS mirror array at the bottom. The fixed input and load devices are 11.46 units wide in 11 fingers, and no finger width on the 10 nm grid divides 26.36 or 4.58 um by 11. Seven fingers of each are therefore drawn 10 nm wider than the other four (2.40 and 2.39 um, 0.42 and 0.41 um), which keeps the totals exact. The NMOS mirror array is 32 rows by 25 columns and the PMOS array 24 rows by 11 columns, dummies aside, and every mirror device's centroid lies within 0.021 um of its array's centre. Each load and input row holds two odd counts (11 fixed fingers and 7 units) in an even number of places, which cannot be centred exactly, so one of each sits in the middle and their centroids lie 0.07 um and 0.11 um to either side (under a tenth of a unit pitch). DRC and LVS are clean and the cell is 35195 um2 (`signoff run signoff/pga_gain8.toml`).
@@ -164,7 +171,13 @@ The whole chain at tt, with the fine stage extracted in both columns, before (ga
 | Residual output offset at code 31, nominal (mV) | -0.204 | -0.204 |
 | Model agreement (dB) | 0.0020 | 0.0022 |
 
-- **The chain lost 12% of its bandwidth on the first extraction.** With the PMOS array in 20 rows the chain fell from 95.8 to 84.3 MHz at code 31 (bandwidth testbench, tt). The source drain nets carried 114 fF (PDGP, 83 fF of it to VDD) and 106 fF (PDGN) of wiring, and at code 31 both hang on gain8's outputs through the closed source switches. In 24 rows each source device fills two nearly full columns per half instead of three at three quarters, which took the nets to 102 and 97 fF and the chain to 85.0 MHz. With the capacitors of the extracted gain8 taken out net by net, the bandwidth testbench's tt deck reads 93.0 MHz without those on PDGP and PDGN, 89.9 MHz without those on OUTP and OUTN and 99.4 MHz without any. The capacitance grows with the number of units, from each unit's drain pads and from a drain strap that runs 0.6 um from the next column's supply strap, so a further cut needs a change to the shared array procedure. The bandwidth row (60 MHz) is still met.
+- **The chain lost 12% of its bandwidth on the first extraction.** With the PMOS array in 20 rows the chain fell from 95.8 to 84.3 MHz at code 31 (bandwidth testbench, tt). The source drain nets carried 114 fF (PDGP, 83 fF of it to VDD) and 106 fF (PDGN) of wiring, and at code 31 both hang on gain8's outputs through the closed source switches. In 24 rows each source device fills two nearly full columns per half instead of three at three quarters, which took the nets to 102 and 97 fF and the chain to 85.0 MHz. With the capacitors of the extracted gain8 taken out net by net, the bandwidth testbench's tt deck reads 93.0 MHz without those on PDGP and PDGN, 89.9 MHz without those on OUTP and OUTN and 99.4 MHz without any. The capacitance grows with the number of units, from each unit's drain pads and from a drain strap that runs 0.6 um from the next column's supply strap, so a further cut needs a change to the shared array procedure, made later (see the section on the drawn blocks together).
+
+## Drawn blocks together
+
+With the fine stage, both buffers, gain16 and gain8 all extracted, the chain's bandwidth at code 31 fell to 71.9 MHz at tt and 58.5 MHz at fast_hot, under the 60 MHz limit (bandwidth testbench). In every array a column's drain strap and its drain contacts ran 0.34 um from the next column's source contacts and VDD strap, and most of the source drain nets' wiring went to VDD there (107 of 147 fF on gain16's PDGP). The arrays now leave 1.3 um between columns instead of 0.3 um, which takes PDGP to 95 fF in gain16 and 64 fF in gain8. A gap of 2.3 um took off only 1 fF more. The chain then reaches 79.5, 102.1, 78.6 and 65.1 MHz at tt, slow_cold, slow_hot and fast_hot (`signoff sim signoff/pga.toml bandwidth`, all five drawn blocks extracted, revision 458a7ee).
+
+- **The function testbench lost its follower probes.** It saves the input followers' currents by device name, and Magic numbers the devices of an extracted cell. `layout/parallel.py` now gives each merged device the schematic's name where exactly one schematic device has its model and nets and no other merged device does, so the followers are XM8 and XM9 again. Dummies and devices with ambiguous nets keep Magic's names.
 
 ## Model
 
@@ -177,3 +190,16 @@ The whole chain at tt, with the fine stage extracted in both columns, before (ga
 - **A swept noise run leaves its integrated plot current.** After the 10 MHz point the noise testbench runs a sweep for the datasheet's spectrum, and `inoise_spectrum` was not found, because ngspice makes the swept run's density plot (noise2) and then its integrated plot (noise3), which stays current. The testbench selects noise2 before it writes the spectrum.
 - **Swapping the OTA's input ports on the drawn sheet swaps nothing.** On the redrawn pga_dcoc sheet the two input ports are joined to the pair by wires, and exchanging their labels also exchanges their order in the subcircuit's port list, so the top level still reached the same gates. The planted fault swaps the two sense nets where the core instantiates the offset loop.
 - **ImageMagick cannot read xschem's SVG as written.** Its own renderer stops with "vector graphics nested too deeply" on the style classes and draws no text without a font. `make schematic-png` writes the classes inline with awk, sets DejaVu Sans and a light colour scheme, and fails on any message from `convert`.
+- **A reset cost more than the operating point.** In the 32-code AC testbenches each code was set with `alterparam` and `reset`, and a reset reloads the whole netlist with its model cards, about 0.9 s each. The gain pins (and the input offset) are now set with `alter` on the sources, and the gain testbench takes 32 s of CPU at tt instead of 42 s with the same gains to the last printed digit. Each operating point still takes about 700 Newton iterations. Nodesets from one code did not help the others, because the switched nodes of each stage move with the code.
+- **Transients that settle a DC level do not need nanosecond steps.** The offset testbench ran 100 us at a 10 ns maximum step and now runs at 500 ns: 9.9 s against 56 s per run, with the residual offset within 0.05 uV of the fine-step result. The function testbench now runs at 50 ns steps (20 s against 141 s at tt). Its code-31-over-code-0 gain moves by 0.001 dB, while each tone amplitude reads 0.8% lower, because 20 points per 1 MHz cycle trim the peaks of both alike. The compression testbench runs at 2 ns steps instead of 1 ns (about 200 s against 288 s), and the compression point moves by 0.1 mV.
+
+  | Testbench, one run at tt | CPU before (s) | CPU after (s) |
+  |---|---|---|
+  | offset | 56 | 9.9 |
+  | p1db | 288 | 200 |
+  | function | 141 | 20 |
+  | gain | 42 | 32 |
+  | hp | 86 | 54 |
+  | stability (now codes 0, 15, 16 and 31) | 10 | 14 |
+
+- **The rating check could not tell start-up from signal.** The kit's check prints every device past its rating at every solve, with no time, and the rating testbench started its tone with the supply ramp. It now stops the transient at each window's end with a breakpoint, prints a marker line and resumes, and the post-processing splits the check's reports at those markers (start-up, settled with a 0.5 V tone, and clipped with a large 1 MHz tone, at code 31, then start-up and settled at code 0).
