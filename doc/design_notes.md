@@ -17,6 +17,9 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The 15-to-16 step spread from 0.79 to 1.12 dB with the longer loads.** The new loads left the step 0.045 dB lower at every corner (0.97, 0.79, 0.95 and 1.12 dB at tt, slow_cold, slow_hot and fast_hot), so slow_cold lost margin. In the high state gain16's fixed loads alone carry the current that the tails set, and their conductance at that current moves with temperature by an amount that depends on their L. Lengthening them to 6.4/0.8 um raises gain16's range at -40 C against 85 C. The step now reads 0.98, 0.89, 0.91 and 1.09 dB, and the smallest step of any code is 0.888 dB at slow_cold against 0.836 dB before (gain testbench, fine stage extracted). A 5.6/0.73 um fixed load had moved it at slow_cold by 0.04 dB only. Code 0 now reads +0.29, +0.05, -0.27 and +0.26 dB. Because the rest of the steps at slow_cold are 1.01 to 1.07 dB, the largest code error there grew from 0.13 to 0.23 dB, and to 0.51 dB at 3 sigma over 20 samples.
 - **The model averaged gain16's fixed group over both states.** With fixed loads unlike the units, the model's worst step error moved away from the transistors', and the worst difference in the model testbench grew from 0.059 dB (slow_hot) to 0.128 dB (tt), against the 0.2 dB limit. The model now keeps the fixed group's figures with every bit high and with every bit low and weights them by the share of switched units on the input side, and the difference is 0.002 to 0.011 dB at the four corners (model testbench, fine stage extracted).
 - **The smallest step under mismatch missed at 1.2 V of input common mode.** After gain16's loads were lengthened, `make spread` (revision 0677ba3) gave 0.496 dB at 3 sigma at slow_cold and 1.2 V, and 0.688 dB without mismatch, against 0.888 dB at 0.9 V. gain16's tail node follows the input common mode while its output common mode is set by its loads, so at slow_cold its input devices keep about 1.63 - 1.19 = 0.44 V from drain to source instead of 0.74 V (levels from the model's block simulations at 0.9 V, shifted by 0.3 V), and their output conductance takes range off the high state. We did not redesign for it here: the stated input common-mode range now ends at 1.1 V, where the step is 0.572 dB at 3 sigma, and the 1.2 V case is listed as input_cm_1v2.
+- **Four times the area in the PMOS references and feeders narrowed the step spread too little.** Each stage's PB diode and its NMOS feeder (with its cascode) were given four times their units and current (feeders of 80, 20 and 24 uA), at unchanged current density. gain16's high-state gain spread fell from 0.042 to 0.034 dB (1 sigma, block testbench, 20 samples at slow_cold), still over the 0.0215 dB that a 0.5% node error allows, and at slow_cold with 1.2 V of input common mode the smallest step under mismatch stayed at 0.492 dB against 0.496 dB before (gain testbench, 20 samples). The spread of the 15-to-16 step is the sum of six stage states, each near 0.03 dB, so the references were not its main part.
+- **gain16's fixed loads narrowed to 6.16 um.** A narrower fixed load lowers gain16's high-state gain less than its low-state gain, so its range rises. From 6.4 to 6.16 um it rose by about 0.07 dB at every corner: the 15-to-16 step now reads 1.056, 0.951, 0.981 and 1.167 dB at tt, slow_cold, slow_hot and fast_hot, and code 0 +0.33, +0.08, -0.24 and +0.30 dB (gain testbench, every drawn block extracted). At 1.2 V of input common mode and slow_cold the smallest step under mismatch is 0.579 dB at 3 sigma, which meets the 0.5 dB row. At 0.6 V and fast_hot the largest step under mismatch is 1.449 dB against 1.5 dB, so the range cannot be lifted further to reach the 0.6 dB aim at 1.2 V (gain testbench, 20 samples each).
+- **gain16's inputs at L = 0.8 um did not narrow the step's spread.** With the input units at 17.34/0.8 um (the same W/L), the higher intrinsic gain lifted gain16's range by about 0.19 dB, but the 15-to-16 step still spread over 0.22 dB (1.134 to 1.358 dB over the four corners), it still fell by 0.2 dB from 0.9 to 1.2 V of input common mode, the largest step at 0.6 V and fast_hot reached 1.474 dB before mismatch, and the fast_hot bandwidth fell from 65.1 to 62.2 MHz (gain and bandwidth testbenches, every drawn block extracted). The change was not kept.
 
 ## Offset loop and bias
 
