@@ -6,12 +6,12 @@ import sys
 from pathlib import Path
 
 from pga.measure import MeasureError
-from pga.record import collect
+from pga.record import collect, drawn_cells
 
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
 BEGIN = "<!-- BEGIN characteristics (written by pga/datasheet.py) -->"
 END = "<!-- END characteristics -->"
-CHAIN = "transistors, fine stage extracted"
+CHAIN = "transistors, drawn blocks extracted"
 MODEL = "model"
 
 # parameter, bench.figure (or several for a least and a greatest), unit, scale, source, note
@@ -23,7 +23,7 @@ CHARACTERISTICS = (
     ("-3 dB bandwidth", "bandwidth.bw_hz", "MHz", 1e-6, CHAIN, "code 31, 2 pF per side"),
     ("High-pass corner", "hp.hp_corner_hz", "kHz", 1e-3, CHAIN, "highest of the 32 codes"),
     ("Gain peaking", "hp.peaking_db", "dB", 1, CHAIN, "above the 10 MHz gain, 32 codes"),
-    ("Offset-loop phase margin", "stability.phase_margin_deg", "deg", 1, CHAIN, "codes 0 and 31"),
+    ("Offset-loop phase margin", "stability.phase_margin_deg", "deg", 1, CHAIN, "codes 0, 15, 16 and 31"),
     ("Input noise density", "noise.irn_v_rthz", "nV/rtHz", 1e9, CHAIN, "10 MHz, code 31, 100 ohm source"),
     ("Supply current", "power.idd_a", "mA", 1e3, CHAIN, "code 31"),
     ("Output 1 dB compression", "p1db.op1db_v", "V", 1, CHAIN, "peak differential, 10 MHz, code 31"),
@@ -138,6 +138,13 @@ def headroom(spec, corner="slow_cold"):
     return vdd, lines
 
 
+def drawn_text(config="signoff/pga.toml"):
+    cells = drawn_cells(config)
+    if not cells:
+        raise MeasureError(f"{config}: no drawn cell")
+    return cells[0] if len(cells) == 1 else ", ".join(cells[:-1]) + " and " + cells[-1]
+
+
 def table(out_folder, revision):
     spec = Path(out_folder) / "spec"
     values = spec / "values.csv"
@@ -151,13 +158,13 @@ def table(out_folder, revision):
         BEGIN,
         "",
         f"Made by `signoff run signoff/pga.toml` at revision {revision}, at the corners tt, slow_cold, slow_hot "
-        "and fast_hot. Transistor figures are from the whole chain with the fine stage extracted and every "
+        f"and fast_hot. Transistor figures are from the whole chain with {drawn_text()} extracted and every "
         "other block from its schematic; model figures are from the model fed by block simulations in the "
         "same run.",
         "",
         *characteristics(runs),
         "",
-        "Under mismatch (transistors, fine stage extracted):",
+        "Under mismatch (transistors, drawn blocks extracted):",
         "",
         *mismatch(rows),
         "",

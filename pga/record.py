@@ -2,6 +2,7 @@ import math
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -110,6 +111,44 @@ def bench_table(bench, wheres):
     return lines
 
 
+def drawn_cells(config):
+    """Cells that CONFIG, with what it includes, simulates from their extracted layouts."""
+    cells = []
+    seen = set()
+    pending = [Path(config)]
+    while pending:
+        path = pending.pop(0)
+        if path in seen:
+            continue
+        seen.add(path)
+        try:
+            data = tomllib.loads(path.read_text())
+        except FileNotFoundError:
+            raise MeasureError(f"{path}: no such configuration") from None
+        except tomllib.TOMLDecodeError as error:
+            raise MeasureError(f"{path}: {error}") from None
+        for cell in data.get("cell", []):
+            if cell.get("layout") and cell["name"] not in cells:
+                cells.append(cell["name"])
+        if "include" in data:
+            pending.append(Path(data["include"]))
+    return cells
+
+
+def netlist_sentence(command):
+    if "--schematic" in command.split():
+        return "Every cell is simulated from its schematic. "
+    words = command.split()
+    if words[:2] != ["signoff", "sim"] or len(words) < 3:
+        raise MeasureError(f"not a signoff sim command: {command}")
+    drawn = drawn_cells(words[2])
+    if not drawn:
+        return "Every cell is simulated from its schematic. "
+    named = drawn[0] if len(drawn) == 1 else ", ".join(drawn[:-1]) + " and " + drawn[-1]
+    return (f"{named} {'is' if len(drawn) == 1 else 'are'} simulated from the extracted layout and every other "
+            "cell from its schematic, so signoff's table says 'on the schematic'. ")
+
+
 def record(title, command, out_folder, status):
     spec_folder = Path(out_folder) / "spec"
     runs = collect(spec_folder)
@@ -119,9 +158,7 @@ def record(title, command, out_folder, status):
         f"## {title}",
         "",
         f"Made by `{command}` at revision {revision or 'unknown'}, which exited with status {status}. "
-        + ("Every cell is simulated from its schematic. " if "--schematic" in command else
-           "The fine stage is simulated from its extracted layout and every other cell from its schematic, "
-           "so signoff's table says 'on the schematic'. ")
+        + netlist_sentence(command)
         + "Testbench figures are listed after the rows.",
         "",
     ]

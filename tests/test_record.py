@@ -3,6 +3,7 @@ import math
 import pytest
 
 from pga.measure import MeasureError
+from pga import record as record_module
 from pga.record import collect, figures, split_where, summary
 
 
@@ -77,3 +78,33 @@ def test_collect_fails_on_a_run_without_logs(tmp_path):
     (tmp_path / "spec" / "gain" / "tt").mkdir(parents=True)
     with pytest.raises(MeasureError):
         collect(tmp_path / "spec")
+
+
+def write_configs(tmp_path):
+    (tmp_path / "top.toml").write_text('include = "lower.toml"\n[[cell]]\nname = "pga_gain8"\nlayout = "b.gds"\n')
+    (tmp_path / "lower.toml").write_text('[[cell]]\nname = "pga_fine"\nlayout = "a.gds"\n[[cell]]\nname = "pga_bias"\n')
+
+
+def test_drawn_cells_follow_the_include(tmp_path, monkeypatch):
+    write_configs(tmp_path)
+    monkeypatch.chdir(tmp_path)
+    assert record_module.drawn_cells("top.toml") == ["pga_gain8", "pga_fine"]
+
+
+def test_netlist_sentence_names_the_drawn_cells(tmp_path, monkeypatch):
+    write_configs(tmp_path)
+    monkeypatch.chdir(tmp_path)
+    sentence = record_module.netlist_sentence("signoff sim top.toml gain --corner tt")
+    assert sentence.startswith("pga_gain8 and pga_fine are simulated from the extracted layout")
+    assert record_module.netlist_sentence("signoff sim top.toml gain --schematic").startswith("Every cell")
+
+
+def test_netlist_sentence_fails_on_a_missing_configuration(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(MeasureError):
+        record_module.netlist_sentence("signoff sim none.toml gain")
+
+
+def test_netlist_sentence_fails_on_another_command():
+    with pytest.raises(MeasureError):
+        record_module.netlist_sentence("ngspice -b deck.sp")
