@@ -149,11 +149,25 @@ def netlist_sentence(command):
             "cell from its schematic, so signoff's table says 'on the schematic'. ")
 
 
+# The recorded runs land in doc/runs/ one after another, so a change there is output and does not
+# make the sources dirty.
+def source_revision():
+    def git(*words):
+        done = subprocess.run(["git", *words], capture_output=True, text=True)
+        if done.returncode != 0:
+            raise MeasureError(f"git {' '.join(words)}: {done.stderr.strip()}")
+        return done.stdout.strip()
+
+    revision = git("describe", "--always")
+    changed = git("status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)doc/runs")
+    return revision + ("-dirty" if changed else "")
+
+
 def record(title, command, out_folder, status):
     spec_folder = Path(out_folder) / "spec"
     runs = collect(spec_folder)
     table = spec_folder / "table.md"
-    revision = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
+    revision = source_revision()
     lines = [
         f"## {title}",
         "",

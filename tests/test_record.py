@@ -108,3 +108,26 @@ def test_netlist_sentence_fails_on_a_missing_configuration(tmp_path, monkeypatch
 def test_netlist_sentence_fails_on_another_command():
     with pytest.raises(MeasureError):
         record_module.netlist_sentence("ngspice -b deck.sp")
+
+
+def test_source_revision_ignores_the_records(tmp_path, monkeypatch):
+    import subprocess
+    monkeypatch.chdir(tmp_path)
+    for words in (["init", "-q"], ["config", "user.email", "a@b"], ["config", "user.name", "a"]):
+        subprocess.run(["git", *words], check=True)
+    (tmp_path / "doc" / "runs").mkdir(parents=True)
+    (tmp_path / "doc" / "runs" / "x.md").write_text("a\n")
+    (tmp_path / "deck.sp").write_text("a\n")
+    subprocess.run(["git", "add", "."], check=True)
+    subprocess.run(["git", "commit", "-q", "-m", "a"], check=True)
+    (tmp_path / "doc" / "runs" / "x.md").write_text("b\n")
+    assert not record_module.source_revision().endswith("-dirty")
+    (tmp_path / "deck.sp").write_text("b\n")
+    assert record_module.source_revision().endswith("-dirty")
+
+
+def test_source_revision_fails_outside_a_checkout(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path.parent))
+    with pytest.raises(MeasureError):
+        record_module.source_revision()
