@@ -56,6 +56,9 @@ meas tran outp_settled_31 max outp from=12u to=14u
 meas tran outn_settled_31 max outn from=12u to=14u
 meas tran outp_clipped_31 max outp from=14u to=17u
 meas tran outn_clipped_31 max outn from=14u to=17u
+print rail_fine_startup_31 rail_fine_settled_31 rail_g16_settled_31 rail_g8_settled_31
+print finep_startup_31 finen_startup_31 finep_settled_31 finen_settled_31
+print outp_settled_31 outn_settled_31 outp_clipped_31 outn_clipped_31
 
 * CODE 0
 alterparam code = 0
@@ -76,5 +79,7 @@ meas tran finen_startup_0 max xdut.xcore.finen from=2u to=40u
 meas tran finep_settled_0 max xdut.xcore.finep from=40u to=44u
 meas tran finen_settled_0 max xdut.xcore.finen from=40u to=44u
 meas tran outp_settled_0 max outp from=40u to=44u
+print rail_fine_startup_0 rail_fine_settled_0 finep_startup_0 finen_startup_0
+print finep_settled_0 finen_settled_0 outp_settled_0
 .endc
 .end
