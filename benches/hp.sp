@@ -18,7 +18,7 @@ xdut vdd 0 inp inn outp outn g4 g3 g2 g1 g0 ibias pga
 set num_threads=1
 set appendwrite
 set wr_singlescale
-option noopiter
+option noopiter gminfactor=2
 let supply = @vdd[dc]
 let common = (@vsp[dc] + @vsn[dc])/2
 foreach offset 20m -20m

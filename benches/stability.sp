@@ -28,7 +28,7 @@ vinjn injn 0 dc 0 ac 0.5 180
 set num_threads=1
 set appendwrite
 set wr_singlescale
-option noopiter
+option noopiter gminfactor=2
 let supply = @vdd[dc]
 let common = (@vsp[dc] + @vsn[dc])/2
 foreach offset 20m -20m
