@@ -27,7 +27,7 @@ option method=gear
 foreach offset 20m -20m
   alterparam offset = $offset
   reset
-  tran 50n 100u 0 100n uic
+  tran 50n 60u 0 100n uic
   let vout = v(outp) - v(outn)
   wrdata offset_runs.txt vout
 end
