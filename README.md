@@ -14,53 +14,67 @@ The gain stages use the pseudo-exponential binary-weighted technique. Each stage
 
 ## Results
 
-The figures come from `signoff run signoff/pga.toml` as `make check` runs it in a clean clone, at the corners tt (3.3 V, 27 C), slow_cold (ss, 2.97 V, -40 C), slow_hot (ss, 2.97 V, 85 C) and fast_hot (ff, 3.63 V, 85 C). The fine stage is simulated from its extracted layout (Magic, capacitance only) and every other cell from its schematic. Mismatch rows use 20 (gain) or 30 (offset) fixed-seed samples.
+The figures come from `signoff run signoff/pga.toml` as `make check` runs it in a clean clone, at the corners tt (3.3 V, 27 C), slow_cold (ss, 2.97 V, -40 C), slow_hot (ss, 2.97 V, 85 C) and fast_hot (ff, 3.63 V, 85 C). Every row runs with the five drawn blocks (pga_fine, pga_input_buffer, pga_gain16, pga_gain8 and pga_output_buffer) simulated from their extracted layouts (Magic, capacitance only) and with pga_bias and pga_dcoc from their schematics, with estimated wire loads between the blocks. Mismatch rows use 20 (gain, at every corner) or 30 (offset) fixed-seed samples.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| Smallest gain step (dB) | 0.5 min | 0.978 | 0.888 | 0.906 | 0.963 | met |
-| Largest gain step (dB) | 1.5 max | 1.061 | 1.072 | 1.142 | 1.114 | met |
-| Code gain error (dB) | within 1 | -0.05 to 0.08 | 0.00 to 0.23 | -0.18 to 0.07 | -0.15 to 0.03 | met |
-| Steps under mismatch, 3 sigma (dB) | 0.5 to 1.5 | 0.885 to 1.168 | | | | met |
-| Gain error under mismatch, 3 sigma (dB) | within 1 | -0.15 to 0.31 | | | | met |
-| Bandwidth at code 31 (MHz) | 60 min | 96.2 | 119.7 | 92.0 | 78.3 | met, fine stage extracted |
-| Residual output offset, 3 sigma (mV) | within 20 | 8.9 | 12.2 | 8.9 | 6.5 | met |
-| High-pass corner, worst code (kHz) | 200 max | 99.4 | 68.6 | 72.5 | 143.3 | met |
-| Peaking above the 10 MHz gain (dB) | 1 max | 0.31 | 0.19 | 0.33 | 0.49 | met |
-| Offset-loop phase margin (deg) | 45 min | 85.1 | 86.2 | 85.8 | 82.9 | met |
-| Input-referred noise at 10 MHz (nV/rtHz) | 15 max | 9.01 | 7.75 | 10.56 | 10.09 | met |
-| Supply current at code 31 (mA) | 4 max | 2.42 | | | | met (typical only) |
-| Output 1 dB compression (V peak diff.) | 0.5 min, stretch | 1.89 | 1.56 | 1.97 | 2.12 | met |
-| Whole-chain transient gain, code 31 over 0 (dB) | 30 to 32 | 31.08 | 31.27 | 30.93 | 30.97 | met |
-| Fine stage alone, worst step error (dB) | 0.5 max | 0.026 | 0.030 | 0.040 | 0.041 | met, extracted (`signoff/pga_fine.toml`) |
-| Model against transistors, worst step error (dB) | 0.2 max | 0.002 | 0.003 | 0.011 | 0.011 | met, model against the chain with the fine stage extracted |
+| Smallest gain step (dB) | 0.5 min | 0.978 | 0.951 | 0.972 | 0.964 | met |
+| Largest gain step (dB) | 1.5 max | 1.062 | 1.073 | 1.143 | 1.167 | met |
+| Code gain error (dB) | within 1 | -0.05 to 0.16 | 0.00 to 0.30 | -0.11 to 0.07 | -0.15 to 0.11 | met |
+| Smallest step under mismatch, 3 sigma (dB) | 0.5 min | 0.954 | 0.814 | 0.869 | 0.947 | met |
+| Largest step under mismatch, 3 sigma (dB) | 1.5 max | 1.196 | 1.178 | 1.261 | 1.301 | met |
+| Gain error under mismatch, 3 sigma (dB) | within 1 | -0.09 to 0.32 | -0.01 to 0.47 | -0.18 to 0.20 | -0.19 to 0.27 | met |
+| Bandwidth at code 31 (MHz) | 60 min | 79.1 | 101.7 | 78.2 | 64.7 | met |
+| Residual output offset, 3 sigma (mV) | within 20 | 7.1 | 9.9 | 7.2 | 5.2 | met |
+| High-pass corner, worst code (kHz) | 200 max | 100.2 | 69.1 | 73.1 | 144.5 | met |
+| Peaking above the 10 MHz gain (dB) | 1 max | 0.34 | 0.21 | 0.37 | 0.52 | met |
+| Offset-loop phase margin, codes 0, 15, 16, 31 (deg) | 45 min | 85.0 | 86.2 | 85.7 | 82.8 | met |
+| Input-referred noise at 10 MHz (nV/rtHz) | 15 max | 8.85 | 7.61 | 10.38 | 9.92 | met |
+| Supply current at code 31 (mA) | 4 max | 2.61 |  |  |  | met (typical only) |
+| Output 1 dB compression (V peak diff.) | 0.5 min, stretch | 1.88 | 1.55 | 1.93 | 2.11 | met |
+| Whole-chain transient gain, code 31 over 0 (dB) | 30 to 32 | 31.16 | 31.33 | 31.01 | 31.05 | met |
+| Model against transistors, worst step error (dB) | 0.2 max | 0.002 | 0.004 | 0.012 | 0.009 | met |
 
-Both configurations sign off: `signoff run signoff/pga.toml` and `signoff run signoff/pga_fine.toml` end in SIGNOFF PASS (`make check` in a clean clone at revision f9a5c43, 29.5 minutes on 8 cores). Only SIGNOFF PASS is signed off.
+The configuration signs off OPEN: every row of the specification is met, and only the AGC rows, whose top is not built yet, stand open in `signoff/pending`. Each drawn block's own configuration ends in SIGNOFF PASS (`make check` in a clean clone at revision 2380c1a, 18.5 minutes on 8 cores). Only SIGNOFF PASS is signed off.
 
-The hp and stability testbenches apply +20 mV and -20 mV of input offset and report the worse, and the offset testbench applies both signs to every sample. The code gain error spans every code at each corner.
+The hp and stability testbenches apply +20 mV and -20 mV of input offset and report the worse, and the offset testbench applies both signs to every sample. The code gain error spans every code at each corner. The stability testbench breaks the loop at codes 0, 15, 16 and 31, and its loop gain at the lowest frequency is positive and real at each, so the operating points that the AC testbenches start from are the loop's right balance.
 
 Other figures of the same run, from the testbenches' own prints:
 
 | Figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| Gain at code 0 (dB), aimed at 0 | +0.29 | +0.04 | -0.27 | +0.26 |
-| Gain above small signal up to 0.5 V peak diff. out, 10 MHz, code 31 (dB) | 0.21 | 0.45 | 0.00 | 0.02 |
-| HD3 at 0.5 V peak diff. out, 10 MHz, code 31 (dBc) | -40.0 | -34.1 | -47.0 | -46.1 |
-| Followers within 10% of final current after power-up, code 0 / 31 (us) | 15.7 / 3.4 | 23.7 / 5.7 | 17.7 / 4.2 | 10.3 / 1.9 |
+| Gain at code 0 (dB), aimed at 0 | +0.33 | +0.08 | -0.24 | +0.30 |
+| Gain above small signal up to 0.5 V peak diff. out, 10 MHz, code 31 (dB) | 0.21 | 0.45 | 0.00 | 0.01 |
+| HD3 at 0.5 V peak diff. out, 10 MHz, code 31 (dBc) | -40.1 | -34.1 | -46.1 | -45.8 |
+| Followers within 10% of final current after power-up, code 0 / 31 (us) | 15.8 / 3.4 | 23.7 / 5.8 | 17.8 / 4.2 | 10.3 / 1.9 |
 
-The drawn fine stage passes the kit's KLayout DRC with no error and netgen's LVS, and covers 54,686 um2 (`signoff run signoff/pga_fine.toml`). Runs too long for CI are recorded in `doc/runs/`: the crossings of the ranges (fast_cold, fast_hot at 2.97 V, slow_cold at 3.63 V and the passives skewed against the transistors), mismatch at every corner and the input common-mode range, the kit's rating check at 3.63 V, code-step settling, the 1 MHz tone and the offset OTA's rhigh in pieces. Each names the command and revision that made it.
+## Drawn blocks
 
-Under mismatch at every corner (`make spread` at revision 0677ba3, fine stage extracted) every row is met, with the least margin on the smallest step at slow_cold: 0.716 dB at 3 sigma against 0.5 dB. At 1.2 V of input common mode and slow_cold that step is 0.496 dB at 3 sigma, which misses the row, so the stated input common-mode range ends at 1.1 V, where it is 0.572 dB. The 1.2 V case is listed in `signoff/pending`. The crossings were recorded before gain16's loads were lengthened (revision dd942ec) and have not been run again.
+Each drawn block has its own Magic script in `layout/`, on shared row and array procedures (`layout/rows.tcl`), and its own configuration of kind analog with one row on the block alone. Each passes the kit's KLayout DRC with no error and netgen's LVS, and ends in SIGNOFF PASS. The pictures are in `doc/`.
 
-Open items are listed in `signoff/pending`. Among them, the 15-to-16 step spreads from 0.89 dB at slow_cold to 1.09 dB at fast_hot. The gain expands by up to 3 dB above 0.5 V peak differential before it compresses (p1db testbench).
+| Block | Script | Area (um2) | Own row | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|---|---|---|
+| pga_fine | `layout/pga_fine.tcl` | 59,629 | Worst of the seven steps from 1 dB (dB) | 0.026 | 0.030 | 0.040 | 0.040 |
+| pga_input_buffer | `layout/pga_input_buffer.tcl` | 4,908 | Bandwidth from 100 ohm, loaded by gain16 (MHz) | 504 | 525 | 436 | 484 |
+| pga_gain16 | `layout/pga_gain16.tcl` | 59,299 | 16 dB step from 16 dB (dB) | 0.040 | 0.089 | 0.044 | 0.009 |
+| pga_gain8 | `layout/pga_gain8.tcl` | 41,828 | 8 dB step from 8 dB (dB) | 0.042 | 0.057 | 0.007 | 0.111 |
+| pga_output_buffer | `layout/pga_output_buffer.tcl` | 8,911 | Bandwidth into 2 pF, driven by the fine stage (MHz) | 163 | 186 | 151 | 139 |
+
+The own-row figures come from the same run, each on the extracted block. Every mirror device's centroid lies within 0.375 um of its array's centre (`make layout`).
+
+The bias block and the offset loop are not drawn yet, and the wire-load estimates between the blocks stay in `spice/pga.spice` until a top-level script places the cells.
+
+Runs too long for CI are recorded in `doc/runs/`, each with the command and revision that made it: the crossings of the ranges (fast_cold, fast_hot at 2.97 V, slow_cold at 3.63 V and the passives skewed against the transistors), mismatch at every corner and over the input common-mode range, the kit's rating check at 3.63 V in start-up, settled and clipped windows, code-step settling, the 1 MHz tone, the offset OTA's rhigh in pieces, the model over temperature and supply, and the lv headroom.
+
+Under mismatch at every corner (`make spread` at revision da37c88, drawn blocks extracted) every row is met, with the least margin on the smallest step at slow_cold (0.814 dB at 3 sigma against 0.5 dB) and the largest at fast_hot (1.301 dB against 1.5 dB). Over the input common-mode range the binding cases are 1.2 V at slow_cold, where the smallest step is 0.579 dB at 3 sigma, and 0.6 V at fast_hot, where the largest is 1.449 dB. With ss MOS and bcs passives at 1.2 V the smallest step is 0.544 dB. The stated input common-mode range is 0.6 to 1.2 V. The crossings meet every row, the lowest bandwidth being 67.5 MHz with fast MOS and wcs passives (`make crossings` at revision da37c88). At 3.63 V the kit's rating check finds no device past 3.0 V between gate, drain and source after start-up and with a 0.5 V tone, other than the gain-pin inverters (`make soa` at revision da37c88).
 
 ## Release
 
-`signoff run --release` has not been run. Every row of the specification is met, but `signoff/pending` still holds the project's own design aims that are not met and not shown out of reach by three recorded attempts, and they keep the IP from release: step_15_16_tracking (the 15-to-16 step spreads from 0.89 to 1.09 dB over the corners), node_error_gain16 (gain16's high-state gain spread against the 0.5% node budget), fine_off_load_rail (3.07 V from gate to drain on the fine stage's off load units at fast_hot).
+`signoff run --release` has not been run. `signoff/pending` holds the AGC rows, which are not built yet, and three design aims of the project that three recorded attempts did not reach, each with its best figure: node_error_gain16 (gain16's high-state gain spread against the 0.5% node budget), step_15_16_tracking (the 15-to-16 step's spread over the corners) and input_cm_1v2 (the smallest step under mismatch at 1.2 V of input common mode, which meets the 0.5 dB row but not the 0.6 dB aim).
 
 ## Model
 
-A Python model (`model/`) gives the gain at all 32 codes and the input-referred noise from the gain cell's equations. For each stage it reads, from operating points of the block loaded by its next stage, each unit group's input gm and gds and its load gm, gmb and gds, and it forms the gain of every state as the input gm over the load conductance, which is beta (k + x)/(k - x) corrected for output conductance. The chain adds the input and output followers' gains and the offset loop's transfer at 1 MHz, and the noise of each block is referred to the input through the gains ahead of it. The model testbench (`python3 -m model.bench`, a command testbench of `signoff/pga.toml`) simulates the blocks through signoff's header and netlist, so the extracted fine stage is the one modelled, runs the model, simulates the 32-code chain on transistors in the same run, and prints step_error_diff_db, the difference of the two worst step errors. At tt the model gives 9.010 nV/rtHz of input noise against 9.009 nV/rtHz from the chain's `.noise` (clean-clone run at revision f9a5c43).
+A Python model (`model/`) gives the gain at all 32 codes and the input-referred noise from the gain cell's equations. For each stage it reads, from operating points of the block loaded by its next stage, each unit group's input gm and gds and its load gm, gmb and gds, and it forms the gain of every state as the input gm over the load conductance, which is beta (k + x)/(k - x) corrected for output conductance. The chain adds the input and output followers' gains and the offset loop's transfer at 1 MHz, and the noise of each block is referred to the input through the gains ahead of it. The model testbench (`python3 -m model.bench`, a command testbench of `signoff/pga.toml`) simulates the blocks through signoff's header and netlist, so the extracted blocks are the ones modelled, runs the model, simulates the 32-code chain on transistors in the same run, and prints step_error_diff_db, the difference of the two worst step errors. At tt the model gives 8.853 nV/rtHz of input noise against 8.853 nV/rtHz from the chain's `.noise` (clean-clone run at revision 2380c1a).
 
 `make model-sweep` runs the block simulations and the model over -40 to 85 C and 2.97, 3.3 and 3.63 V at tt and records the worst step and gain error of each point in `doc/runs/model_sweep.md`.
 
@@ -69,12 +83,12 @@ A Python model (`model/`) gives the gain at all 32 codes and the input-referred 
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 2.97 to 3.63 V |
-| INP, INN | input | differential input, common mode 0.6 to 1.1 V (0.9 V nominal), from 100 ohm differential |
+| INP, INN | input | differential input, common mode 0.6 to 1.2 V (0.9 V nominal), from 100 ohm differential |
 | OUTP, OUTN | output | differential output, 2 pF per side |
 | G4, G3, G2, G1, G0 | input | static gain code, 3.3 V CMOS levels; code = 16 G4 + 8 G3 + 4 G2 + 2 G1 + G0 dB above code 0 |
 | IBIAS | input | 10 uA bias current into the pin (an NMOS diode to VSS) |
 
-The leaf cells are xschem schematics in `xschem/`, and the fine stage is also drawn in Magic by `layout/pga_fine.tcl` (picture in `doc/pga_fine_layout.png`). The top level (`spice/pga.spice`) is a hand-written SPICE subcircuit that instantiates them with estimated wire loads, and the testbenches in `benches/` are plain ngspice decks that include it.
+The leaf cells are xschem schematics in `xschem/`, and five of them are also drawn in Magic by `layout/CELL.tcl`. The top level (`spice/pga.spice`) is a hand-written SPICE subcircuit that instantiates them with estimated wire loads, and the testbenches in `benches/` are plain ngspice decks that include it.
 
 | Cell | Ports |
 |---|---|
@@ -90,18 +104,18 @@ The leaf cells are xschem schematics in `xschem/`, and the fine stage is also dr
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the schematics into `build/xschem/`, draws and extracts the fine stage, runs the typical-corner whole-chain testbenches, prints the gain of all 32 codes, and draws the gain against frequency and the step error into `build/plots/` |
-| `make check` | the test command: netlists, layout and extraction, the unit tests of the measurement code, then `signoff run` on `signoff/pga.toml` and `signoff/pga_fine.toml` |
-| `make layout`, `make extracted` | the fine stage's GDS in `build/layout/`, and Magic's netlist with its parallel units merged (`layout/parallel.py`) in `build/extracted/` |
-| `make layout-png` | redraws `doc/pga_fine_layout.png` from the GDS |
-| `make blocks` | the block testbenches in `benches/blocks/` at the typical corner |
+| `make` | netlists the schematics into `build/xschem/`, draws and extracts the drawn blocks, runs the typical-corner whole-chain testbenches, prints the gain of all 32 codes, and draws the gain against frequency and the step error into `build/plots/` |
+| `make check` | the test command: netlists, layout and extraction, the unit tests of the measurement code, then `signoff run` on `signoff/pga.toml` and on each drawn block's configuration, each with its CPU time |
+| `make layout`, `make extracted` | each drawn block's GDS in `build/layout/` (the script's log lists each mirror device's centroid offset), and Magic's netlist with its parallel units merged and named after the schematic (`layout/parallel.py`) in `build/extracted/` |
+| `make layout-png` | redraws `doc/CELL_layout.png` of each drawn block from its GDS |
+| `make blocks` | the block testbenches in `benches/blocks/` at the typical corner, through `signoff sim` |
 | `make spread`, `crossings`, `soa`, `steps`, `tone`, `rhigh`, `model-sweep`, `headroom` | the recorded runs outside CI, each written into `doc/runs/` (`JOBS=N` sets the cores) |
 | `make shape` | the shape error of one pseudo-exponential stage from the model, into `doc/runs/shape.md` |
 | `make schematics-compare` | netlists the leaf schematics as they were before they were redrawn and as they are, and records the sorted comparison in `doc/runs/schematics.md` |
 | `make schematic-png` | redraws the gain-cell and offset-loop pictures in `doc/` from their schematics |
 | `make datasheet` | redraws the datasheet's curves (`doc/plots/`) and its characteristics table from the folder that `make check` leaves |
 
-`.ci/run` installs what the project uses and runs `make check` in a clean clone.
+`.ci/run` installs what the project uses, runs `make check` in a clean clone and prints the CPU time of the whole run. The run at revision 2380c1a took 92.4 CPU-minutes (90.3 user, 2.1 system): 88.1 for `signoff/pga.toml` and 3.3 for the five drawn blocks' configurations together, so a 2-core machine finishes it in about 50 minutes.
 
 The project needs these tools: ngspice 45, xschem, Magic, netgen, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest (from `requirements.txt`), and `signoff`, the sign-off command. `signoff run` holds every figure to the specification's limits at the typical, slow and fast corners, and its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints. That list holds every row not met yet and every part of the specification not built yet.
 

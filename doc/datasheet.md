@@ -35,72 +35,84 @@ where beta is a unit's input gm over its load gm (gmb included). In dB this is c
 |---|---|---|---|---|
 | Supply | 2.97 | 3.3 | 3.63 | V |
 | Temperature | -40 | 27 | 85 | C |
-| Input common mode | 0.6 | 0.9 | 1.1 | V |
+| Input common mode | 0.6 | 0.9 | 1.2 | V |
 | Load per output | | 2 | | pF |
 | Bias current into IBIAS | | 10 | | uA |
 | Source impedance, differential | | 100 | | ohm |
 
 ## Electrical characteristics
 
-Transistor figures are from the whole chain on transistors, with the fine stage simulated from its extracted layout (Magic, capacitance only) and every other block from its schematic with estimated wire loads. The corners are tt (3.3 V, 27 C), slow_cold (ss, 2.97 V, -40 C), slow_hot (ss, 2.97 V, 85 C) and fast_hot (ff, 3.63 V, 85 C), with the passives at their worst case at the slow corners. Typ is the tt figure.
+Transistor figures are from the whole chain on transistors, with the fine stage, both buffers, gain16 and gain8 simulated from their extracted layouts (Magic, capacitance only), the bias block and the offset loop from their schematics, and estimated wire loads between the blocks. The corners are tt (3.3 V, 27 C), slow_cold (ss, 2.97 V, -40 C), slow_hot (ss, 2.97 V, 85 C) and fast_hot (ff, 3.63 V, 85 C), with the passives at their worst case at the slow corners. Typ is the tt figure.
 
 <!-- BEGIN characteristics (written by pga/datasheet.py) -->
 
-Made by `signoff run signoff/pga.toml` at revision f9a5c43, at the corners tt, slow_cold, slow_hot and fast_hot. Transistor figures are from the whole chain with the fine stage extracted and every other block from its schematic; model figures are from the model fed by block simulations in the same run.
+Made by `signoff run signoff/pga.toml` at revision 2380c1a, at the corners tt, slow_cold, slow_hot and fast_hot. Transistor figures are from the whole chain with pga_fine, pga_input_buffer, pga_gain16, pga_gain8 and pga_output_buffer extracted and every other block from its schematic; model figures are from the model fed by block simulations in the same run.
 
 | Parameter | Min | Typ | Max | Unit | Conditions | Source |
 |---|---|---|---|---|---|---|
-| Gain at code 0 | -0.266 | 0.288 | 0.288 | dB | at 1 MHz, 4 corners | transistors, fine stage extracted |
-| Gain at code 31 | 30.7 | 31.4 | 31.4 | dB | at 1 MHz, 4 corners | transistors, fine stage extracted |
-| Gain step | 0.888 |  | 1.14 | dB | 31 steps, 4 corners | transistors, fine stage extracted |
-| Gain error against code 0 | -0.184 |  | 0.228 | dB | 4 corners | transistors, fine stage extracted |
-| -3 dB bandwidth | 78.3 | 96.2 | 120 | MHz | code 31, 2 pF per side, 4 corners | transistors, fine stage extracted |
-| High-pass corner | 68.6 | 99.4 | 143 | kHz | highest of the 32 codes, 4 corners | transistors, fine stage extracted |
-| Gain peaking | 0.193 | 0.311 | 0.49 | dB | above the 10 MHz gain, 32 codes, 4 corners | transistors, fine stage extracted |
-| Offset-loop phase margin | 82.9 | 85.1 | 86.2 | deg | codes 0 and 31, 4 corners | transistors, fine stage extracted |
-| Input noise density | 7.75 | 9.01 | 10.6 | nV/rtHz | 10 MHz, code 31, 100 ohm source, 4 corners | transistors, fine stage extracted |
-| Supply current | 2.42 | 2.42 | 2.42 | mA | code 31, tt only | transistors, fine stage extracted |
-| Output 1 dB compression | 1.56 | 1.89 | 2.12 | V | peak differential, 10 MHz, code 31, 4 corners | transistors, fine stage extracted |
-| Gain rise up to 0.5 V out | 0 | 0.213 | 0.446 | dB | 10 MHz, code 31, 4 corners | transistors, fine stage extracted |
-| HD3 at 0.5 V out | -47 | -40 | -34.1 | dBc | 10 MHz, code 31, 4 corners | transistors, fine stage extracted |
-| Follower start, code 0 | 10.3 | 15.7 | 23.7 | us | from a 2 us supply ramp, 4 corners | transistors, fine stage extracted |
-| Follower start, code 31 | 1.9 | 3.42 | 5.7 | us | from a 2 us supply ramp, 4 corners | transistors, fine stage extracted |
-| Transient gain, code 31 over code 0 | 30.9 | 31.1 | 31.3 | dB | 1 MHz tone, 4 corners | transistors, fine stage extracted |
-| Worst step error | 0.0586 | 0.0586 | 0.153 | dB | largest distance of a step from 1 dB, 4 corners | model |
-| Worst step error | 0.0607 | 0.0607 | 0.142 | dB | same run as the model's, 4 corners | transistors, fine stage extracted |
-| Model against transistors | 0.00206 | 0.00206 | 0.0111 | dB | difference of the worst step errors, 4 corners | model |
-| Input noise density | 7.75 | 9.01 | 10.6 | nV/rtHz | 10 MHz, code 31, 4 corners | model |
+| Gain at code 0 | -0.243 | 0.331 | 0.331 | dB | at 1 MHz, 4 corners | transistors, drawn blocks extracted |
+| Gain at code 31 | 30.8 | 31.5 | 31.5 | dB | at 1 MHz, 4 corners | transistors, drawn blocks extracted |
+| Gain step | 0.951 |  | 1.17 | dB | 31 steps, 4 corners | transistors, drawn blocks extracted |
+| Gain error against code 0 | -0.146 |  | 0.296 | dB | 4 corners | transistors, drawn blocks extracted |
+| -3 dB bandwidth | 64.7 | 79.1 | 102 | MHz | code 31, 2 pF per side, 4 corners | transistors, drawn blocks extracted |
+| High-pass corner | 69.1 | 100 | 145 | kHz | highest of the 32 codes, 4 corners | transistors, drawn blocks extracted |
+| Gain peaking | 0.207 | 0.336 | 0.523 | dB | above the 10 MHz gain, 32 codes, 4 corners | transistors, drawn blocks extracted |
+| Offset-loop phase margin | 82.8 | 85 | 86.2 | deg | codes 0, 15, 16 and 31, 4 corners | transistors, drawn blocks extracted |
+| Input noise density | 7.61 | 8.85 | 10.4 | nV/rtHz | 10 MHz, code 31, 100 ohm source, 4 corners | transistors, drawn blocks extracted |
+| Supply current | 2.61 | 2.61 | 2.61 | mA | code 31, tt only | transistors, drawn blocks extracted |
+| Output 1 dB compression | 1.55 | 1.88 | 2.11 | V | peak differential, 10 MHz, code 31, 4 corners | transistors, drawn blocks extracted |
+| Gain rise up to 0.5 V out | 0 | 0.212 | 0.446 | dB | 10 MHz, code 31, 4 corners | transistors, drawn blocks extracted |
+| HD3 at 0.5 V out | -46.1 | -40.1 | -34.1 | dBc | 10 MHz, code 31, 4 corners | transistors, drawn blocks extracted |
+| Follower start, code 0 | 10.3 | 15.8 | 23.7 | us | from a 2 us supply ramp, 4 corners | transistors, drawn blocks extracted |
+| Follower start, code 31 | 1.89 | 3.4 | 5.75 | us | from a 2 us supply ramp, 4 corners | transistors, drawn blocks extracted |
+| Transient gain, code 31 over code 0 | 31 | 31.2 | 31.3 | dB | 1 MHz tone, 4 corners | transistors, drawn blocks extracted |
+| Worst step error | 0.0599 | 0.0599 | 0.176 | dB | largest distance of a step from 1 dB, 4 corners | model |
+| Worst step error | 0.0621 | 0.0621 | 0.167 | dB | same run as the model's, 4 corners | transistors, drawn blocks extracted |
+| Model against transistors | 0.00219 | 0.00219 | 0.0118 | dB | difference of the worst step errors, 4 corners | model |
+| Input noise density | 7.61 | 8.85 | 10.4 | nV/rtHz | 10 MHz, code 31, 4 corners | model |
 | gain16 k | 3.38 | 3.38 | 3.38 | units | k0 + M/2 in switched units, 4 corners | model |
-| gain16 beta | 1.55 | 1.64 | 1.69 |  | unit input gm over unit load gm, 4 corners | model |
+| gain16 beta | 1.54 | 1.63 | 1.68 |  | unit input gm over unit load gm, 4 corners | model |
 | gain8 k | 14.8 | 14.9 | 14.9 | units | k0 + M/2 in switched units, 4 corners | model |
 | gain8 beta | 1.89 | 1.94 | 1.96 |  | unit input gm over unit load gm, 4 corners | model |
 | fine k | 34 | 34 | 34 | half units | k0 + M/2 in switched half units, 4 corners | model |
 | fine beta | 2.11 | 2.19 | 2.21 |  | unit input gm over unit load gm, 4 corners | model |
 
-Under mismatch (transistors, fine stage extracted):
+Under mismatch (transistors, drawn blocks extracted):
 
 | Parameter | Corner | Mean less 3 sigma | Mean plus 3 sigma | Unit | Samples |
 |---|---|---|---|---|---|
-| Smallest gain step | tt | 0.885 | 1.04 | dB | 20 |
-| Largest gain step | tt | 0.984 | 1.17 | dB | 20 |
-| Least gain error | tt | -0.15 | 0.022 | dB | 20 |
-| Greatest gain error | tt | -0.09 | 0.312 | dB | 20 |
-| Residual output offset, 20 mV input offset of either sign | tt | -8.35 | 8.86 | mV | 30 |
-| Residual output offset, 20 mV input offset of either sign | slow_cold | -11.4 | 12.2 | mV | 30 |
-| Residual output offset, 20 mV input offset of either sign | slow_hot | -8.52 | 8.89 | mV | 30 |
-| Residual output offset, 20 mV input offset of either sign | fast_hot | -6.14 | 6.49 | mV | 30 |
+| Smallest gain step | tt | 0.954 | 0.992 | dB | 20 |
+| Smallest gain step | slow_cold | 0.814 | 1.08 | dB | 20 |
+| Smallest gain step | slow_hot | 0.869 | 1.03 | dB | 20 |
+| Smallest gain step | fast_hot | 0.947 | 0.975 | dB | 20 |
+| Largest gain step | tt | 0.988 | 1.2 | dB | 20 |
+| Largest gain step | slow_cold | 0.979 | 1.18 | dB | 20 |
+| Largest gain step | slow_hot | 1.03 | 1.26 | dB | 20 |
+| Largest gain step | fast_hot | 1.06 | 1.3 | dB | 20 |
+| Least gain error | tt | -0.088 | -0.0099 | dB | 20 |
+| Least gain error | slow_cold | -0.00792 | 0.00667 | dB | 20 |
+| Least gain error | slow_hot | -0.181 | -0.0358 | dB | 20 |
+| Least gain error | fast_hot | -0.185 | -0.101 | dB | 20 |
+| Greatest gain error | tt | 0.0241 | 0.32 | dB | 20 |
+| Greatest gain error | slow_cold | 0.156 | 0.465 | dB | 20 |
+| Greatest gain error | slow_hot | -0.00865 | 0.2 | dB | 20 |
+| Greatest gain error | fast_hot | -0.0244 | 0.275 | dB | 20 |
+| Residual output offset, 20 mV input offset of either sign | tt | -7.09 | 6.69 | mV | 30 |
+| Residual output offset, 20 mV input offset of either sign | slow_cold | -9.92 | 8.99 | mV | 30 |
+| Residual output offset, 20 mV input offset of either sign | slow_hot | -7.18 | 6.63 | mV | 30 |
+| Residual output offset, 20 mV input offset of either sign | fast_hot | -5.21 | 5.15 | mV | 30 |
 
 Levels of the gain stages at slow_cold (2.97 V, -40 C), every bit high, from the model's block simulations in the same run:
 
 | Stage | Input common mode | Tail node | Output common mode | Load Vgs | Input Vgs |
 |---|---|---|---|---|---|
-| gain16 | 1.94 V | 0.89 V | 1.63 V | 1.34 V | 1.05 V |
-| gain8 | 1.63 V | 0.65 V | 1.64 V | 1.33 V | 0.98 V |
+| gain16 | 1.94 V | 0.89 V | 1.62 V | 1.35 V | 1.05 V |
+| gain8 | 1.62 V | 0.64 V | 1.64 V | 1.33 V | 0.98 V |
 | fine | 1.64 V | 0.55 V | 1.26 V | 1.71 V | 1.10 V |
 
 <!-- END characteristics -->
 
-Mismatch at every corner meets every row, with the least margin on the smallest step at slow_cold, 0.716 dB at 3 sigma (`make spread` at revision 0677ba3, `doc/runs/spread.md`). At slow_cold with 1.2 V of input common mode that step is 0.496 dB at 3 sigma and misses the row, so the input common-mode range is stated up to 1.1 V, where it is 0.572 dB (same record). The crossings that the corners leave out (fast_cold, fast_hot at 2.97 V, slow_cold at 3.63 V, and the passives skewed against the transistors) met every row before gain16's loads were lengthened (`make crossings` at revision dd942ec, `doc/runs/crossings.md`) and have not been run again since.
+Under mismatch at every corner (`make spread` at revision da37c88, drawn blocks extracted) every row is met, with the least margin on the smallest step at slow_cold (0.814 dB at 3 sigma against 0.5 dB) and the largest at fast_hot (1.301 dB against 1.5 dB). Over the input common-mode range the binding cases are 1.2 V at slow_cold, where the smallest step is 0.579 dB at 3 sigma, and 0.6 V at fast_hot, where the largest is 1.449 dB. With ss MOS and bcs passives at 1.2 V the smallest step is 0.544 dB. The input common-mode range is therefore stated as 0.6 to 1.2 V. The crossings meet every row, the lowest bandwidth being 67.5 MHz with fast MOS and wcs passives (`make crossings` at revision da37c88). At 3.63 V the kit's rating check finds no device past 3.0 V between gate, drain and source after start-up and with a 0.5 V tone, other than the gain-pin inverters (`make soa` at revision da37c88, `doc/runs/soa.md`). The records are in `doc/runs/`.
 
 ## Curves
 
@@ -126,7 +138,7 @@ The input units sit on tails that are switched in their drains, so a code change
 
 | Stage | Bits | Units per side, fixed : switched | k | beta |
 |---|---|---|---|---|
-| gain16 | G4 | 1.875 : 3 | 3.38 | 1.64 (4.3 dB) |
+| gain16 | G4 | 1.875 : 3 | 3.38 | 1.63 (4.3 dB) |
 | gain8 | G3 | 11.46 : 7 | 14.9 | 1.94 (5.8 dB) |
 | fine | G2, G1, G0 | 27 : 8, 4, 2 (half units) | 34.0 | 2.19 (6.8 dB) |
 
@@ -140,9 +152,29 @@ A five-transistor OTA with rhigh source degeneration senses the outputs and inte
 
 ## Layout
 
+Five blocks are drawn, each by its own Magic script in `layout/` on shared row and array procedures (`layout/rows.tcl`). Each passes the kit's KLayout DRC with no error and netgen's LVS, and is signed off on its own row by its own configuration. The bias block and the offset loop are not drawn yet.
+
+| Block | Matching | Area (um2) | Own row | Figure, extracted |
+|---|---|---|---|---|
+| pga_fine | unit rows in common centroid, centred mirror arrays | 59,629 | Worst of the seven steps from 1 dB (dB) | 0.040 (worst corner) |
+| pga_input_buffer | followers in wells of their own, interdigitated, sources in common centroid | 4,908 | Bandwidth from 100 ohm, loaded by gain16 (MHz) | 436 (worst corner) |
+| pga_gain16 | unit rows in common centroid, centred mirror arrays | 59,299 | 16 dB step from 16 dB (dB) | 0.089 (worst corner) |
+| pga_gain8 | unit rows in common centroid, centred mirror arrays | 41,828 | 8 dB step from 8 dB (dB) | 0.111 (worst corner) |
+| pga_output_buffer | followers in wells of their own, interdigitated, sources in common centroid | 8,911 | Bandwidth into 2 pF, driven by the fine stage (MHz) | 139 (worst corner) |
+
+The figures come from the drawn blocks' own configurations in the clean-clone run at revision 2380c1a.
+
+In the gain stages the input and load units of each side sit in common-centroid rows with a dummy at either end, and the mirror family (tails, sources, bleeds, references and feeder) in one NMOS and one PMOS array. Each array is centrosymmetric: its right half is its left half turned by 180 degrees, so a linear gradient cancels for every device, and the references and feeder sit innermost. The buffers' followers sit in n-wells on their own sources, interdigitated with dummies, and their sources in common-centroid rows.
+
 ![Fine stage layout](pga_fine_layout.png)
 
-The fine stage is drawn in Magic by `layout/pga_fine.tcl`: each side's input and load units in a common-centroid array with dummies at the ends, the tails, sources and bleeds as matched rows, and substrate and well ties. It passes the kit's KLayout DRC and netgen's LVS (`signoff run signoff/pga_fine.toml`), and covers 54,686 um2. The other blocks are not drawn.
+![gain16 layout](pga_gain16_layout.png)
+
+![gain8 layout](pga_gain8_layout.png)
+
+![Input buffer layout](pga_input_buffer_layout.png)
+
+![Output buffer layout](pga_output_buffer_layout.png)
 
 ## Changes from the published circuit
 
@@ -158,16 +190,17 @@ The gain law and the offset loop follow "A binary-weighted 64-dB programmable ga
 
 | Stage | This IP, k | This IP, beta | Published, k | Published, beta |
 |---|---|---|---|---|
-| 16 dB coarse | 3.38 | 1.64 | not stated | not stated |
+| 16 dB coarse | 3.38 | 1.63 | not stated | not stated |
 | 8 dB coarse | 14.9 | 1.94 | no such stage | |
 | fine | 34.0 (half units, M = 14) | 2.19 | 17.4 (derived, M = 15) | 2.52 (derived) |
 
-**Output buffer.** The published class AB buffer drives a resistive load. This IP drives 2 pF per side with a class A PMOS follower at about 300 uA per side.
+**Output buffer.** The published class AB buffer drives a resistive load. This IP drives 2 pF per side with a class A PMOS follower at about 300 uA per side. Each follower's drain goes to VSS through an NMOS diode held on by 40 uA, so that at 3.63 V the follower keeps its drain-source and gate-drain voltages under the kit's 3.0 V rating even when the output clips.
 
 ## Limitations
 
-- Only the fine stage is drawn. The other blocks are simulated from their schematics with estimated wire loads.
-- Start-up: after the supply ramps, the input followers take up to 23.7 us at code 0 and 5.7 us at code 31 to come within 10 % of their current (function testbench, table above).
-- Linearity: the gain rises by up to 0.45 dB below 0.5 V peak differential output at 10 MHz and code 31, and by up to 3 dB above it before it compresses (p1db testbench, linearity curve).
-- Ratings: at 3.63 V the gain-pin inverters and the switches that they drive see the full supply across their gates, and the fine stage's off load units see up to 3.07 V from gate to drain at fast_hot, over the kit's 3.0 V rating (`make soa`, `doc/runs/soa.md`).
-- The 15-to-16 step spreads from 0.89 dB at slow_cold to 1.09 dB at fast_hot (characteristics table), and gain16's high-state gain spread by 0.042 dB (1 sigma) against the plan's 0.5 % node budget when last measured, before its loads were lengthened. Every row of the specification is still met. These items, with every other open one, are listed in `signoff/pending`.
+- The bias block and the offset loop are simulated from their schematics, and the wiring between the blocks from estimates, until a top-level layout joins the cells.
+- Start-up: after the supply ramps, the input followers come within 10 % of their current later at code 0 than at code 31, because the loop's corner falls with the code (function testbench, `follower_start_code0_s` and `follower_start_code31_s` in the run folders of the characteristics table).
+- Linearity: the gain rises before it compresses at code 31 (p1db testbench, linearity curve). The compression row is a stretch row.
+- Ratings: at 3.63 V the gain-pin inverters see the full supply across their gates by design. With the output clipped, the stage outputs swing to VDD and the source and bleed switches of every gain stage see up to 3.67 V, while the output followers stay under 3.0 V (`make soa`, `doc/runs/soa.md`). The inverters and switches are 0.6 um long. A check at 2.5 V across the gate was not run.
+- The 15-to-16 step spreads from 0.95 dB at slow_cold to 1.17 dB at fast_hot, gain16's high-state gain spreads by 0.040 dB (1 sigma) against the plan's 0.5 % node budget, and at 1.2 V of input common mode and slow_cold the smallest step under mismatch is 0.579 dB against the project's 0.6 dB aim. Every row of the specification is met. These items, with every other open one, are listed in `signoff/pending`.
+- The AGC top (pga_agc) is not built yet.

@@ -17,7 +17,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The 15-to-16 step spread from 0.79 to 1.12 dB with the longer loads.** The new loads left the step 0.045 dB lower at every corner (0.97, 0.79, 0.95 and 1.12 dB at tt, slow_cold, slow_hot and fast_hot), so slow_cold lost margin. In the high state gain16's fixed loads alone carry the current that the tails set, and their conductance at that current moves with temperature by an amount that depends on their L. Lengthening them to 6.4/0.8 um raises gain16's range at -40 C against 85 C. The step now reads 0.98, 0.89, 0.91 and 1.09 dB, and the smallest step of any code is 0.888 dB at slow_cold against 0.836 dB before (gain testbench, fine stage extracted). A 5.6/0.73 um fixed load had moved it at slow_cold by 0.04 dB only. Code 0 now reads +0.29, +0.05, -0.27 and +0.26 dB. Because the rest of the steps at slow_cold are 1.01 to 1.07 dB, the largest code error there grew from 0.13 to 0.23 dB, and to 0.51 dB at 3 sigma over 20 samples.
 - **The model averaged gain16's fixed group over both states.** With fixed loads unlike the units, the model's worst step error moved away from the transistors', and the worst difference in the model testbench grew from 0.059 dB (slow_hot) to 0.128 dB (tt), against the 0.2 dB limit. The model now keeps the fixed group's figures with every bit high and with every bit low and weights them by the share of switched units on the input side, and the difference is 0.002 to 0.011 dB at the four corners (model testbench, fine stage extracted).
 - **The smallest step under mismatch missed at 1.2 V of input common mode.** After gain16's loads were lengthened, `make spread` (revision 0677ba3) gave 0.496 dB at 3 sigma at slow_cold and 1.2 V, and 0.688 dB without mismatch, against 0.888 dB at 0.9 V. gain16's tail node follows the input common mode while its output common mode is set by its loads, so at slow_cold its input devices keep about 1.63 - 1.19 = 0.44 V from drain to source instead of 0.74 V (levels from the model's block simulations at 0.9 V, shifted by 0.3 V), and their output conductance takes range off the high state. We did not redesign for it here: the stated input common-mode range now ends at 1.1 V, where the step is 0.572 dB at 3 sigma, and the 1.2 V case is listed as input_cm_1v2.
-- **Four times the area in the PMOS references and feeders narrowed the step spread too little.** Each stage's PB diode and its NMOS feeder (with its cascode) were given four times their units and current (feeders of 80, 20 and 24 uA), at unchanged current density. gain16's high-state gain spread fell from 0.042 to 0.034 dB (1 sigma, block testbench, 20 samples at slow_cold), still over the 0.0215 dB that a 0.5% node error allows, and at slow_cold with 1.2 V of input common mode the smallest step under mismatch stayed at 0.492 dB against 0.496 dB before (gain testbench, 20 samples). The spread of the 15-to-16 step is the sum of six stage states, each near 0.03 dB, so the references were not its main part.
+- **Four times the area in the PMOS references and feeders narrowed the step spread too little.** Each stage's PB diode and its NMOS feeder (with its cascode) were given four times their units and current (feeders of 80, 20 and 24 uA), at unchanged current density. gain16's high-state gain spread fell from 0.042 to 0.034 dB (1 sigma, block testbench, 20 samples at slow_cold, schematics), and reads 0.040 dB with the drawn blocks extracted (`make spread`, revision da37c88), still over the 0.0215 dB that a 0.5% node error allows, and at slow_cold with 1.2 V of input common mode the smallest step under mismatch stayed at 0.492 dB against 0.496 dB before (gain testbench, 20 samples). The spread of the 15-to-16 step is the sum of six stage states, each near 0.03 dB, so the references were not its main part.
 - **gain16's fixed loads narrowed to 6.16 um.** A narrower fixed load lowers gain16's high-state gain less than its low-state gain, so its range rises. From 6.4 to 6.16 um it rose by about 0.07 dB at every corner: the 15-to-16 step now reads 1.056, 0.951, 0.981 and 1.167 dB at tt, slow_cold, slow_hot and fast_hot, and code 0 +0.33, +0.08, -0.24 and +0.30 dB (gain testbench, every drawn block extracted). At 1.2 V of input common mode and slow_cold the smallest step under mismatch is 0.579 dB at 3 sigma, which meets the 0.5 dB row. At 0.6 V and fast_hot the largest step under mismatch is 1.449 dB against 1.5 dB, so the range cannot be lifted further to reach the 0.6 dB aim at 1.2 V (gain testbench, 20 samples each).
 - **gain16's inputs at L = 0.8 um did not narrow the step's spread.** With the input units at 17.34/0.8 um (the same W/L), the higher intrinsic gain lifted gain16's range by about 0.19 dB, but the 15-to-16 step still spread over 0.22 dB (1.134 to 1.358 dB over the four corners), it still fell by 0.2 dB from 0.9 to 1.2 V of input common mode, the largest step at 0.6 V and fast_hot reached 1.474 dB before mismatch, and the fast_hot bandwidth fell from 65.1 to 62.2 MHz (gain and bandwidth testbenches, every drawn block extracted). The change was not kept.
 
@@ -68,6 +68,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 ## Kit checks
 
 - The kit's rhigh gives thermal noise in .noise: one 79 kohm piece of the GN filter (1 x 56 um) reads 37 nV/rtHz at 1 kHz, as 4kTR expects. Its capacitance is simulated and rolls that piece off by 3 dB near 500 MHz into an open load (a deck of the resistor alone at tt).
+- **Ratings at 3.63 V.** The rating testbench at fast_cold and fast_hot (`make soa`, revision da37c88, schematics) finds no device past 3.0 V between gate, drain and source in the start-up and settled windows at codes 31 and 0, other than the gain-pin inverters, which swing rail to rail by design (22 devices at code 31, 32 at code 0). The fine stage's rail sits at 1.146 to 1.159 V once settled and at 0.857 V or more after the supply ramp, so its off load units keep at most 2.48 V from gate to drain. At revision d04ab01 the same testbench put that rail near 0.56 V in the start-up window at fast_hot, where the rail source and the off load units reached 3.07 V. With the feeders at four times their current, PB and the rail now come up within the ramp. With the output clipped by a 200 mV tone at 1 MHz and code 31, the stage outputs swing to VDD and the source and bleed switches of every gain stage see up to 3.67 V (20 devices), while the output followers stay under 3.0 V. Those switches are 0.6 um long, like the inverters. A check at 2.5 V across the gate was not run, because the kit's check is set at 3.0 V in the model cards.
 
 ## Fine-stage layout
 
@@ -206,3 +207,5 @@ With the fine stage, both buffers, gain16 and gain8 all extracted, the chain's b
   | stability (now codes 0, 15, 16 and 31) | 10 | 14 |
 
 - **The rating check could not tell start-up from signal.** The kit's check prints every device past its rating at every solve, with no time, and the rating testbench started its tone with the supply ramp. It now stops the transient at each window's end with a breakpoint, prints a marker line and resumes, and the post-processing splits the check's reports at those markers (start-up, settled with a 0.5 V tone, and clipped with a large 1 MHz tone, at code 31, then start-up and settled at code 0).
+- **The unit-count fault stopped reaching its row once gain16 was drawn.** The planted slip changed gain16's schematic alone, so every chain testbench refused the extracted layout as no extraction of that schematic, and the fault ended in an error instead of a missed gain_step_min. A designer who drops a unit drops it from the layout script too, so the patch now changes both, the fault's build extracts the layout again, and the smallest step falls to 0.30 dB at tt (gain testbench on a patched copy).
+
