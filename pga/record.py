@@ -136,9 +136,9 @@ def drawn_cells(config):
 
 
 def netlist_sentence(command):
-    if "--schematic" in command.split():
-        return "Every cell is simulated from its schematic. "
     words = command.split()
+    if "--schematic" in words:
+        return "Every cell is simulated from its schematic. "
     if words[:2] != ["signoff", "sim"] or len(words) < 3:
         raise MeasureError(f"not a signoff sim command: {command}")
     drawn = drawn_cells(words[2])
@@ -171,7 +171,7 @@ def record(title, command, out_folder, status):
     lines = [
         f"## {title}",
         "",
-        f"Made by `{command}` at revision {revision or 'unknown'}, which exited with status {status}. "
+        f"Made by `{command}` at revision {revision}, which exited with status {status}. "
         + netlist_sentence(command)
         + "Testbench figures are listed after the rows.",
         "",
