@@ -1,5 +1,5 @@
 SHELL := /bin/bash
-CELLS := pga_bias pga_input_buffer pga_dcoc pga_gain16 pga_gain8 pga_fine pga_output_buffer
+CELLS := pga_bias pga_input_buffer pga_dcoc pga_gain16 pga_gain8 pga_fine pga_output_buffer pga_detector pga_level_up
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_NETLIST := xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -n -s -q -x
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
