@@ -34,7 +34,7 @@ XNT gt gb 0 0 sg13_hv_nmos w=1u l=0.6u ng=1 m=1
 .control
 set num_threads=1
 option reltol=1e-4 method=gear
-save v(a) v(g) v(xdut.q) v(xdut.qb) i(vdut) i(vdutd) i(va)
+save v(a) v(g) v(xdut.q) v(xdut.qb) v(xdut.ai) v(xdut.ab) v(xdut.at) i(vdut) i(vdutd) i(va)
 tran 10p 110n
 
 * DELAYS, A TO THE GAIN PIN
@@ -64,6 +64,16 @@ meas tran qb_max max v(xdut.qb)
 let latch_under_v = -min(q_min, qb_min)
 let latch_over_v = max(q_max, qb_max) - vddc
 
+* VDDD NODES BEYOND THE RAILS
+meas tran ai_min min v(xdut.ai)
+meas tran ab_min min v(xdut.ab)
+meas tran at_min min v(xdut.at)
+meas tran ai_max max v(xdut.ai)
+meas tran ab_max max v(xdut.ab)
+meas tran at_max max v(xdut.at)
+let vddd_under_v = -min(ai_min, min(ab_min, at_min))
+let vddd_over_v = max(ai_max, max(ab_max, at_max)) - vdddc
+
 * CHARGE PER TRANSITION
 meas tran qdd_fall integ i(vdut) from=5n to=45n
 meas tran qdd_rise integ i(vdut) from=55n to=95n
@@ -82,6 +92,8 @@ echo "pin_low_v = $&pin_low_v"
 echo "pin_high_drop_v = $&pin_high_drop_v"
 echo "latch_under_v = $&latch_under_v"
 echo "latch_over_v = $&latch_over_v"
+echo "vddd_under_v = $&vddd_under_v"
+echo "vddd_over_v = $&vddd_over_v"
 echo "idd_high_a = $&idd_high"
 echo "idd_low_a = $&idd_low"
 echo "iddd_high_a = $&iddd_high"
