@@ -5,7 +5,7 @@
 * settle where the whole chain puts them and carry no signal.
 .param sense_cm={vdd - 0.55}
 
-xbias vdd 0 ibias ib_in ib_dcoc ib_g16 ib_g8 ib_fine ib_out pga_bias
+xbias vdd 0 ibias ib_in ib_dcoc ib_g16 ib_g8 ib_fine ib_out ib_det pga_bias
 xin vdd 0 inp inn bufp bufn gp gn ib_in pga_input_buffer
 xdcoc vdd 0 sensep sensen gp gn g4 ib_dcoc pga_dcoc
 

@@ -49,6 +49,7 @@ foreach first 0 1
   let follower_n = @n.xdut.xcore.xin.xm9.nsg13_hv_pmos[ids]
   let trim_drive = v(xdut.xcore.gp) - v(xdut.xcore.gn)
   wrdata function.txt vout follower_p follower_n v(g4) v(vdd) trim_drive
+  rusage time
 end
 .endc
 .end

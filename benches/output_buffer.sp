@@ -23,7 +23,7 @@ rg1 g1s g1 1k
 rg0 g0s g0 1k
 
 * The fine stage is its extracted layout (build/extracted/pga_fine.merged.spice).
-xbias vdd 0 ibias ib_in ib_dcoc ib_g16 ib_g8 ib_fine ib_out pga_bias
+xbias vdd 0 ibias ib_in ib_dcoc ib_g16 ib_g8 ib_fine ib_out ib_det pga_bias
 xfine vdd 0 inp inn finep finen g2 g1 g0 ib_fine pga_fine
 xout vdd 0 finep finen outp outn ib_out pga_output_buffer
 cloadp outp 0 2p

@@ -8,7 +8,7 @@ PGA offset-loop stability, loop broken at both sense inputs
 vdd vdd 0 {vdd}
 vsp sp 0 {vicm + offset/2}
 vsn sn 0 {vicm - offset/2}
-xdut vdd 0 inp inn outp outn g4 g3 g2 g1 g0 ibias sensep sensen pga_core
+xdut vdd 0 inp inn outp outn g4 g3 g2 g1 g0 ibias sensep sensen ib_det pga_core
 
 * loop break
 * The inductors close the loop at DC, so the operating point is the closed

@@ -9,7 +9,7 @@ from model.stages import FIXED, STAGES
 
 RESULT = re.compile(r"^@@ (\S+) (\S+)\s*$")
 OP_NAMES = ("gm", "gmb", "gds")
-BIAS = "xbias vdd 0 ibias ib_in ib_dcoc ib_g16 ib_g8 ib_fine ib_out pga_bias"
+BIAS = "xbias vdd 0 ibias ib_in ib_dcoc ib_g16 ib_g8 ib_fine ib_out ib_det pga_bias"
 
 # The 100 ohm source of the chain's testbenches, split around the input common mode.
 SOURCE = """vdiff d 0 dc 0 ac {drive}

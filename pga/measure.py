@@ -380,6 +380,67 @@ def first_reach(time, signal, level):
     return float(times[index - 1] + step * (times[index] - times[index - 1]))
 
 
+# DIGITAL WAVEFORMS
+
+def rising_edges(time, signal, threshold):
+    """Times at which a signal rises through `threshold`, interpolated between samples."""
+    times, values = _waveform(time, signal)
+    level = _scalar(threshold, "threshold")
+    below = values < level
+    crossings = np.nonzero(below[:-1] & ~below[1:])[0]
+    steps = (level - values[crossings]) / (values[crossings + 1] - values[crossings])
+    return times[crossings] + steps * (times[crossings + 1] - times[crossings])
+
+
+def code_waveform(time, bits, threshold):
+    """The number that `bits` (most significant first) carry at each sample."""
+    if bits is None or len(bits) == 0:
+        raise MeasureError("bits is missing")
+    level = _scalar(threshold, "threshold")
+    codes = np.zeros(_real(time, "time", minimum_length=2).size, dtype=int)
+    for bit in bits:
+        _, values = _waveform(time, bit)
+        codes = 2 * codes + (values > level)
+    return codes
+
+
+def code_changes(time, codes, merge):
+    """(time, new code) of each change; changes less than `merge` apart are one change, since
+    the bits of one code step switch a little apart."""
+    times, values = _waveform(time, codes)
+    gap = _scalar(merge, "merge")
+    if gap < 0:
+        raise MeasureError("merge must not be negative")
+    changes = []
+    for index in np.nonzero(np.diff(values) != 0)[0] + 1:
+        if changes and times[index] - changes[-1][0] < gap:
+            changes[-1] = (changes[-1][0], int(values[index]))
+        else:
+            changes.append((float(times[index]), int(values[index])))
+    return changes
+
+
+def first_quiet_window(starts, change_times, after):
+    """The end of the first window (from one start to the next) that begins at or after `after`
+    and holds no change."""
+    begin = _scalar(after, "after")
+    edges = [float(value) for value in starts if value >= begin]
+    for opening, closing in zip(edges, edges[1:]):
+        if not any(opening <= moment < closing for moment in change_times):
+            return closing
+    raise MeasureError("no window without a code change")
+
+
+def peak(time, signal, start, stop):
+    """The largest magnitude of the signal from `start` to `stop`."""
+    times, values = _waveform(time, signal)
+    begin, end = _scalar(start, "start"), _scalar(stop, "stop")
+    if not times[0] <= begin < end <= times[-1]:
+        raise MeasureError(f"{begin:g} to {end:g} s does not lie inside the record")
+    inside = (times >= begin) & (times <= end)
+    return float(np.max(np.abs(values[inside])))
+
+
 # SELECTION
 
 def worst(values, key=abs):

@@ -211,7 +211,53 @@ def function(folder):
     figures["trim_drive_start_code0_v"] = drives[0]
     figures["trim_drive_start_code31_v"] = drives[1]
     figures["trim_drive_start_v"] = measure.worst(drives)
+    figures["cpu_s"] = analysis_seconds(folder / "run.log", 2)
     return figures
+
+
+# AGC
+
+AGC_MERGE_S = 5e-9
+
+
+def agc(folder):
+    time, (vout, code4, code3, code2, code1, code0, enable, clear, hit_high, hit_low, supply, logic_supply) = \
+        measure.read_wrdata(folder / "agc.txt", 12)
+    level = 0.5 * float(np.max(enable))
+    enabled = measure.first_reach(time, enable, level)
+    codes = measure.code_waveform(time, [code4, code3, code2, code1, code0], level)
+    changes = [change for change in measure.code_changes(time, codes, AGC_MERGE_S) if change[0] > enabled]
+    starts = [start for start in measure.rising_edges(time, clear, level) if start > enabled]
+    settled = measure.first_quiet_window(starts, [moment for moment, _ in changes], enabled)
+    complete = [start for start in starts if start >= settled]
+    if len(complete) < 3:
+        raise MeasureError("fewer than two whole windows after the loop settled")
+    return {
+        "settled_peak_v": measure.peak(time, vout, complete[-3], complete[-1]),
+        "code_changes_settled": float(sum(1 for moment, _ in changes if moment >= settled)),
+        "code_changes": float(len(changes)),
+        "settle_time_s": settled - enabled,
+        "final_code": float(codes[-1]),
+        "idd_a": -measure.settled_mean(time, supply, complete[-2]),
+        "iddd_a": -measure.settled_mean(time, logic_supply, complete[-2]),
+        "cpu_s": analysis_seconds(folder / "run.log", 1),
+    }
+
+
+def analysis_seconds(path, analyses):
+    """The CPU time of the run's analyses, from the lines that ngspice's 'rusage time' prints."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    prefix = "Total analysis time (seconds) ="
+    values = [line[len(prefix):].strip() for line in text.splitlines() if line.startswith(prefix)]
+    if len(values) != analyses:
+        raise MeasureError(f"{Path(path).name} has {len(values)} analysis times, expected {analyses}")
+    try:
+        return sum(float(value) for value in values)
+    except ValueError:
+        raise MeasureError(f"{Path(path).name} has an analysis time that is not a number") from None
 
 
 BENCHES = {
@@ -222,6 +268,7 @@ BENCHES = {
     "p1db": p1db,
     "offset": offset,
     "function": function,
+    "agc": agc,
 }
 
 

@@ -42,6 +42,35 @@ def band_settle_time(time, signal, start, band, final):
     return float(span[last + 1] - begin)
 
 
+def envelope_settle(time, signal, start, stop, band_db, period):
+    """Time from `start` until the tone's peaks stay within `band_db` of their final value.
+
+    The final value is the mean of the largest magnitude in each of the last five periods
+    before `stop`. The envelope has settled once no sample rises above the band and no whole
+    period after `start` stays below it, as a peak detector with a hit latch sees it.
+    Returns the time and the final value.
+    """
+    times, values = measure._waveform(time, signal)
+    begin, end = measure._scalar(start, "start"), measure._scalar(stop, "stop")
+    band, cycle = measure._scalar(band_db, "band_db"), measure._scalar(period, "period")
+    if band <= 0 or cycle <= 0:
+        raise MeasureError("band_db and period must be positive")
+    if not times[0] <= begin < end - 5 * cycle or end > times[-1]:
+        raise MeasureError(f"{begin:g} to {end:g} s does not hold five periods inside the record")
+    final = float(np.mean([measure.peak(times, values, end - (k + 1) * cycle, end - k * cycle) for k in range(5)]))
+    high, low = final * 10 ** (band / 20), final * 10 ** (-band / 20)
+
+    after = (times >= begin) & (times <= end)
+    over = times[after][np.abs(values[after]) > high]
+    settled = float(over[-1]) if over.size else begin
+    opening = begin
+    while opening + cycle <= end:
+        if measure.peak(times, values, opening, opening + cycle) < low:
+            settled = max(settled, opening + cycle)
+        opening += cycle
+    return settled - begin, final
+
+
 def gain_codes(pins):
     """Code on the gain pins (G4 first), each pin high above half of its largest value."""
     if len(pins) != 5:
@@ -163,7 +192,34 @@ def soa(folder):
     return figures
 
 
-BENCHES = {"steps": steps, "tone": tone, "soa": soa}
+AGC_STEP_RUNS = 6
+AGC_BANDS_DB = (0.25, 0.5)
+
+
+def agc_steps(folder):
+    figures = {}
+    settles = {band: [] for band in AGC_BANDS_DB}
+    for time, (vout, *pins) in post.sweeps(folder / "agc_steps.txt", 6, AGC_STEP_RUNS, complex_values=False):
+        codes = gain_codes(pins)
+        changes = [moment for moment, _ in measure.code_changes(time, codes, 5e-9)]
+        if len(changes) != 2:
+            raise MeasureError(f"{len(changes)} code changes in a run, expected 2")
+        stops = [changes[1], float(time[-1])]
+        for start, stop in zip(changes, stops):
+            before = int(codes[np.searchsorted(time, start) - 1])
+            after = int(codes[np.searchsorted(time, stop) - 1])
+            name = f"agc_step_{before:02d}_{after:02d}"
+            for band in AGC_BANDS_DB:
+                settle, final = envelope_settle(time, vout, start, stop, band, 1e-6)
+                figures[f"{name}_settle_{int(band * 100):03d}_s"] = settle
+                settles[band].append(settle)
+            figures[f"{name}_peak_v"] = final
+    for band in AGC_BANDS_DB:
+        figures[f"agc_settle_{int(band * 100):03d}_max_s"] = max(settles[band])
+    return figures
+
+
+BENCHES = {"steps": steps, "tone": tone, "soa": soa, "agc_steps": agc_steps}
 
 
 def main(argv):

@@ -3,11 +3,11 @@
 * CORE
 * The offset loop's sense inputs are ports of the core, so that the stability
 * testbench can break the loop at both of them at once. The top ties them to the
-* outputs.
-.subckt pga_core VDD VSS INP INN OUTP OUTN G4 G3 G2 G1 G0 IBIAS SENSEP SENSEN
+* outputs. IB_DET feeds the AGC's detector and is left open in pga.
+.subckt pga_core VDD VSS INP INN OUTP OUTN G4 G3 G2 G1 G0 IBIAS SENSEP SENSEN IB_DET
 
 * bias
-xbias VDD VSS IBIAS ib_in ib_dcoc ib_g16 ib_g8 ib_fine ib_out pga_bias
+xbias VDD VSS IBIAS ib_in ib_dcoc ib_g16 ib_g8 ib_fine ib_out IB_DET pga_bias
 
 * input buffer and offset loop
 xin VDD VSS INP INN bufp bufn gp gn ib_in pga_input_buffer
@@ -44,9 +44,10 @@ cw_ib_g16 ib_g16 VSS 60f
 cw_ib_g8 ib_g8 VSS 60f
 cw_ib_fine ib_fine VSS 60f
 cw_ib_out ib_out VSS 60f
+cw_ib_det IB_DET VSS 60f
 .ends pga_core
 
 * TOP
 .subckt pga VDD VSS INP INN OUTP OUTN G4 G3 G2 G1 G0 IBIAS
-xcore VDD VSS INP INN OUTP OUTN G4 G3 G2 G1 G0 IBIAS OUTP OUTN pga_core
+xcore VDD VSS INP INN OUTP OUTN G4 G3 G2 G1 G0 IBIAS OUTP OUTN ib_det pga_core
 .ends pga

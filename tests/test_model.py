@@ -255,3 +255,31 @@ def test_simulator_results_are_read_and_garbled_ones_fail():
         blocks.results("@@ noise nan-ish\n")
     with pytest.raises(ModelError):
         blocks.results("no results here\n")
+
+
+# GAIN TABLES FOR THE AGC
+
+def write_gains(path, lines):
+    path.write_text("".join(f"{line}\n" for line in lines))
+    return path
+
+
+def test_gain_table_reads_every_code(tmp_path):
+    from model.gains import read_gains
+    path = write_gains(tmp_path / "model_gains.txt", [f"{code} {code + 0.25:.6f}" for code in range(32)])
+    gains = read_gains(path)
+    assert gains[0] == 0.25 and gains[31] == 31.25
+
+
+@pytest.mark.parametrize("lines", [
+    [f"{code} {code:.3f}" for code in range(31)],
+    [f"{code} {code:.3f}" for code in reversed(range(32))],
+    [f"{code} nan" for code in range(32)],
+    [f"{code}" for code in range(32)],
+])
+def test_gain_table_refuses_a_short_or_garbled_file(tmp_path, lines):
+    from model.gains import read_gains
+    with pytest.raises(ModelError):
+        read_gains(write_gains(tmp_path / "model_gains.txt", lines))
+    with pytest.raises(ModelError):
+        read_gains(tmp_path / "missing.txt")

@@ -192,3 +192,40 @@ def test_soa_counts_analog_devices_apart_from_the_logic(tmp_path):
 def test_soa_refuses_a_missing_log(tmp_path):
     with pytest.raises(MeasureError):
         runs.soa(tmp_path)
+
+
+# AGC STEPS
+
+def tone_with_envelope(envelope, stop=20e-6):
+    time = np.arange(0, stop, 5e-9)
+    return time, envelope(time) * np.sin(2 * np.pi * 1e6 * time + 0.3)
+
+
+# The tone's last peak inside the excess lies at 7.70 us, and a sample above the band
+# follows it until 7.755 us.
+@pytest.mark.parametrize("excess, expected", [(1.10, 2.755e-6), (0.80, 3e-6), (1.01, 0.0)])
+def test_envelope_settle_sees_an_excess_either_way(excess, expected):
+    time, signal = tone_with_envelope(lambda t: 0.3 * np.where((t >= 5e-6) & (t < 8e-6), excess, 1.0))
+    settle, final = runs.envelope_settle(time, signal, 5e-6, 19e-6, 0.25, 1e-6)
+    assert final == pytest.approx(0.3, rel=1e-3)
+    assert settle == pytest.approx(expected, abs=0.02e-6)
+
+
+def test_envelope_settle_widens_with_a_narrower_band():
+    time, signal = tone_with_envelope(lambda t: 0.3 * (1 + 0.1 * np.exp(-np.clip(t - 5e-6, 0, None) / 1e-6)))
+    narrow, _ = runs.envelope_settle(time, signal, 5e-6, 19e-6, 0.25, 1e-6)
+    wide, _ = runs.envelope_settle(time, signal, 5e-6, 19e-6, 0.5, 1e-6)
+    # 10% decaying with 1 us passes 2.9% and 5.9% at 1.24 and 0.53 us, and the last
+    # tone peaks above them lie at 1.20 and 0.20 us
+    assert narrow == pytest.approx(1.205e-6, abs=0.03e-6)
+    assert wide == pytest.approx(0.23e-6, abs=0.03e-6)
+
+
+def test_envelope_settle_refuses_a_short_or_missing_record():
+    time, signal = tone_with_envelope(lambda t: 0.3 + 0 * t)
+    with pytest.raises(MeasureError):
+        runs.envelope_settle(time, signal, 15e-6, 19e-6, 0.25, 1e-6)
+    with pytest.raises(MeasureError):
+        runs.envelope_settle(time, signal, 5e-6, 25e-6, 0.25, 1e-6)
+    with pytest.raises(MeasureError):
+        runs.envelope_settle(time, None, 5e-6, 19e-6, 0.25, 1e-6)

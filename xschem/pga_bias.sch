@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-N -200 -400 1590 -400 {lab=VDD}
+N -200 -400 1790 -400 {lab=VDD}
 N -200 100 350 100 {lab=VSS}
 N -200 -80 100 -80 {lab=IBIAS}
 N 100 -80 100 -30 {lab=IBIAS}
@@ -51,6 +51,10 @@ N 1540 -330 1540 -400 {lab=VDD}
 N 1540 -300 1590 -300 {lab=VDD}
 N 1590 -300 1590 -400 {lab=VDD}
 N 1540 -270 1540 -200 {lab=IB_OUT}
+N 1740 -330 1740 -400 {lab=VDD}
+N 1740 -300 1790 -300 {lab=VDD}
+N 1790 -300 1790 -400 {lab=VDD}
+N 1740 -270 1740 -200 {lab=IB_DET}
 C {iopin.sym} -200 -400 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -200 100 0 1 {name=p2 lab=VSS}
 C {iopin.sym} -200 -80 0 1 {name=p3 lab=IBIAS}
@@ -60,6 +64,7 @@ C {iopin.sym} 940 -200 0 0 {name=p6 lab=IB_G16}
 C {iopin.sym} 1140 -200 0 0 {name=p7 lab=IB_G8}
 C {iopin.sym} 1340 -200 0 0 {name=p8 lab=IB_FINE}
 C {iopin.sym} 1540 -200 0 0 {name=p9 lab=IB_OUT}
+C {iopin.sym} 1740 -200 0 0 {name=p10 lab=IB_DET}
 C {sg13g2_pr/sg13_hv_nmos.sym} 120 0 0 1 {name=M1 l=4u w=1u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X}
 T {input diode, long L for matching} -180 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 280 0 0 0 {name=M2 l=4u w=1u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X}
@@ -85,3 +90,6 @@ T {copy of M3, 10 uA} 1330 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1520 -300 0 0 {name=M9 l=4u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1500 -300 0 0 {name=l6 lab=PB}
 T {copy of M3, 10 uA} 1530 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1720 -300 0 0 {name=M10 l=4u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 -300 0 0 {name=l7 lab=PB}
+T {copy of M3, 10 uA to the detector} 1730 -170 0 0 0.2 0.2 {}

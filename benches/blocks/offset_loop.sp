@@ -14,7 +14,7 @@ VBUF vdd vdd_buf 0
 VOTA vdd vdd_ota 0
 VBIAS vdd vdd_bias 0
 IBIAS vdd ibias dc 10u pwl(0 0 1u 10u)
-XBIAS vdd_bias 0 ibias ib_in ib_dcoc ib_g16 ib_g8 ib_fine ib_out pga_bias
+XBIAS vdd_bias 0 ibias ib_in ib_dcoc ib_g16 ib_g8 ib_fine ib_out ib_det pga_bias
 XL16 ib_g16 ib_g16 0 0 sg13_hv_nmos w=1u l=4u ng=1 m=10
 XL8 ib_g8 ib_g8 0 0 sg13_hv_nmos w=1u l=4u ng=1 m=10
 XLF ib_fine ib_fine 0 0 sg13_hv_nmos w=1u l=4u ng=1 m=10
