@@ -277,12 +277,24 @@ def function_record(path, before=0.01, after=0.01 * 10 ** (31 / 20), change=102e
     drive = drives[1] * np.exp(-np.clip(time - ramp, 0, None) / 10e-6)
     currents = [follower(time, ramp, tau) for tau in code31]
     write_real(path, time, np.zeros_like(time), *currents, supply, supply, drive, append=True)
+    (path.parent / "run.log").write_text("Total analysis time (seconds) = 16.5\nTotal analysis time (seconds) = 5.25\n")
 
 
 def test_function_gain_is_code_31_over_code_0(tmp_path):
     function_record(tmp_path / "function.txt")
     figures = post.function(tmp_path)
     assert figures["tran_gain_db"] == pytest.approx(31.0, abs=0.01)
+    assert figures["cpu_s"] == pytest.approx(21.75)
+
+
+def test_function_refuses_a_run_log_without_both_times(tmp_path):
+    function_record(tmp_path / "function.txt")
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 16.5\n")
+    with pytest.raises(MeasureError):
+        post.function(tmp_path)
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 16.5\nTotal analysis time (seconds) = soon\n")
+    with pytest.raises(MeasureError):
+        post.function(tmp_path)
 
 
 def test_function_follows_the_code_change_of_the_record(tmp_path):
