@@ -4,7 +4,8 @@ PGA settling after single and coarse code steps under a tone near the AGC window
 
 * Each run powers up at code_a with 20 mV of differential input offset and a 1 MHz tone
 * that puts the output near 0.3 V peak differential, steps to code_b at t_step and back
-* at t_back. The pairs cover low and high codes, the G3 and G4 flips, and the coarse
+* at t_back. The low codes leave the offset loop settling for tens of microseconds, so
+* the first step waits 80 us. The pairs cover low and high codes, the G3 and G4 flips, and the coarse
 * steps of 4 codes that the AGC takes on an early VHI hit.
 .func bit(c, n) = floor(c/2^n) - 2*floor(c/2^(n+1))
 .param ramp=2u
@@ -13,9 +14,9 @@ PGA settling after single and coarse code steps under a tone near the AGC window
 .param code_a={floor(pair/100)}
 .param code_b={pair - 100*floor(pair/100)}
 .param level=0.3
-.param t_step=40u
-.param t_back=65u
-.csparam stop=90u
+.param t_step=80u
+.param t_back=110u
+.csparam stop=140u
 .param tone={level*10^(-(code_a + 0.4)/20)}
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vsp sp 0 dc {vicm + offset/2} sin({vicm + offset/2} {tone/2} 1e6 0 0 0)

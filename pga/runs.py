@@ -201,9 +201,10 @@ def agc_steps(folder):
     settles = {band: [] for band in AGC_BANDS_DB}
     for time, (vout, *pins) in post.sweeps(folder / "agc_steps.txt", 6, AGC_STEP_RUNS, complex_values=False):
         codes = gain_codes(pins)
-        changes = [moment for moment, _ in measure.code_changes(time, codes, 5e-9)]
+        # the first change is the pins rising with the supply
+        changes = [moment for moment, _ in measure.code_changes(time, codes, 5e-9)][1:]
         if len(changes) != 2:
-            raise MeasureError(f"{len(changes)} code changes in a run, expected 2")
+            raise MeasureError(f"{len(changes)} code steps in a run, expected 2")
         stops = [changes[1], float(time[-1])]
         for start, stop in zip(changes, stops):
             before = int(codes[np.searchsorted(time, start) - 1])
