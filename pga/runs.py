@@ -220,7 +220,52 @@ def agc_steps(folder):
     return figures
 
 
-BENCHES = {"steps": steps, "tone": tone, "soa": soa, "agc_steps": agc_steps}
+def envelope_steps(time, envelope, after):
+    """Times after `after` at which the input envelope moves to a new level."""
+    times, values = measure._waveform(time, envelope)
+    moving = np.nonzero(np.abs(np.diff(values)) > 1e-6)[0]
+    steps = []
+    for index in moving:
+        moment = float(times[index])
+        if moment > after and (not steps or moment - steps[-1] > 100e-9):
+            steps.append(moment)
+    return steps
+
+
+def agc_long(folder):
+    time, (vout, *bits, enable, clear, envelope) = measure.read_wrdata(folder / "agc_long.txt", 9)
+    level = 0.5 * float(np.max(enable))
+    codes = measure.code_waveform(time, bits, level)
+    changes = [moment for moment, _ in measure.code_changes(time, codes, 5e-9)]
+    starts = list(measure.rising_edges(time, clear, level))
+    enabled = list(measure.rising_edges(time, enable, level))
+    disabled = list(measure.rising_edges(time, -enable, -level))
+    if not enabled:
+        raise MeasureError("AGC_EN never rises")
+    events = sorted([(moment, "enable") for moment in enabled] + [(moment, "disable") for moment in disabled]
+                    + [(moment, "level") for moment in envelope_steps(time, envelope, enabled[0])])
+
+    figures = {}
+    settled = enabled[0]
+    for number, (moment, kind) in enumerate(events, start=1):
+        name = f"event{number}_{kind}"
+        figures[f"{name}_at_s"] = moment
+        if kind == "disable":
+            figures[f"{name}_code"] = float(codes[np.searchsorted(time, moment + 1e-6)])
+            continue
+        settled = measure.first_quiet_window(starts, changes, moment)
+        figures[f"{name}_settle_s"] = settled - moment
+        figures[f"{name}_code"] = float(codes[np.searchsorted(time, settled)])
+    complete = [start for start in starts if start >= settled]
+    if len(complete) < 3:
+        raise MeasureError("fewer than two whole windows after the last settling")
+    figures["settled_peak_v"] = measure.peak(time, vout, complete[-3], complete[-1])
+    figures["code_changes_settled"] = float(sum(1 for moment in changes if moment >= settled))
+    figures["final_code"] = float(codes[-1])
+    return figures
+
+
+BENCHES = {"steps": steps, "tone": tone, "soa": soa, "agc_steps": agc_steps, "agc_long": agc_long}
 
 
 def main(argv):

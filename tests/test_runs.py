@@ -229,3 +229,48 @@ def test_envelope_settle_refuses_a_short_or_missing_record():
         runs.envelope_settle(time, signal, 5e-6, 25e-6, 0.25, 1e-6)
     with pytest.raises(MeasureError):
         runs.envelope_settle(time, None, 5e-6, 19e-6, 0.25, 1e-6)
+
+
+def write_agc_long(path, changes, enable_edges, levels, windows=10):
+    time = np.arange(0, 1.1e-6 + windows * 3.2e-6, 5e-9)
+    code = np.full(time.size, 31)
+    for moment, value in changes:
+        code[time >= moment] = value
+    starts = 1.1e-6 + 3.2e-6 * np.arange(windows)
+    clear = np.where(np.any([(time >= s) & (time < s + 50e-9) for s in starts], axis=0), 1.2, 0.0)
+    enable = np.zeros_like(time)
+    for begin, end in enable_edges:
+        enable[(time >= begin) & (time < end)] = 1.2
+    envelope = np.zeros_like(time)
+    for moment, value in levels:
+        envelope[time >= moment] = value
+    vout = 0.3 * np.sin(2 * np.pi * 1e6 * time)
+    bits = [np.where((code >> bit) & 1, 1.2, 0.0) for bit in (4, 3, 2, 1, 0)]
+    write_real(path, time, vout, *bits, enable, clear, envelope)
+
+
+def test_agc_long_times_each_event_to_its_first_quiet_window(tmp_path):
+    write_agc_long(tmp_path / "agc_long.txt", [(1.3e-6, 27), (11e-6, 30), (14.6e-6, 31)],
+                   [(1e-6, 1)], [(0.5e-6, 0.01), (10e-6, 0.001)])
+    figures = runs.agc_long(tmp_path)
+    assert figures["event1_enable_settle_s"] == pytest.approx(6.5e-6, abs=0.05e-6)
+    assert figures["event1_enable_code"] == 27
+    assert figures["event2_level_at_s"] == pytest.approx(10e-6, abs=0.01e-6)
+    assert figures["event2_level_settle_s"] == pytest.approx(10.3e-6, abs=0.05e-6)
+    assert figures["event2_level_code"] == 31
+    assert figures["code_changes_settled"] == 0
+    assert figures["final_code"] == 31
+
+
+def test_agc_long_reads_the_manual_code_after_a_disable(tmp_path):
+    write_agc_long(tmp_path / "agc_long.txt", [(1.3e-6, 27), (8e-6, 31), (14e-6, 27)],
+                   [(1e-6, 7.9e-6), (13e-6, 1)], [(0.5e-6, 0.01)])
+    figures = runs.agc_long(tmp_path)
+    assert figures["event2_disable_code"] == 31
+    assert figures["event3_enable_code"] == 27
+
+
+def test_agc_long_refuses_a_loop_that_never_enables(tmp_path):
+    write_agc_long(tmp_path / "agc_long.txt", [], [], [(0.5e-6, 0.01)])
+    with pytest.raises(MeasureError):
+        runs.agc_long(tmp_path)
