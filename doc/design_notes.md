@@ -209,3 +209,10 @@ With the fine stage, both buffers, gain16 and gain8 all extracted, the chain's b
 - **The rating check could not tell start-up from signal.** The kit's check prints every device past its rating at every solve, with no time, and the rating testbench started its tone with the supply ramp. It now stops the transient at each window's end with a breakpoint, prints a marker line and resumes, and the post-processing splits the check's reports at those markers (start-up, settled with a 0.5 V tone, and clipped with a large 1 MHz tone, at code 31, then start-up and settled at code 0).
 - **The unit-count fault stopped reaching its row once gain16 was drawn.** The planted slip changed gain16's schematic alone, so every chain testbench refused the extracted layout as no extraction of that schematic, and the fault ended in an error instead of a missed gain_step_min. A designer who drops a unit drops it from the layout script too, so the patch now changes both, the fault's build extracts the layout again, and the smallest step falls to 0.30 dB at tt (gain testbench on a patched copy).
 
+
+## AGC testbenches
+
+- **The first whole-circuit AGC run took 4.5 minutes for 14 us.** With the logic behind d_cosim, ngspice cut trtol from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices"), and the default largest step of the `tran 2n` line held every step to 2 ns. The median step was 28 ps and each clock period took about 120 time points (agc testbench at tt with stand-ins for the detector and level shifters, 267 s of CPU). `set xtrtol=7` keeps the truncation tolerance of every other testbench, and `tran 10n` allows 10 ns steps between clock edges: 153 s for the same 14 us.
+- **Most of the remaining time goes into the clock edges.** Each edge of the 20 MHz clock through the standard-cell inverters and the bridges costs about ten time points, and the time between edges two or three, so the clock sets the cost whether or not anything else moves. The testbench takes reltol = 1e-3 (ngspice's default) in place of the configuration's 1e-4, which gave 72 s for 14 us, and holds the clock low until the supply ramp is over. KLU was slower than the default solver on this deck (93 s against 72 s). The whole 34 us run took 142 s of analysis time at tt with the stand-ins.
+- **The first code-step record showed 8 us of settling after the coarse step from 17 to 13.** The run stepped 40 us after power-up, while the offset loop at code 17 was still correcting 20 mV of input offset (the output's mean fell from 23 to 3 mV over the following 20 us), so the record measured the power-up and not the step. The first step now comes 80 us after power-up. Single-code steps then settle inside 0.25 dB of their final peak faster than one tone peak at slow_cold and within 0.26 us at fast_hot, and the coarse steps within 0.5 dB at once and within 0.25 dB after up to 4.25 us (`make agc-steps`).
+- **ngspice's `rusage totaltime` prints nothing.** The testbenches print their CPU time with `rusage time`, whose line ("Total analysis time") the post-processing reads, once for each transient.
