@@ -147,6 +147,26 @@ def offset_histogram(spec, out):
     return _save(figure, out, "offset_histogram.png")
 
 
+def agc(spec, out):
+    folder = Path(spec) / "agc" / "tt"
+    time, columns = measure.read_wrdata(folder / "agc.txt", 12)
+    vout, bits, enable = columns[0], columns[1:6], columns[6]
+    codes = measure.code_waveform(time, bits, 0.5 * float(np.max(enable)))
+    figure, (envelope, code) = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.3), sharex=True)
+    envelope.plot(time * 1e6, vout, linewidth=0.4, color="tab:blue")
+    for threshold in (0.25, 0.40):
+        envelope.axhline(threshold, color="tab:red", linewidth=0.6, linestyle="--")
+        envelope.axhline(-threshold, color="tab:red", linewidth=0.6, linestyle="--")
+    envelope.set(ylabel="OUTP - OUTN (V)", title="AGC loop closed on a 1 MHz tone, tt")
+    code.step(time * 1e6, codes, where="post", color="tab:green")
+    code.plot(time * 1e6, 31 * (enable > 0.5 * np.max(enable)), linewidth=0.6, color="tab:gray", label="AGC_EN")
+    code.set(xlabel="Time (us)", ylabel="Code", ylim=(-1, 33))
+    code.legend(fontsize=7, loc="lower right")
+    for axes in (envelope, code):
+        axes.grid(True, linewidth=0.3)
+    return _save(figure, out, "agc.png")
+
+
 def _save(figure, out, name):
     path = Path(out) / name
     figure.tight_layout()
@@ -162,6 +182,7 @@ PLOTS = {
     "noise": noise,
     "linearity": linearity,
     "offset_histogram": offset_histogram,
+    "agc": agc,
 }
 
 
