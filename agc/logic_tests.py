@@ -101,10 +101,19 @@ class Bench:
         for _ in range(max(1, round(seconds / CLOCK_PERIOD))):
             await self.cycle()
 
-    async def until_change(self):
-        count = len(self.changes)
-        while len(self.changes) == count:
+    async def until(self, name, condition, limit):
+        """Run until CONDITION holds, for at most LIMIT; a time-out is a failed check."""
+        start = self.now()
+        while not condition():
+            if self.now() - start > limit:
+                self.results.check(f"{name}: reached", False, f"not within {limit * 1e6:.0f} us")
+                return False
             await self.cycle()
+        return True
+
+    async def until_change(self, name, limit=50e-6):
+        count = len(self.changes)
+        return await self.until(name, lambda: len(self.changes) > count, limit)
 
     async def restart(self, agc_en, man=31):
         """Reset for three cycles with the chain detached, released at a falling edge."""
@@ -425,7 +434,7 @@ async def mode_changes(dut):
     # AGC to manual during an attack, right after a code change
     await bench.restart(agc_en=1)
     bench.attach(gains, limits, bench.source(VHI * undb(12.0) / undb(gains[31])))
-    await bench.until_change()
+    await bench.until_change("mode/agc to manual in blanking")
     await to_manual("mode/agc to manual in blanking", 23)
     results.finish(bench)
 
@@ -484,7 +493,7 @@ async def reset_in_every_state(dut):
             await bench.restart(agc_en=1)
             source = bench.source(attack)
             bench.attach(gains, limits, source)
-            await bench.until_change()
+            await bench.until_change(f"reset/{corner}/{label}")
             for _ in range(delay):
                 await bench.cycle()
             await reset_and_resume(f"reset/{corner}/{label}", gains, source)
@@ -492,8 +501,7 @@ async def reset_in_every_state(dut):
         # mid-window on a settled tone
         source = bench.source(MIDDLE / undb(gains[15]))
         await bench.case(f"reset/{corner}/window", gains, limits, source)
-        while not bench.clr:
-            await bench.cycle()
+        await bench.until(f"reset/{corner}/mid-window", lambda: bench.clr, 2 * W * CLOCK_PERIOD)
         for _ in range(W // 2):
             await bench.cycle()
         await reset_and_resume(f"reset/{corner}/mid-window", gains, source)
