@@ -22,9 +22,9 @@ KICK = 0.020                # V, added to the output peak
 KICK_TAU = 1e-6
 GAIN_DELAY = 0.3e-6
 
-# The clear and the hits reach the logic's pins one clock after the latch,
-# which is the most that the window's stale cycles absorb.
-DETECTOR_DELAY_CYCLES = 1
+# The clear and the hits reach the logic's pins two clocks after the latch, a
+# synchroniser's worth, which is as much as the window's stale cycles absorb.
+DETECTOR_DELAY_CYCLES = 2
 
 CODES = 32
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")

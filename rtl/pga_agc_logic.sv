@@ -19,10 +19,10 @@ module pga_agc_logic #(
   localparam logic [4:0] CODE_MAX = 5'd31;
   localparam logic [4:0] COARSE_STEP = 5'd4;
 
-  // The detector's latches read as they were before CLR until the synchroniser
-  // has passed two samples taken after it, so the CLR cycle and the next two are
-  // left out of every window.
-  localparam int FIRST_COUNTED = 3;
+  // HI and LO reach the decision as they were before the clear for four cycles
+  // (the CLR cycle, one for the clear to reach the detector's flags and two in
+  // the synchroniser), so a window counts hits from its fifth cycle on.
+  localparam int FIRST_COUNTED = 4;
   localparam int COUNT_BITS = $clog2((W > B ? W : B) + 1);
 
   // RESET SYNCHRONISER

@@ -188,10 +188,11 @@ def test_detector_latches_until_clear():
     assert detector.step(0.10, False) == (False, False)
 
 
-def test_detector_delay_holds_the_old_state_one_cycle():
-    detector = loop.Detector(loop.thresholds(), delay_cycles=1)
+def test_detector_delay_holds_the_old_state():
+    detector = loop.Detector(loop.thresholds(), delay_cycles=2)
     assert detector.step(0.45, False) == (False, False)
-    assert detector.step(0.10, True) == (True, True)
+    assert detector.step(0.10, True) == (False, False)
+    assert detector.step(0.10, False) == (True, True)
     assert detector.step(0.10, False) == (False, False)
 
 
@@ -247,7 +248,7 @@ def test_release_codes_counts_rises_to_vlo():
 def test_release_bound_grows_by_a_blanking_and_a_window():
     assert loop.release_bound(0) == 0.0
     one = loop.release_bound(1)
-    assert one == pytest.approx((3 * W + 4) * CLOCK_PERIOD)
+    assert one == pytest.approx((3 * W + 5) * CLOCK_PERIOD)
     assert loop.release_bound(2) - one == pytest.approx((B + W) * CLOCK_PERIOD)
 
 
