@@ -513,3 +513,14 @@ async def reset_in_every_state(dut):
             await bench.case(f"reset/{corner}/saturated {label}", gains, limits, source, start_code)
             await reset_and_resume(f"reset/{corner}/saturated {label}", gains, source)
     results.finish(bench)
+
+
+@cocotb.test()
+async def model_matches_rtl(dut):
+    results = Results("model_matches_rtl")
+    bench = Bench(dut, results)
+    await bench.cycle()
+    rtl = {"W": int(dut.W.value), "B": int(dut.B.value)}
+    results.check("model_matches_rtl: W and B", rtl == {"W": W, "B": B},
+                  f"RTL {rtl}, model W {W}, B {B}")
+    results.finish(bench)
