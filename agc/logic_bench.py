@@ -55,6 +55,32 @@ def read_checks(checks):
     return records
 
 
+def summarise(tests, records):
+    """Report lines and exit status from the tests' outcomes and their check records.
+    A test that did not finish counts as a failure and fails the run."""
+    finished = {r["test"] for r in records if r.get("finished")}
+    broken = [f"{name}: {outcome or 'did not finish'}" for name, outcome in tests.items()
+              if outcome or name not in finished]
+    if not tests:
+        broken.append("no test ran")
+    if "unknown_outputs" not in finished:
+        broken.append("the reset test gave no count of unknown outputs")
+
+    failed = [r for r in records if "check" in r and not r["ok"]]
+    lines = [f"FAILED {r['check']}: {r['detail']}" for r in failed]
+    lines += [f"BROKEN {line}" for line in broken]
+    unknown = set()
+    for record in records:
+        unknown.update(record.get("unknown", []))
+
+    lines.append(f"checks = {sum(1 for r in records if 'check' in r)}")
+    lines += [f"{r['figure']} = {r['value']:.2f}" for r in records if "figure" in r]
+    lines.append(f"failures = {len(failed) + len(broken)}")
+    if "unknown_outputs" in finished and not tests.get("unknown_outputs"):
+        lines.append(f"unknown_outputs = {len(unknown)}")
+    return lines, 1 if broken else 0
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "agc_logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -73,34 +99,11 @@ def main():
                 print("\n".join((folder / log).read_text(errors="replace").splitlines()[-20:]))
         return 1
 
-    # tests that did not finish are failures, and make the run fail
-    finished = {r["test"] for r in records if r.get("finished")}
-    broken = [f"{name}: {outcome or 'did not finish'}" for name, outcome in tests.items()
-              if outcome or name not in finished]
-    if not tests:
-        broken.append("no test ran")
-    if "unknown_outputs" not in finished:
-        broken.append("the reset test gave no count of unknown outputs")
-
-    failed = [r for r in records if "check" in r and not r["ok"]]
-    for record in failed:
-        print(f"FAILED {record['check']}: {record['detail']}")
-    for line in broken:
-        print(f"BROKEN {line}")
-
-    unknown = set()
-    for record in records:
-        unknown.update(record.get("unknown", []))
-
+    lines, status = summarise(tests, records)
+    print("\n".join(lines))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"checks = {sum(1 for r in records if 'check' in r)}")
-    for record in records:
-        if "figure" in record:
-            print(f"{record['figure']} = {record['value']:.2f}")
-    print(f"failures = {len(failed) + len(broken)}")
-    print(f"unknown_outputs = {len(unknown)}")
     print(f"cpu time of the simulator: {usage.ru_utime + usage.ru_stime:.1f} s")
-    return 1 if broken else 0
+    return status
 
 
 if __name__ == "__main__":

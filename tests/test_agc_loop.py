@@ -291,3 +291,48 @@ def test_bench_without_its_simulator_fails(tmp_path):
     assert result.returncode != 0
     assert "missing tool: iverilog" in result.stdout
     assert "failures =" not in result.stdout
+
+
+def finished(*names):
+    return [{"test": name, "finished": True} for name in names]
+
+
+def test_summary_of_a_clean_run():
+    records = finished("unknown_outputs", "level_sweep") + [
+        {"test": "level_sweep", "check": "a", "ok": True, "detail": ""},
+        {"test": "level_sweep", "figure": "settle_12db_us", "value": 14.071}]
+    lines, status = logic_bench.summarise({"unknown_outputs": "", "level_sweep": ""}, records)
+    assert status == 0
+    assert lines == ["checks = 1", "settle_12db_us = 14.07", "failures = 0", "unknown_outputs = 0"]
+
+
+def test_summary_counts_failed_checks_and_unknown_bits():
+    records = finished("unknown_outputs", "level_sweep") + [
+        {"test": "level_sweep", "check": "a", "ok": False, "detail": "code 3"},
+        {"test": "level_sweep", "check": "b", "ok": False, "detail": "code 4"},
+        {"test": "unknown_outputs", "unknown": ["clr", "code[0]"]},
+        {"test": "level_sweep", "unknown": ["code[0]", "code[4]"]}]
+    lines, status = logic_bench.summarise({"unknown_outputs": "", "level_sweep": ""}, records)
+    assert status == 0
+    assert "FAILED a: code 3" in lines and "FAILED b: code 4" in lines
+    assert "failures = 2" in lines
+    assert "unknown_outputs = 3" in lines
+
+
+@pytest.mark.parametrize("tests, names", [
+    ({"unknown_outputs": "", "level_sweep": "boom"}, ("unknown_outputs", "level_sweep")),
+    ({"unknown_outputs": "", "level_sweep": ""}, ("unknown_outputs",)),
+    ({"unknown_outputs": "skipped", "level_sweep": ""}, ("unknown_outputs", "level_sweep")),
+    ({}, ()),
+])
+def test_summary_of_a_broken_run_fails(tests, names):
+    lines, status = logic_bench.summarise(tests, finished(*names))
+    assert status == 1
+    assert any(line.startswith("BROKEN") for line in lines)
+    assert "failures = 0" not in lines
+
+
+def test_summary_without_the_reset_test_gives_no_unknown_count():
+    lines, status = logic_bench.summarise({"level_sweep": ""}, finished("level_sweep"))
+    assert status == 1
+    assert not any(line.startswith("unknown_outputs") for line in lines)
