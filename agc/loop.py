@@ -17,9 +17,15 @@ SYNC_CYCLES = 2
 SETTLE_BUDGET = 100e-6
 
 # CHAIN SETTLING AFTER A CODE CHANGE
-# Placeholders until they are fitted to transistor records of single-code steps.
-KICK = 0.020                # V, added to the output peak
-KICK_TAU = 1e-6
+# Upper bounds from the code-step record at slow_cold and fast_hot. Single-code steps
+# stay inside 0.5 dB of their final peak and reach 0.25 dB within 0.26 us: 0.5 dB of a
+# 0.3 V peak, halving in 0.26 us. Steps of 4 codes or more stay inside 0.5 dB and reach
+# 0.25 dB after up to 4.25 us: 0.5 dB of a 0.19 V peak, halving in 4.25 us.
+KICK = 0.018                # V, added to the output peak
+KICK_TAU = 0.37e-6
+COARSE_KICK = 0.011
+COARSE_KICK_TAU = 6.1e-6
+COARSE_CODES = 4
 GAIN_DELAY = 0.3e-6
 
 # The clear and the hits reach the logic's pins two clocks after the latch, a
@@ -146,13 +152,17 @@ class Source:
 
 class Chain:
     """The PGA seen from its output: a gain per code, reached GAIN_DELAY after the change,
-    and a kick of the output peak that decays with KICK_TAU."""
+    and a kick of the output peak that decays with KICK_TAU, or with COARSE_KICK_TAU after
+    a step of COARSE_CODES or more."""
 
-    def __init__(self, gains, source, kick=KICK, kick_tau=KICK_TAU, gain_delay=GAIN_DELAY):
+    def __init__(self, gains, source, kick=KICK, kick_tau=KICK_TAU, gain_delay=GAIN_DELAY,
+                 coarse_kick=COARSE_KICK, coarse_kick_tau=COARSE_KICK_TAU):
         self.gains = gains
         self.source = source
         self.kick = kick
         self.kick_tau = kick_tau
+        self.coarse_kick = coarse_kick
+        self.coarse_kick_tau = coarse_kick_tau
         self.gain_delay = gain_delay
         self.changes = []           # (time, code)
 
@@ -171,10 +181,14 @@ class Chain:
 
     def offset(self, time):
         total = 0.0
-        for start, _ in self.changes[1:]:
+        for (_, before), (start, code) in zip(self.changes, self.changes[1:]):
+            if abs(code - before) >= COARSE_CODES:
+                kick, tau = self.coarse_kick, self.coarse_kick_tau
+            else:
+                kick, tau = self.kick, self.kick_tau
             age = time - start
-            if 0.0 <= age < 20.0 * self.kick_tau:
-                total += self.kick * math.exp(-age / self.kick_tau)
+            if 0.0 <= age < 20.0 * tau:
+                total += kick * math.exp(-age / tau)
         return total
 
     def peak(self, t0, t1):

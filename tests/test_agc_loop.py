@@ -165,6 +165,16 @@ def test_chain_kick_decays_with_its_time_constant():
     assert chain.offset(1e-6 + loop.KICK_TAU) == pytest.approx(loop.KICK / math.e)
 
 
+def test_chain_kick_of_a_coarse_step_lasts_longer():
+    chain = loop.Chain(loop.uniform_gains(1.0), loop.Source(0.0))
+    chain.set_code(0.0, 9)
+    chain.set_code(1e-6, 9 - loop.COARSE_CODES)
+    assert chain.offset(1e-6) == pytest.approx(loop.COARSE_KICK)
+    assert chain.offset(1e-6 + loop.COARSE_KICK_TAU) == pytest.approx(loop.COARSE_KICK / math.e)
+    chain.set_code(20e-6, 9)
+    assert chain.offset(20e-6) == pytest.approx(loop.COARSE_KICK * (1 + math.exp(-19e-6 / loop.COARSE_KICK_TAU)))
+
+
 def test_chain_peak_adds_gain_and_kick():
     chain = loop.Chain(loop.uniform_gains(1.0), loop.Source(0.01))
     chain.set_code(0.0, 20)
@@ -172,7 +182,7 @@ def test_chain_peak_adds_gain_and_kick():
     chain.set_code(20e-6, 26)
     assert chain.peak(20e-6, 20.05e-6) < 0.1 + loop.KICK
     settled = chain.peak(20e-6 + 2 * loop.GAIN_DELAY, 21e-6 + 2 * loop.GAIN_DELAY)
-    kick = loop.KICK * math.exp(-2 * loop.GAIN_DELAY / loop.KICK_TAU)
+    kick = loop.COARSE_KICK * math.exp(-2 * loop.GAIN_DELAY / loop.COARSE_KICK_TAU)
     assert settled == pytest.approx(0.2 * 0.99763 + kick, rel=1e-3)
 
 
