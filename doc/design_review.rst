@@ -9,7 +9,8 @@ the offset loop's power-up was reviewed in the same way before it was built
 (rows 18 to 20). A reading of the signed-off PGA's netlists, layout script and
 records added rows 21 to 23, and the changes made for them (the output
 followers' drain diodes, the larger references and feeders, the centred mirror
-arrays) were reviewed before they were kept (rows 24 to 26). Each row below
+arrays) were reviewed before they were kept (rows 24 to 26). The plan of the
+AGC loop was reviewed in the same way before it was built (rows 27 to 31). Each row below
 gives the failing case, its severity, the fix that is in the design, and the
 testbench or run that shows it. The runs named ``make ...`` are too long for CI
 and are recorded, failures included, in ``doc/runs/``.
@@ -282,4 +283,61 @@ and are recorded, failures included, in ``doc/runs/``.
      - None: the leftovers are single units of large devices, and the printed
        offsets are at most 0.375 um.
      - The centroid offsets printed by ``make layout``.
-
+   * - 27
+     - VLO and VHI are 4.1 dB apart. With each threshold free to move 1.5 dB
+       on its own, VHI 1.5 dB low and VLO 1.5 dB high leave a 1.1 dB window,
+       under the largest step the rows allow (1.5 dB), so a tone inside it
+       hunts between two codes.
+     - serious
+     - Both thresholds come from one mirrored current in one rppd string, and
+       the comparators are matched, so the level may move 1.5 dB but the
+       ratio VHI/VLO only 0.5 dB, and the window holds a 1.5 dB step.
+     - ``make agc-blocks`` runs the detector's testbench at every corner and
+       over 20 mismatch samples and prints both thresholds and their ratio
+       (``doc/runs/agc_blocks.md``). ``agc_logic`` runs every case with the
+       thresholds 1.5 dB high and low and the ratio 0.5 dB narrow from either
+       side, and with gain tables of 1.5 dB and 0.5 dB steps (row
+       agc_logic_bench).
+   * - 28
+     - With the hit latches cleared only after a code change, a loop that
+       settled with LO latched never rises after the input drops 20 dB, and at
+       code 0 after an over-range input HI stays latched for good.
+     - serious
+     - Every window starts with a CLR pulse, whether or not the code changed,
+       and the window leaves out the cycles whose hits still predate the
+       clear.
+     - ``agc_logic``: the 20 dB down-step and an over-range burst at code 0
+       followed by a tone inside the window. ``make agc-long`` runs the
+       20 dB step and a blocker burst on transistors (``doc/runs/agc_long.md``).
+   * - 29
+     - A tone 12 dB above the window needs 11 to 14 steps. With one step per
+       window and a blanking sized for slow_cold, the attack takes 175 to
+       225 us against 100 us.
+     - serious
+     - A HI acts as soon as it is synchronised, and one that arrives within
+       four counted cycles of a window's start lowers the code by 4. The
+       blanking B of 32 cycles comes from single-code and coarse steps
+       recorded at slow_cold and fast_hot at low, middle and high codes and
+       across the G3 and G4 flips.
+     - ``make agc-steps`` (``doc/runs/agc_steps.md``). ``agc_logic`` times every
+       attack against 100 us. ``make agc-long`` runs tones 8 and 12 dB above
+       VHI from code 31 on transistors.
+   * - 30
+     - 160 us or more of the whole chain with a 20 MHz clock and bridged logic
+       runs several times longer than the function testbench, at four
+       corners.
+     - moderate
+     - The agc testbench settles the offset loop in manual mode, starts the
+       clock after the supply ramp, and enables the loop on a tone 1.5 codes
+       above VHI, 34 us in all. Longer sequences go to ``make agc-long`` and
+       to the logic testbench.
+     - ``agc`` and ``function`` print their CPU time (cpu_s), and ``.ci/run``
+       prints each configuration's.
+   * - 31
+     - The plan took the detector's bias from the bias block through a core
+       cell that the port table did not have.
+     - moderate
+     - pga_bias gains IB_DET, pga_core carries it as a port and pga leaves it
+       open, and pga_agc wraps pga_core.
+     - ``agc`` runs the detector from IB_DET in the whole circuit. LVS of a
+       drawn pga_bias follows when the bias block is drawn.
