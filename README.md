@@ -2,6 +2,8 @@
 
 This IP is the programmable gain amplifier of a direct-conversion receiver's baseband, built on the sg13_hv MOS devices of IHP SG13G2 at 3.3 V. It gives 0 to 31 dB of gain in 1 dB steps from five static gain pins, with at least 60 MHz of bandwidth, a DC-offset cancellation loop, and an output buffer for 2 pF per side.
 
+A second top cell, pga_agc, closes a digital AGC loop around the same core: a level detector compares the output's peak against two thresholds, and synthesised logic on the kit's standard cells sets the gain code through five level shifters, so that the output's peak stays between 0.25 and 0.40 V differential.
+
 The gain stages use the pseudo-exponential binary-weighted technique. Each stage is an NMOS differential pair with NMOS diode loads, and each gain bit moves unit devices, with their bias currents, between the input and load sides, so the stage gain follows beta (k + x)/(k - x). Three such stages (0/16 dB, 0/8 dB and 0 to 7 dB) split the range so that each keeps its shape error small.
 
 ```
@@ -10,6 +12,16 @@ The gain stages use the pseudo-exponential binary-weighted technique. Each stage
  diff          ^  ^                                                                     |
                GP GN <--- filters <--- [dcoc: 5T OTA, rhigh-degenerated, C_I] <---------+
  IBIAS -> [bias] -> 10 uA to each block
+```
+
+```
+ INP,INN -> [pga_core] ------------------------------+----------> OUTP,OUTN (2 pF each)
+              ^ G4..G0 (VDD levels)                  |
+        [pga_level_up x5]                  [pga_detector: |OUTP - OUTN| against
+              ^ CODE4..CODE0 (VDDD levels)   VHI 0.40 V and VLO 0.25 V, hit latches]
+              |                                      | HI, LO (VDDD levels)    ^ CLR
+        [pga_agc_logic: SystemVerilog on sg13g2 standard cells, VDDD] <--------+
+              ^ CLK, RST_N, AGC_EN, MAN4..MAN0
 ```
 
 ## Results
@@ -88,17 +100,33 @@ A Python model (`model/`) gives the gain at all 32 codes and the input-referred 
 | G4, G3, G2, G1, G0 | input | static gain code, 3.3 V CMOS levels; code = 16 G4 + 8 G3 + 4 G2 + 2 G1 + G0 dB above code 0 |
 | IBIAS | input | 10 uA bias current into the pin (an NMOS diode to VSS) |
 
-The leaf cells are xschem schematics in `xschem/`, and five of them are also drawn in Magic by `layout/CELL.tcl`. The top level (`spice/pga.spice`) is a hand-written SPICE subcircuit that instantiates them with estimated wire loads, and the testbenches in `benches/` are plain ngspice decks that include it.
+pga_agc has the same analog pins and supplies, and takes the gain code from its logic:
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDDD | supply | logic supply, 1.08 to 1.32 V, on the same VSS |
+| CLK | input | 20 MHz clock, VDDD levels |
+| RST_N | input | asynchronous reset, low active; the code goes to 31 at once, and reset is released on the clock |
+| AGC_EN | input | high: the AGC loop sets the code; low: the code follows MAN4 to MAN0 |
+| MAN4 to MAN0 | input | code in manual mode, VDDD levels |
+| CODE4 to CODE0 | output | the gain code on the gain pins, VDDD levels |
+
+The leaf cells are xschem schematics in `xschem/`, and five of them are also drawn in Magic by `layout/CELL.tcl`. The top level (`spice/pga.spice`) is a hand-written SPICE subcircuit that instantiates them with estimated wire loads, and the testbenches in `benches/` are plain ngspice decks that include it. `spice/pga_agc.spice` wraps pga_core with the detector, the level shifters and the logic, which runs in Icarus behind ngspice's d_cosim (`rtl/pga_agc_cosim.sv` holds it behind one input and one output vector). Every digital net passes two of the kit's standard-cell inverters at transistor level between a bridge and a pin or an analog block.
 
 | Cell | Ports |
 |---|---|
 | pga (top) | VDD VSS INP INN OUTP OUTN G4 G3 G2 G1 G0 IBIAS |
-| pga_bias | VDD VSS IBIAS IB_IN IB_DCOC IB_G16 IB_G8 IB_FINE IB_OUT |
+| pga_agc (AGC top) | VDD VDDD VSS INP INN OUTP OUTN IBIAS CLK RST_N AGC_EN MAN4 MAN3 MAN2 MAN1 MAN0 CODE4 CODE3 CODE2 CODE1 CODE0 |
+| pga_core | the ports of pga, the offset loop's SENSEP SENSEN, and IB_DET |
+| pga_bias | VDD VSS IBIAS IB_IN IB_DCOC IB_G16 IB_G8 IB_FINE IB_OUT IB_DET |
 | pga_input_buffer | VDD VSS INP INN OUTP OUTN GP GN IB |
 | pga_dcoc | VDD VSS SENSEP SENSEN GP GN G4 IB |
 | pga_gain16, pga_gain8 | VDD VSS INP INN OUTP OUTN G IB |
 | pga_fine | VDD VSS INP INN OUTP OUTN G2 G1 G0 IB |
 | pga_output_buffer | VDD VSS INP INN OUTP OUTN IB |
+| pga_detector | VDD VDDD VSS INP INN CLR HI LO IB |
+| pga_level_up | VDD VDDD VSS A Y |
+| pga_agc_logic (SystemVerilog) | clk rst_n agc_en man[4:0] hi lo clr code[4:0] |
 
 ## Commands
 
@@ -113,11 +141,16 @@ The leaf cells are xschem schematics in `xschem/`, and five of them are also dra
 | `make shape` | the shape error of one pseudo-exponential stage from the model, into `doc/runs/shape.md` |
 | `make schematics-compare` | netlists the leaf schematics as they were before they were redrawn and as they are, and records the sorted comparison in `doc/runs/schematics.md` |
 | `make schematic-png` | redraws the gain-cell and offset-loop pictures in `doc/` from their schematics |
+| `make rtl` | compiles the AGC logic and its d_cosim wrapper with Icarus into `build/rtl/` |
+| `python3 -m agc.logic_bench` | the AGC logic's self-checking cocotb testbench around the loop model (`agc/`), with its reset test |
+| `bash flow/run.sh` | the kit's stock OpenROAD flow on the AGC logic, then OpenSTA at the slow and fast corners with a 5% derate |
+| `make agc-gains` | writes the model's gain of every code at the four corners into `agc/gains.json`, which the logic testbench reads |
+| `make agc-blocks`, `agc-steps`, `agc-long` | the detector and level shifter testbenches, the settling after code steps, and longer AGC sequences on transistors, recorded in `doc/runs/` |
 | `make datasheet` | redraws the datasheet's curves (`doc/plots/`) and its characteristics table from the folder that `make check` leaves |
 
 `.ci/run` installs what the project uses, runs `make check` in a clean clone and prints the CPU time of the whole run. The run at revision 2380c1a took 92.4 CPU-minutes (90.3 user, 2.1 system): 88.1 for `signoff/pga.toml` and 3.3 for the five drawn blocks' configurations together, so a 2-core machine finishes it in about 50 minutes.
 
-The project needs these tools: ngspice 45, xschem, Magic, netgen, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest (from `requirements.txt`), and `signoff`, the sign-off command. `signoff run` holds every figure to the specification's limits at the typical, slow and fast corners, and its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints. That list holds every row not met yet and every part of the specification not built yet.
+The project needs these tools: ngspice 45, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib, pytest and cocotb (from `requirements.txt`), and `signoff`, the sign-off command. `signoff run` holds every figure to the specification's limits at the typical, slow and fast corners, and its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints. That list holds every row not met yet and every part of the specification not built yet.
 
 ## Documents
 
