@@ -3,20 +3,20 @@ PGA with its AGC loop closed on a 1 MHz tone
 .include spice/pga_agc.spice
 
 * Power-up in reset, which holds code 31, with 20 mV of differential input offset.
-* The clock starts once the supplies are up, reset is released 10 cycles later in
-* manual mode at code 31, the tone starts once the offset loop has settled, and
-* AGC_EN rises 2 us after it. The tone's level puts the code-31 output about 1.5
-* codes above VHI. Most of the run's time goes into the clock edges, so the clock
-* is held low until the supply ramp is over.
+* The tone starts once the offset loop has settled, the clock 0.5 us later, reset is
+* released after 10 cycles in manual mode at code 31, and AGC_EN rises 2 us after the
+* tone. The tone's level puts the code-31 output about 1.5 codes above VHI. Most of
+* the run's time goes into the clock edges, so the clock is held low until shortly
+* before the loop is enabled.
 .param ramp=2u
 .param offset=20m
 .param tone=12.7m
-.param clock_start=4u
-.param release=4.5u
+.param clock_start=6.5u
+.param release=7u
 .param tone_start=6u
 .param enable=8u
 .param period=50n
-.csparam stop=34u
+.csparam stop=30u
 
 * SUPPLIES AND BIAS
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
@@ -30,8 +30,11 @@ rsp sp inp 50
 rsn sn inn 50
 .param vicm=0.9
 
-* CLOCK AND CONTROL AT VDDD, 100 OHM SOURCES WITH 1 NS EDGES
-vclk clks 0 pulse(0 {vddd} {clock_start} 1n 1n {period/2 - 1n} {period})
+* CLOCK AND CONTROL AT VDDD THROUGH 100 OHM
+* The clock is a smooth square wave with 2.9 ns edges (10 to 90%), since every corner
+* of a pulse source is a breakpoint, and the time step grows back from each one over
+* about ten points.
+bclk clks 0 v={time < clock_start ? 0 : vddd/2*(1 + tanh(6*sin(2*pi*(time - clock_start)/period - pi/2))/tanh(6))}
 vrst rsts 0 pwl(0 0 {release} 0 {release + 1n} {vddd})
 ven ens 0 pwl(0 0 {enable} 0 {enable + 1n} {vddd})
 vman mans 0 {vddd}

@@ -12,8 +12,8 @@ PGA with its AGC loop through longer sequences
 .param case=1
 .param ramp=2u
 .param offset=20m
-.param clock_start=4u
-.param release=4.5u
+.param clock_start=6.5u
+.param release=7u
 .param tone_start=6u
 .param enable=8u
 .param period=50n
@@ -41,8 +41,11 @@ rsp sp inp 50
 rsn sn inn 50
 .param vicm=0.9
 
-* CLOCK AND CONTROL AT VDDD, 100 OHM SOURCES WITH 1 NS EDGES
-vclk clks 0 pulse(0 {vddd} {clock_start} 1n 1n {period/2 - 1n} {period})
+* CLOCK AND CONTROL AT VDDD THROUGH 100 OHM
+* The clock is a smooth square wave with 2.9 ns edges (10 to 90%), since every corner
+* of a pulse source is a breakpoint, and the time step grows back from each one over
+* about ten points.
+bclk clks 0 v={time < clock_start ? 0 : vddd/2*(1 + tanh(6*sin(2*pi*(time - clock_start)/period - pi/2))/tanh(6))}
 vrst rsts 0 pwl(0 0 {release} 0 {release + 1n} {vddd})
 ven ens 0 pwl(0 0 {enable} 0 {enable + 1n} {vddd} {disable} {vddd} {disable + 1n} 0
 + {reenable} 0 {reenable + 1n} {vddd})

@@ -214,5 +214,6 @@ With the fine stage, both buffers, gain16 and gain8 all extracted, the chain's b
 
 - **The first whole-circuit AGC run took 4.5 minutes for 14 us.** With the logic behind d_cosim, ngspice cut trtol from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices"), and the default largest step of the `tran 2n` line held every step to 2 ns. The median step was 28 ps and each clock period took about 120 time points (agc testbench at tt with stand-ins for the detector and level shifters, 267 s of CPU). `set xtrtol=7` keeps the truncation tolerance of every other testbench, and `tran 10n` allows 10 ns steps between clock edges: 153 s for the same 14 us.
 - **Most of the remaining time goes into the clock edges.** Each edge of the 20 MHz clock through the standard-cell inverters and the bridges costs about ten time points, and the time between edges two or three, so the clock sets the cost whether or not anything else moves. The testbench takes reltol = 1e-3 (ngspice's default) in place of the configuration's 1e-4, which gave 72 s for 14 us, and holds the clock low until the supply ramp is over. KLU was slower than the default solver on this deck (93 s against 72 s). The whole 34 us run took 142 s of analysis time at tt with the stand-ins.
+- **The drawn detector took the run to 265 s at tt.** Its 112 devices nearly double the cost of each time point. The edges themselves were not the cost: every corner of the clock's pulse source is a breakpoint, after which ngspice cuts the step and grows it back by two per point, about ten points each. The clock is now a smooth square wave (a tanh of a sine) with 2.9 ns edges, which has no breakpoints, and the standard-cell inverters square it as they would a clipped-sine oscillator. Points per clock period fell from 31 to 12 (14 us runs at tt, 56 s against 142 s of analysis time with the first stand-ins). The clock also starts only 1.5 us before AGC_EN rises, and the run ends at 30 us.
 - **The first code-step record showed 8 us of settling after the coarse step from 17 to 13.** The run stepped 40 us after power-up, while the offset loop at code 17 was still correcting 20 mV of input offset (the output's mean fell from 23 to 3 mV over the following 20 us), so the record measured the power-up and not the step. The first step now comes 80 us after power-up. Single-code steps then settle inside 0.25 dB of their final peak faster than one tone peak at slow_cold and within 0.26 us at fast_hot, and the coarse steps within 0.5 dB at once and within 0.25 dB after up to 4.25 us (`make agc-steps`).
 - **ngspice's `rusage totaltime` prints nothing.** The testbenches print their CPU time with `rusage time`, whose line ("Total analysis time") the post-processing reads, once for each transient.
