@@ -26,7 +26,7 @@ def read_gains(path):
 
 
 def main(argv):
-    if len(argv) < 4 or len(argv) % 2:
+    if len(argv) < 5 or len(argv) % 2 == 0:
         print("usage: python3 -m model.gains OUTPUT REVISION CORNER FOLDER [CORNER FOLDER ...]", file=sys.stderr)
         return 2
     output, revision, pairs = argv[1], argv[2], argv[3:]
