@@ -86,8 +86,10 @@ N 1000 -360 1000 -340 {lab=TP8}
 N 1000 -280 1000 -260 {lab=TP9}
 N 1000 -200 1000 -180 {lab=TP10}
 N 1000 -120 1000 -100 {lab=TP11}
-N 1000 -40 1000 -10 {lab=TP12}
-N 1000 50 1000 500 {lab=VSS}
+N 1000 -40 1000 -20 {lab=TP12}
+N 1000 40 1000 60 {lab=TP13}
+N 1000 120 1000 150 {lab=TP14}
+N 1000 210 1000 500 {lab=VSS}
 N 1220 -730 1220 -1300 {lab=VDD}
 N 1000 -1100 1140 -1100 {lab=INP}
 N 1140 -1100 1140 -700 {lab=INP}
@@ -123,8 +125,10 @@ N 1800 -360 1800 -340 {lab=TN8}
 N 1800 -280 1800 -260 {lab=TN9}
 N 1800 -200 1800 -180 {lab=TN10}
 N 1800 -120 1800 -100 {lab=TN11}
-N 1800 -40 1800 -10 {lab=TN12}
-N 1800 50 1800 500 {lab=VSS}
+N 1800 -40 1800 -20 {lab=TN12}
+N 1800 40 1800 60 {lab=TN13}
+N 1800 120 1800 150 {lab=TN14}
+N 1800 210 1800 500 {lab=VSS}
 N 2020 -730 2020 -1300 {lab=VDD}
 N 1800 -1100 1940 -1100 {lab=INN}
 N 1940 -1100 1940 -700 {lab=INN}
@@ -370,22 +374,24 @@ C {lab_pin.sym} 320 -780 0 1 {name=l10 lab=VSS}
 C {lab_pin.sym} 280 -780 0 0 {name=l11 lab=IB}
 C {lab_pin.sym} 320 -750 0 1 {name=l12 lab=VSS}
 C {lab_wire.sym} 320 -860 0 0 {name=l13 lab=VCP}
-C {sg13g2_pr/rppd.sym} 1000 -1030 0 0 {name=RP1 w=0.5e-6 l=9.19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1000 -950 0 0 {name=RP2 w=0.5e-6 l=9.19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1000 -870 0 0 {name=RP3 w=0.5e-6 l=9.19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1000 -790 0 0 {name=RP4 w=0.5e-6 l=9.19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1000 -710 0 0 {name=RP5 w=0.5e-6 l=9.19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1000 -630 0 0 {name=RP6 w=0.5e-6 l=9.19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1000 -550 0 0 {name=RP7 w=0.5e-6 l=9.19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1000 -470 0 0 {name=RP8 w=0.5e-6 l=9.19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -1030 0 0 {name=RP1 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -950 0 0 {name=RP2 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -870 0 0 {name=RP3 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -790 0 0 {name=RP4 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -710 0 0 {name=RP5 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -630 0 0 {name=RP6 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -550 0 0 {name=RP7 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -470 0 0 {name=RP8 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 1000 -390 0 0 {name=RPX w=1e-6 l=0.62e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1000 -310 0 0 {name=RP9 w=0.5e-6 l=9.19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1000 -230 0 0 {name=RP10 w=0.5e-6 l=9.19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1000 -150 0 0 {name=RP11 w=0.5e-6 l=9.19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1000 -70 0 0 {name=RP12 w=0.5e-6 l=9.19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 20 0 0 {name=MSP l=16u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 20 0 0 {name=l14 lab=VBS}
-C {lab_pin.sym} 1000 20 0 1 {name=l15 lab=VSS}
+C {sg13g2_pr/rppd.sym} 1000 -310 0 0 {name=RP9 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -230 0 0 {name=RP10 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -150 0 0 {name=RP11 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -70 0 0 {name=RP12 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 10 0 0 {name=RP13 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 90 0 0 {name=RP14 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 180 0 0 {name=MSP l=16u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 180 0 0 {name=l14 lab=VBS}
+C {lab_pin.sym} 1000 180 0 1 {name=l15 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -700 0 0 {name=MFP l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -700 0 1 {name=l16 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -200 0 0 {name=MFSP l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -404,22 +410,24 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -200 0 0 {name=MFSP8 l=8u w=4u ng=1 m=1 mode
 C {lab_pin.sym} 1580 -200 0 0 {name=l25 lab=IB}
 C {lab_pin.sym} 1620 -200 0 1 {name=l26 lab=VSS}
 C {lab_wire.sym} 1620 -420 0 0 {name=l27 lab=FP8}
-C {sg13g2_pr/rppd.sym} 1800 -1030 0 0 {name=RN1 w=0.5e-6 l=9.19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1800 -950 0 0 {name=RN2 w=0.5e-6 l=9.19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1800 -870 0 0 {name=RN3 w=0.5e-6 l=9.19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1800 -790 0 0 {name=RN4 w=0.5e-6 l=9.19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1800 -710 0 0 {name=RN5 w=0.5e-6 l=9.19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1800 -630 0 0 {name=RN6 w=0.5e-6 l=9.19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1800 -550 0 0 {name=RN7 w=0.5e-6 l=9.19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1800 -470 0 0 {name=RN8 w=0.5e-6 l=9.19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 -1030 0 0 {name=RN1 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 -950 0 0 {name=RN2 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 -870 0 0 {name=RN3 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 -790 0 0 {name=RN4 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 -710 0 0 {name=RN5 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 -630 0 0 {name=RN6 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 -550 0 0 {name=RN7 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 -470 0 0 {name=RN8 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 1800 -390 0 0 {name=RNX w=1e-6 l=0.62e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1800 -310 0 0 {name=RN9 w=0.5e-6 l=9.19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1800 -230 0 0 {name=RN10 w=0.5e-6 l=9.19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1800 -150 0 0 {name=RN11 w=0.5e-6 l=9.19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1800 -70 0 0 {name=RN12 w=0.5e-6 l=9.19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1780 20 0 0 {name=MSN l=16u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1760 20 0 0 {name=l28 lab=VBS}
-C {lab_pin.sym} 1800 20 0 1 {name=l29 lab=VSS}
+C {sg13g2_pr/rppd.sym} 1800 -310 0 0 {name=RN9 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 -230 0 0 {name=RN10 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 -150 0 0 {name=RN11 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 -70 0 0 {name=RN12 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 10 0 0 {name=RN13 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 90 0 0 {name=RN14 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1780 180 0 0 {name=MSN l=16u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1760 180 0 0 {name=l28 lab=VBS}
+C {lab_pin.sym} 1800 180 0 1 {name=l29 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -700 0 0 {name=MFN l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -700 0 1 {name=l30 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -200 0 0 {name=MFSN l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -661,7 +669,7 @@ T {STRING AND FOLLOWERS, INP} 840 -1380 0 0 0.35 0.35 {}
 T {unit, 47 mV at 10 uA} 1060 -1050 0 0 0.2 0.2 {}
 T {+0.6 % on VHI evens out
 the delay at 10 MHz} 1060 -410 0 0 0.2 0.2 {}
-T {copy of MIB} 1110 0 0 0 0.2 0.2 {}
+T {copy of MIB} 1110 160 0 0 0.2 0.2 {}
 T {six matched followers,
 bootstrapped at the pin} 1330 -720 0 0 0.2 0.2 {}
 T {10 uA} 1330 -220 0 0 0.2 0.2 {}
@@ -669,7 +677,7 @@ T {STRING AND FOLLOWERS, INN} 1640 -1380 0 0 0.35 0.35 {}
 T {unit, 47 mV at 10 uA} 1860 -1050 0 0 0.2 0.2 {}
 T {+0.6 % on VHI evens out
 the delay at 10 MHz} 1860 -410 0 0 0.2 0.2 {}
-T {copy of MIB} 1910 0 0 0 0.2 0.2 {}
+T {copy of MIB} 1910 160 0 0 0.2 0.2 {}
 T {six matched followers,
 bootstrapped at the pin} 2130 -720 0 0 0.2 0.2 {}
 T {10 uA} 2130 -220 0 0 0.2 0.2 {}

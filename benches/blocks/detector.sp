@@ -14,8 +14,6 @@
 .param t_seg=220n    $ one burst segment: CLR, one crest, read-out
 .param t_clr=50n     $ one clock cycle at 20 MHz
 
-.func rise(t) = max(0, min(1, t/0.5n))
-.func pulse1(t, t0) = rise(t - t0) - rise(t - t0 - {t_clr})
 .func local(t) = t - floor(t/{t_seg})*{t_seg}
 .func segment(t) = floor(t/{t_seg})
 
@@ -68,8 +66,10 @@ VAN inn_s inn 0
 * CLR THROUGH A LOGIC INVERTER
 * The first pulse clears the power-up state, the ramps get one between polarities, and every
 * burst segment starts with one.
-BCLRB clrb 0 v = {vddd}*(1 - ({mode} == 0 ? pulse1(time, 10n) + pulse1(time, 0.65u+{t_ramp})
-+ : pulse1(local(time), 10n)))
+VCLRR clrr 0 pwl(0 {vddd} 10n {vddd} 10.5n 0 60n 0 60.5n {vddd} {0.65u+t_ramp} {vddd}
++ {0.65u+t_ramp+0.5n} 0 {0.7u+t_ramp} 0 {0.7u+t_ramp+0.5n} {vddd})
+VCLRS clrs 0 pulse({vddd} 0 10n 0.5n 0.5n {t_clr} {t_seg})
+BCLRB clrb 0 v = {mode} == 0 ? v(clrr) : v(clrs)
 XCLR clr clrb vddd 0 sg13g2_inv_1
 
 * DEVICE UNDER TEST AND LOGIC LOADS
@@ -96,8 +96,19 @@ end
 print cinp_f cinn_f cin_f
 
 * SLOW RAMPS
+* A transient that stops early is run again with shorter steps, and a second stop voids the run.
 reset
 tran 2n 13u 0 5n
+let t_end = time[length(time) - 1]
+if t_end < 12.99u
+  reset
+  tran 1n 13u 0 2n
+  let t_end = time[length(time) - 1]
+end
+if t_end < 12.99u
+  echo "Error: the transient stopped at $&t_end s"
+  let stop_here = missing_vector
+end
 let vdiff = v(inp) - v(inn)
 meas tran t_hp when v(hi)=$half rise=1 from=0.2u
 meas tran t_lp when v(lo)=$half rise=1 from=0.2u
@@ -151,6 +162,16 @@ while k < 7
   alterparam a_hn = $&a3
   reset
   tran 0.5n 880n 0 1n
+  let t_end = time[length(time) - 1]
+  if t_end < 879n
+    reset
+    tran 0.5n 880n 0 0.25n
+    let t_end = time[length(time) - 1]
+  end
+  if t_end < 879n
+    echo "Error: the transient stopped at $&t_end s"
+    let stop_here = missing_vector
+  end
   linearize v(lo) v(hi)
   let o0 = v(lo)[430]
   let o1 = v(lo)[870]
@@ -239,6 +260,16 @@ let c2 = slow[2]
 let c3 = -slow[3]
 reset
 tran 0.5n 880n 0 1n
+let t_end = time[length(time) - 1]
+if t_end < 879n
+  reset
+  tran 0.5n 880n 0 0.25n
+  let t_end = time[length(time) - 1]
+end
+if t_end < 879n
+  echo "Error: the transient stopped at $&t_end s"
+  let stop_here = missing_vector
+end
 let vdiff = v(inp) - v(inn)
 meas tran x0 when vdiff=$&c0 rise=1 from=0
 meas tran x1 when vdiff=$&c1 fall=1 from=220n
