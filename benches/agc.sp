@@ -68,9 +68,24 @@ set wr_singlescale
 set xtrtol=7
 option method=gear reltol=1e-3
 save outp outn code4 code3 code2 code1 code0 agc_en xdut.clr xdut.hi xdut.lo i(vdd) i(vddd)
+* the detector's devices on VDD, for its supply current
+save @n.xdut.xdetector.xmbp.nsg13_hv_pmos[ids] @n.xdut.xdetector.xmcp1.nsg13_hv_pmos[ids] @n.xdut.xdetector.xmthp.nsg13_hv_pmos[ids]
++ @n.xdut.xdetector.xmrhp.nsg13_hv_pmos[ids] @n.xdut.xdetector.xmthn.nsg13_hv_pmos[ids] @n.xdut.xdetector.xmrhn.nsg13_hv_pmos[ids]
++ @n.xdut.xdetector.xmtlp.nsg13_hv_pmos[ids] @n.xdut.xdetector.xmrlp.nsg13_hv_pmos[ids] @n.xdut.xdetector.xmtln.nsg13_hv_pmos[ids]
++ @n.xdut.xdetector.xmrln.nsg13_hv_pmos[ids] @n.xdut.xdetector.xmfp.nsg13_hv_nmos[ids] @n.xdut.xdetector.xmfp5.nsg13_hv_nmos[ids]
++ @n.xdut.xdetector.xmfp8.nsg13_hv_nmos[ids] @n.xdut.xdetector.xmfn.nsg13_hv_nmos[ids] @n.xdut.xdetector.xmfn5.nsg13_hv_nmos[ids]
++ @n.xdut.xdetector.xmfn8.nsg13_hv_nmos[ids]
 tran 10n $&stop uic
 let vout = v(outp) - v(outn)
-wrdata agc.txt vout v(code4) v(code3) v(code2) v(code1) v(code0) v(agc_en) v(xdut.clr) v(xdut.hi) v(xdut.lo) i(vdd) i(vddd)
+let detector_idd = abs(@n.xdut.xdetector.xmbp.nsg13_hv_pmos[ids]) + abs(@n.xdut.xdetector.xmcp1.nsg13_hv_pmos[ids])
++ + abs(@n.xdut.xdetector.xmthp.nsg13_hv_pmos[ids]) + abs(@n.xdut.xdetector.xmrhp.nsg13_hv_pmos[ids])
++ + abs(@n.xdut.xdetector.xmthn.nsg13_hv_pmos[ids]) + abs(@n.xdut.xdetector.xmrhn.nsg13_hv_pmos[ids])
++ + abs(@n.xdut.xdetector.xmtlp.nsg13_hv_pmos[ids]) + abs(@n.xdut.xdetector.xmrlp.nsg13_hv_pmos[ids])
++ + abs(@n.xdut.xdetector.xmtln.nsg13_hv_pmos[ids]) + abs(@n.xdut.xdetector.xmrln.nsg13_hv_pmos[ids])
++ + abs(@n.xdut.xdetector.xmfp.nsg13_hv_nmos[ids]) + abs(@n.xdut.xdetector.xmfp5.nsg13_hv_nmos[ids])
++ + abs(@n.xdut.xdetector.xmfp8.nsg13_hv_nmos[ids]) + abs(@n.xdut.xdetector.xmfn.nsg13_hv_nmos[ids])
++ + abs(@n.xdut.xdetector.xmfn5.nsg13_hv_nmos[ids]) + abs(@n.xdut.xdetector.xmfn8.nsg13_hv_nmos[ids])
+wrdata agc.txt vout v(code4) v(code3) v(code2) v(code1) v(code0) v(agc_en) v(xdut.clr) v(xdut.hi) v(xdut.lo) i(vdd) i(vddd) detector_idd
 rusage time
 .endc
 .end

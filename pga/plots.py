@@ -149,7 +149,7 @@ def offset_histogram(spec, out):
 
 def agc(spec, out):
     folder = Path(spec) / "agc" / "tt"
-    time, columns = measure.read_wrdata(folder / "agc.txt", 12)
+    time, columns = measure.read_wrdata(folder / "agc.txt", 13)
     vout, bits, enable = columns[0], columns[1:6], columns[6]
     codes = measure.code_waveform(time, bits, 0.5 * float(np.max(enable)))
     figure, (envelope, code) = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.3), sharex=True)

@@ -221,8 +221,8 @@ AGC_MERGE_S = 5e-9
 
 
 def agc(folder):
-    time, (vout, code4, code3, code2, code1, code0, enable, clear, hit_high, hit_low, supply, logic_supply) = \
-        measure.read_wrdata(folder / "agc.txt", 12)
+    time, (vout, code4, code3, code2, code1, code0, enable, clear, hit_high, hit_low, supply, logic_supply,
+           detector_supply) = measure.read_wrdata(folder / "agc.txt", 13)
     level = 0.5 * float(np.max(enable))
     enabled = measure.first_reach(time, enable, level)
     codes = measure.code_waveform(time, [code4, code3, code2, code1, code0], level)
@@ -240,6 +240,7 @@ def agc(folder):
         "final_code": float(codes[-1]),
         "idd_a": -measure.settled_mean(time, supply, complete[-2]),
         "iddd_a": -measure.settled_mean(time, logic_supply, complete[-2]),
+        "detector_idd_a": measure.settled_mean(time, detector_supply, complete[-2]),
         "cpu_s": analysis_seconds(folder / "run.log", 1),
     }
 

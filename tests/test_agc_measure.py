@@ -76,10 +76,10 @@ def test_peak_takes_either_polarity_inside_its_span():
 
 # AGC TESTBENCH
 
-def write_agc(path, time, vout, code, enable, clear, supply=-3e-3, logic_supply=-20e-6):
+def write_agc(path, time, vout, code, enable, clear, supply=-3e-3, logic_supply=-20e-6, detector_supply=150e-6):
     bits = [np.where((code >> bit) & 1, 1.2, 0.0) for bit in (4, 3, 2, 1, 0)]
     columns = [vout, *bits, enable, clear, np.zeros_like(time), np.zeros_like(time),
-               np.full_like(time, supply), np.full_like(time, logic_supply)]
+               np.full_like(time, supply), np.full_like(time, logic_supply), np.full_like(time, detector_supply)]
     with open(path, "w") as handle:
         for row in zip(time, *columns):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
@@ -108,6 +108,7 @@ def test_agc_counts_changes_after_the_first_quiet_window(tmp_path):
     assert figures["settled_peak_v"] == pytest.approx(0.3, abs=2e-3)
     assert figures["idd_a"] == pytest.approx(3e-3)
     assert figures["iddd_a"] == pytest.approx(20e-6)
+    assert figures["detector_idd_a"] == pytest.approx(150e-6)
     assert figures["cpu_s"] == 12.5
 
 
