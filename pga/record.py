@@ -39,8 +39,11 @@ def split_where(folder_name):
     return folder_name, 0
 
 
-def collect(spec_folder):
-    """bench -> where -> sample -> figures, from the run folders that signoff sim leaves."""
+def collect(spec_folder, failed=None):
+    """bench -> where -> sample -> figures, from the run folders that signoff sim leaves.
+
+    A run that printed no figure fails, unless FAILED is a list, which then gets the run
+    folder and the last error line of its log."""
     spec_folder = Path(spec_folder)
     if not spec_folder.is_dir():
         raise MeasureError(f"{spec_folder}: no such run folder")
@@ -53,8 +56,13 @@ def collect(spec_folder):
             found = {}
             for log in logs:
                 found.update(figures(log.read_text(errors="replace")))
-            if not found:
+            if not found and failed is None:
                 raise MeasureError(f"{run_folder}: no figure printed")
+            if not found:
+                errors = [line.strip() for log in logs for line in log.read_text(errors="replace").splitlines()
+                          if "error" in line.lower() or "too small" in line.lower()]
+                failed.append((f"{bench_folder.name} {run_folder.name}", errors[0] if errors else "no figure printed"))
+                continue
             where, sample = split_where(run_folder.name)
             runs.setdefault(bench_folder.name, {}).setdefault(where, {})[sample] = found
     if not runs:
@@ -165,7 +173,8 @@ def source_revision():
 
 def record(title, command, out_folder, status):
     spec_folder = Path(out_folder) / "spec"
-    runs = collect(spec_folder)
+    failed = []
+    runs = collect(spec_folder, failed)
     table = spec_folder / "table.md"
     revision = source_revision()
     lines = [
@@ -180,6 +189,8 @@ def record(title, command, out_folder, status):
         lines += ["Rows as signoff judged them:", "", table.read_text().strip(), ""]
     for bench, wheres in sorted(runs.items()):
         lines += bench_table(bench, wheres) + [""]
+    if failed:
+        lines += ["Runs that printed no figure:", ""] + [f"- {run}: {reason}" for run, reason in failed] + [""]
     return "\n".join(lines)
 
 

@@ -131,3 +131,15 @@ def test_source_revision_fails_outside_a_checkout(tmp_path, monkeypatch):
     monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path.parent))
     with pytest.raises(MeasureError):
         record_module.source_revision()
+
+
+def test_collect_lists_a_failed_run_when_asked(tmp_path):
+    write_run(tmp_path, "agc_long", "slow_cold_case_4.0",
+              "doAnalyses: TRAN:  Timestep too small; time = 0.000123687\ntran simulation(s) aborted\n")
+    write_run(tmp_path, "agc_long", "slow_cold_case_1.0", "final_code = 23\n")
+    failed = []
+    runs = collect(tmp_path / "spec", failed)
+    assert runs["agc_long"]["slow_cold_case_1.0"][0]["final_code"] == 23
+    assert failed == [("agc_long slow_cold_case_4.0", "doAnalyses: TRAN:  Timestep too small; time = 0.000123687")]
+    with pytest.raises(MeasureError):
+        collect(tmp_path / "spec")

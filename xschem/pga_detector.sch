@@ -374,73 +374,73 @@ C {lab_pin.sym} 320 -780 0 1 {name=l10 lab=VSS}
 C {lab_pin.sym} 280 -780 0 0 {name=l11 lab=IB}
 C {lab_pin.sym} 320 -750 0 1 {name=l12 lab=VSS}
 C {lab_wire.sym} 320 -860 0 0 {name=l13 lab=VCP}
-C {sg13g2_pr/rppd.sym} 1000 -1030 0 0 {name=RP1 w=0.5e-6 l=9.18e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1000 -950 0 0 {name=RP2 w=0.5e-6 l=9.18e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1000 -870 0 0 {name=RP3 w=0.5e-6 l=9.18e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1000 -790 0 0 {name=RP4 w=0.5e-6 l=9.18e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1000 -710 0 0 {name=RP5 w=0.5e-6 l=9.18e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1000 -630 0 0 {name=RP6 w=0.5e-6 l=9.18e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1000 -550 0 0 {name=RP7 w=0.5e-6 l=9.18e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1000 -470 0 0 {name=RP8 w=0.5e-6 l=9.18e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1000 -390 0 0 {name=RPX w=1e-6 l=1.26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1000 -310 0 0 {name=RP9 w=0.5e-6 l=9.18e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1000 -230 0 0 {name=RP10 w=0.5e-6 l=9.18e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1000 -150 0 0 {name=RP11 w=0.5e-6 l=9.18e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1000 -70 0 0 {name=RP12 w=0.5e-6 l=9.18e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1000 10 0 0 {name=RP13 w=0.5e-6 l=9.18e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1000 90 0 0 {name=RP14 w=0.5e-6 l=9.18e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -1030 0 0 {name=RP1 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -950 0 0 {name=RP2 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -870 0 0 {name=RP3 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -790 0 0 {name=RP4 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -710 0 0 {name=RP5 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -630 0 0 {name=RP6 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -550 0 0 {name=RP7 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -470 0 0 {name=RP8 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -390 0 0 {name=RPX w=1e-6 l=0.62e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -310 0 0 {name=RP9 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -230 0 0 {name=RP10 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -150 0 0 {name=RP11 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -70 0 0 {name=RP12 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 10 0 0 {name=RP13 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 90 0 0 {name=RP14 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 980 180 0 0 {name=MSP l=16u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 180 0 0 {name=l14 lab=VBS}
 C {lab_pin.sym} 1000 180 0 1 {name=l15 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -700 0 0 {name=MFP l=1.1u w=22u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -700 0 0 {name=MFP l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -700 0 1 {name=l16 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -200 0 0 {name=MFSP l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 -200 0 0 {name=l17 lab=IB}
 C {lab_pin.sym} 1220 -200 0 1 {name=l18 lab=VSS}
 C {lab_wire.sym} 1220 -620 0 0 {name=l19 lab=FP}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -600 0 0 {name=MFP5 l=1.1u w=22u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -600 0 0 {name=MFP5 l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -600 0 1 {name=l20 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -200 0 0 {name=MFSP5 l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 -200 0 0 {name=l21 lab=IB}
 C {lab_pin.sym} 1420 -200 0 1 {name=l22 lab=VSS}
 C {lab_wire.sym} 1420 -520 0 0 {name=l23 lab=FP5}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -500 0 0 {name=MFP8 l=1.1u w=22u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -500 0 0 {name=MFP8 l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -500 0 1 {name=l24 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -200 0 0 {name=MFSP8 l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 -200 0 0 {name=l25 lab=IB}
 C {lab_pin.sym} 1620 -200 0 1 {name=l26 lab=VSS}
 C {lab_wire.sym} 1620 -420 0 0 {name=l27 lab=FP8}
-C {sg13g2_pr/rppd.sym} 1800 -1030 0 0 {name=RN1 w=0.5e-6 l=9.18e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1800 -950 0 0 {name=RN2 w=0.5e-6 l=9.18e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1800 -870 0 0 {name=RN3 w=0.5e-6 l=9.18e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1800 -790 0 0 {name=RN4 w=0.5e-6 l=9.18e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1800 -710 0 0 {name=RN5 w=0.5e-6 l=9.18e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1800 -630 0 0 {name=RN6 w=0.5e-6 l=9.18e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1800 -550 0 0 {name=RN7 w=0.5e-6 l=9.18e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1800 -470 0 0 {name=RN8 w=0.5e-6 l=9.18e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1800 -390 0 0 {name=RNX w=1e-6 l=1.26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1800 -310 0 0 {name=RN9 w=0.5e-6 l=9.18e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1800 -230 0 0 {name=RN10 w=0.5e-6 l=9.18e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1800 -150 0 0 {name=RN11 w=0.5e-6 l=9.18e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1800 -70 0 0 {name=RN12 w=0.5e-6 l=9.18e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1800 10 0 0 {name=RN13 w=0.5e-6 l=9.18e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1800 90 0 0 {name=RN14 w=0.5e-6 l=9.18e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 -1030 0 0 {name=RN1 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 -950 0 0 {name=RN2 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 -870 0 0 {name=RN3 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 -790 0 0 {name=RN4 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 -710 0 0 {name=RN5 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 -630 0 0 {name=RN6 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 -550 0 0 {name=RN7 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 -470 0 0 {name=RN8 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 -390 0 0 {name=RNX w=1e-6 l=0.62e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 -310 0 0 {name=RN9 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 -230 0 0 {name=RN10 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 -150 0 0 {name=RN11 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 -70 0 0 {name=RN12 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 10 0 0 {name=RN13 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 90 0 0 {name=RN14 w=0.5e-6 l=9.22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1780 180 0 0 {name=MSN l=16u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1760 180 0 0 {name=l28 lab=VBS}
 C {lab_pin.sym} 1800 180 0 1 {name=l29 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -700 0 0 {name=MFN l=1.1u w=22u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -700 0 0 {name=MFN l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -700 0 1 {name=l30 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -200 0 0 {name=MFSN l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 -200 0 0 {name=l31 lab=IB}
 C {lab_pin.sym} 2020 -200 0 1 {name=l32 lab=VSS}
 C {lab_wire.sym} 2020 -620 0 0 {name=l33 lab=FN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 -600 0 0 {name=MFN5 l=1.1u w=22u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 -600 0 0 {name=MFN5 l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 -600 0 1 {name=l34 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 -200 0 0 {name=MFSN5 l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2180 -200 0 0 {name=l35 lab=IB}
 C {lab_pin.sym} 2220 -200 0 1 {name=l36 lab=VSS}
 C {lab_wire.sym} 2220 -520 0 0 {name=l37 lab=FN5}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -500 0 0 {name=MFN8 l=1.1u w=22u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -500 0 0 {name=MFN8 l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -500 0 1 {name=l38 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -200 0 0 {name=MFSN8 l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2380 -200 0 0 {name=l39 lab=IB}
@@ -449,8 +449,8 @@ C {lab_wire.sym} 2420 -420 0 0 {name=l41 lab=FN8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2800 -1160 0 0 {name=MTHP l=8u w=8u ng=1 m=6 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2780 -1160 0 0 {name=l42 lab=VBP}
 C {lab_pin.sym} 2820 -1160 0 1 {name=l43 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2720 -980 0 0 {name=MAHP l=0.6u w=72u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2920 -980 0 1 {name=MBHP l=0.6u w=72u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2720 -980 0 0 {name=MAHP l=0.5u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2920 -980 0 1 {name=MBHP l=0.5u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2700 -980 0 0 {name=l44 lab=FP8}
 C {lab_pin.sym} 2940 -980 0 1 {name=l45 lab=FN}
 C {lab_pin.sym} 2740 -980 0 1 {name=l46 lab=CSHP}
@@ -482,8 +482,8 @@ C {lab_pin.sym} 3180 -550 0 1 {name=l64 lab=SH}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3360 -1160 0 0 {name=MTHN l=8u w=8u ng=1 m=6 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3340 -1160 0 0 {name=l65 lab=VBP}
 C {lab_pin.sym} 3380 -1160 0 1 {name=l66 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3280 -980 0 0 {name=MAHN l=0.6u w=72u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3480 -980 0 1 {name=MBHN l=0.6u w=72u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3280 -980 0 0 {name=MAHN l=0.5u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3480 -980 0 1 {name=MBHN l=0.5u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3260 -980 0 0 {name=l67 lab=FN8}
 C {lab_pin.sym} 3500 -980 0 1 {name=l68 lab=FP}
 C {lab_pin.sym} 3300 -980 0 1 {name=l69 lab=CSHN}
@@ -515,8 +515,8 @@ C {lab_pin.sym} 3740 -550 0 1 {name=l87 lab=SH}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3920 -1160 0 0 {name=MTLP l=8u w=8u ng=1 m=6 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3900 -1160 0 0 {name=l88 lab=VBP}
 C {lab_pin.sym} 3940 -1160 0 1 {name=l89 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3840 -980 0 0 {name=MALP l=0.6u w=72u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4040 -980 0 1 {name=MBLP l=0.6u w=72u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3840 -980 0 0 {name=MALP l=0.5u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4040 -980 0 1 {name=MBLP l=0.5u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3820 -980 0 0 {name=l90 lab=FP5}
 C {lab_pin.sym} 4060 -980 0 1 {name=l91 lab=FN}
 C {lab_pin.sym} 3860 -980 0 1 {name=l92 lab=CSLP}
@@ -548,8 +548,8 @@ C {lab_pin.sym} 4300 -550 0 1 {name=l110 lab=SL}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4480 -1160 0 0 {name=MTLN l=8u w=8u ng=1 m=6 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4460 -1160 0 0 {name=l111 lab=VBP}
 C {lab_pin.sym} 4500 -1160 0 1 {name=l112 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4400 -980 0 0 {name=MALN l=0.6u w=72u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4600 -980 0 1 {name=MBLN l=0.6u w=72u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4400 -980 0 0 {name=MALN l=0.5u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4600 -980 0 1 {name=MBLN l=0.5u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4380 -980 0 0 {name=l113 lab=FN5}
 C {lab_pin.sym} 4620 -980 0 1 {name=l114 lab=FP}
 C {lab_pin.sym} 4420 -980 0 1 {name=l115 lab=CSLN}
@@ -654,7 +654,7 @@ C {lab_pin.sym} 5300 -900 0 1 {name=l184 lab=VDDD}
 C {lab_pin.sym} 5300 -100 0 1 {name=l185 lab=CLR}
 T {BIAS} -380 -1380 0 0 0.35 0.35 {}
 T {IB ends here, long L
-so the strings copy it} -420 60 0 0 0.2 0.2 {}
+so the strings copy it} 10 60 0 0 0.2 0.2 {}
 T {1 pF on the
 mirror gates} 120 60 0 0 0.2 0.2 {}
 T {100 kohm, with CBS it keeps
@@ -667,7 +667,7 @@ T {VCP two diodes
 below VDD} 430 -1120 0 0 0.2 0.2 {}
 T {STRING AND FOLLOWERS, INP} 840 -1380 0 0 0.35 0.35 {}
 T {unit, 47 mV at 10 uA} 1060 -1050 0 0 0.2 0.2 {}
-T {+1 % on VHI evens out
+T {+0.6 % on VHI evens out
 the delay at 10 MHz} 1060 -410 0 0 0.2 0.2 {}
 T {copy of MIB} 1110 160 0 0 0.2 0.2 {}
 T {six matched followers,
@@ -675,7 +675,7 @@ bootstrapped at the pin} 1330 -720 0 0 0.2 0.2 {}
 T {10 uA} 1330 -220 0 0 0.2 0.2 {}
 T {STRING AND FOLLOWERS, INN} 1640 -1380 0 0 0.35 0.35 {}
 T {unit, 47 mV at 10 uA} 1860 -1050 0 0 0.2 0.2 {}
-T {+1 % on VHI evens out
+T {+0.6 % on VHI evens out
 the delay at 10 MHz} 1860 -410 0 0 0.2 0.2 {}
 T {copy of MIB} 1910 160 0 0 0.2 0.2 {}
 T {six matched followers,
@@ -683,7 +683,7 @@ bootstrapped at the pin} 2130 -720 0 0 0.2 0.2 {}
 T {10 uA} 2130 -220 0 0 0.2 0.2 {}
 T {COMPARATOR HP} 2640 -1380 0 0 0.35 0.35 {}
 T {30 uA in six units} 2930 -1180 0 0 0.2 0.2 {}
-T {pair 72u/0.6u for 1 mV of
+T {pair 60u/0.5u for 1 mV of
 offset, body at CS} 2660 -1270 0 0 0.2 0.2 {}
 T {0.5 V overdrive,
 matched copy} 2550 -840 0 0 0.2 0.2 {}
