@@ -217,3 +217,14 @@ With the fine stage, both buffers, gain16 and gain8 all extracted, the chain's b
 - **The drawn detector took the run to 265 s at tt.** Its 112 devices nearly double the cost of each time point. The edges themselves were not the cost: every corner of the clock's pulse source is a breakpoint, after which ngspice cuts the step and grows it back by two per point, about ten points each. The clock is now a smooth square wave (a tanh of a sine) with 2.9 ns edges, which has no breakpoints, and the standard-cell inverters square it as they would a clipped-sine oscillator. Points per clock period fell from 31 to 12 (14 us runs at tt, 56 s against 142 s of analysis time with the first stand-ins). The clock also starts only 1.5 us before AGC_EN rises, and the run ends at 30 us.
 - **The first code-step record showed 8 us of settling after the coarse step from 17 to 13.** The run stepped 40 us after power-up, while the offset loop at code 17 was still correcting 20 mV of input offset (the output's mean fell from 23 to 3 mV over the following 20 us), so the record measured the power-up and not the step. The first step now comes 80 us after power-up. Single-code steps then settle inside 0.25 dB of their final peak faster than one tone peak at slow_cold and within 0.26 us at fast_hot, and the coarse steps within 0.5 dB at once and within 0.25 dB after up to 4.25 us (`make agc-steps`).
 - **ngspice's `rusage totaltime` prints nothing.** The testbenches print their CPU time with `rusage time`, whose line ("Total analysis time") the post-processing reads, once for each transient.
+
+## Level shifter
+
+- **The latch nodes went 0.59 V below VSS.** With MN2 driven straight from A and the complement from one inverter of the standard cell's size, Q fell to -0.59 V and QB to -0.35 V at slow_cold_high (ss, 3.63 V, -40 C), which put about 4.2 V across MP2's gate (level_up testbench). The NMOS that turns off let go before the other side had flipped, and its node, left floating, was pulled below VSS through the PMOS gate-drain capacitance. Resizing the PMOS (down to 0.3/0.6 um) or the NMOS (2.5 to 8 um) left Q between -0.53 and -0.59 V, and a slow-fall chain A to AB to AD failed too (-0.53 V), because it also delays MN2's turn-on. Each pull-down now has its own inverter with a strong PMOS and a weak 0.15/2 um NMOS, so the incoming NMOS turns on at once and the outgoing one lets go only after the latch has flipped. The latch nodes now stay within 0.035 to 0.071 V of VSS at every corner and crossing, and the delays fell to 1.51 and 1.83 ns at slow_cold_high.
+- **A weak PMOS in the complement drivers made things worse.** It cut the latch overshoot above VDD from 3.81 to 3.67 V at fast_cold, but brought the undershoot back (-0.51 V at slow_cold_high) and raised the delays to 4.3 ns. The strong PMOS was kept, and the remaining overshoot of 0.17 to 0.20 V above VDD is listed as open.
+- **The latch pull-downs have 3.6 times the width they need.** At slow_cold_high the latch still flips with 1.1 um pull-downs (26 ns), and at 0.8 to 1.0 um it does not flip, so 4 um leaves the margin that a 1.08 V gate drive needs.
+
+## Detector
+
+- **The detector with larger pairs and followers stopped the agc testbench at slow_cold.** Its revision with the comparator pairs and followers enlarged for offset ended the agc testbench's power-up at 1.36 us with 'timestep too small' at the IBIAS node (slow_cold), while tt, slow_hot and fast_hot ran and met every AGC row. The detector is back at its previous cut, whose strings are lengthened for the string sink's drain at 3.63 V and which ran through power-up at slow_cold and fast_hot in the longer AGC sequences (`make agc-long`).
+- **The blocker sequence stopped at slow_cold.** With a 127 mV tone from 30 to 40 us at code 27, the run stopped at 123.7 us, during the recovery, with 'timestep too small' (`make agc-long`, case 4). The same sequence ran at fast_hot, where the loop came back from code 25 to the window after 95 us. It is listed as open.
