@@ -87,8 +87,8 @@ op
 let halfvec = v(vddd)/2
 set half = "$&halfvec"
 ac lin 1 10e6 10e6
-let cinp_f = imag(i(vap)/v(inp))/(2*pi*frequency)
-let cinn_f = imag(i(van)/v(inn))/(2*pi*frequency)
+let cinp_f = real(imag(i(vap)/v(inp))/(2*pi*real(frequency)))
+let cinn_f = real(imag(i(van)/v(inn))/(2*pi*real(frequency)))
 let cin_f = cinp_f
 if cinn_f > cin_f
   let cin_f = cinn_f

@@ -26,18 +26,18 @@ The gain stages use the pseudo-exponential binary-weighted technique. Each stage
 
 ## Results
 
-The figures come from `signoff run signoff/pga.toml` as `make check` runs it in a clean clone, at the corners tt (3.3 V, 27 C), slow_cold (ss, 2.97 V, -40 C), slow_hot (ss, 2.97 V, 85 C) and fast_hot (ff, 3.63 V, 85 C). Every row runs with the five drawn blocks (pga_fine, pga_input_buffer, pga_gain16, pga_gain8 and pga_output_buffer) simulated from their extracted layouts (Magic, capacitance only) and with pga_bias and pga_dcoc from their schematics, with estimated wire loads between the blocks. Mismatch rows use 20 (gain, at every corner) or 30 (offset) fixed-seed samples.
+The figures come from `signoff run signoff/pga.toml` as `make check` runs it in a clean clone, at the corners tt (3.3 V, 27 C), slow_cold (ss, 2.97 V, -40 C), slow_hot (ss, 2.97 V, 85 C) and fast_hot (ff, 3.63 V, 85 C). Every row runs with the five drawn blocks (pga_fine, pga_input_buffer, pga_gain16, pga_gain8 and pga_output_buffer) simulated from their extracted layouts (Magic, capacitance only) and with pga_bias, pga_dcoc, pga_detector and pga_level_up from their schematics, with estimated wire loads between the blocks. The AGC rows run pga_agc with the logic in Icarus through d_cosim in the same ngspice run; the logic testbench and the flow run once. Mismatch rows use 20 (gain, at every corner) or 30 (offset) fixed-seed samples.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|
 | Smallest gain step (dB) | 0.5 min | 0.978 | 0.951 | 0.972 | 0.964 | met |
 | Largest gain step (dB) | 1.5 max | 1.062 | 1.073 | 1.143 | 1.167 | met |
 | Code gain error (dB) | within 1 | -0.05 to 0.16 | 0.00 to 0.30 | -0.11 to 0.07 | -0.15 to 0.11 | met |
-| Smallest step under mismatch, 3 sigma (dB) | 0.5 min | 0.954 | 0.814 | 0.869 | 0.947 | met |
-| Largest step under mismatch, 3 sigma (dB) | 1.5 max | 1.196 | 1.178 | 1.261 | 1.301 | met |
-| Gain error under mismatch, 3 sigma (dB) | within 1 | -0.09 to 0.32 | -0.01 to 0.47 | -0.18 to 0.20 | -0.19 to 0.27 | met |
+| Smallest step under mismatch, 3 sigma (dB) | 0.5 min | 0.964 | 0.853 | 0.921 | 0.950 | met |
+| Largest step under mismatch, 3 sigma (dB) | 1.5 max | 1.190 | 1.181 | 1.240 | 1.299 | met |
+| Gain error under mismatch, 3 sigma (dB) | within 1 | -0.10 to 0.33 | 0.00 to 0.48 | -0.18 to 0.21 | -0.20 to 0.27 | met |
 | Bandwidth at code 31 (MHz) | 60 min | 79.1 | 101.7 | 78.2 | 64.7 | met |
-| Residual output offset, 3 sigma (mV) | within 20 | 7.1 | 9.9 | 7.2 | 5.2 | met |
+| Residual output offset, 3 sigma (mV) | within 20 | -8.2 to 7.2 | -11.2 to 10.3 | -8.1 to 7.1 | -6.2 to 5.3 | met |
 | High-pass corner, worst code (kHz) | 200 max | 100.2 | 69.1 | 73.1 | 144.5 | met |
 | Peaking above the 10 MHz gain (dB) | 1 max | 0.34 | 0.21 | 0.37 | 0.52 | met |
 | Offset-loop phase margin, codes 0, 15, 16, 31 (deg) | 45 min | 85.0 | 86.2 | 85.7 | 82.8 | met |
@@ -46,8 +46,14 @@ The figures come from `signoff run signoff/pga.toml` as `make check` runs it in 
 | Output 1 dB compression (V peak diff.) | 0.5 min, stretch | 1.88 | 1.55 | 1.93 | 2.11 | met |
 | Whole-chain transient gain, code 31 over 0 (dB) | 30 to 32 | 31.16 | 31.33 | 31.01 | 31.05 | met |
 | Model against transistors, worst step error (dB) | 0.2 max | 0.002 | 0.004 | 0.012 | 0.009 | met |
+| AGC: settled output peak, loop closed (V) | 0.2 to 0.5 | 0.302 | 0.303 | 0.277 | 0.296 | met |
+| AGC: code changes once settled | 0 max | 0 | 0 | 0 | 0 | met |
+| AGC logic testbench failures | 0 max | 0 |  |  |  | met (one run) |
+| AGC logic outputs unknown after reset | 0 max | 0 |  |  |  | met (one run) |
+| AGC logic violations after the flow | 0 max | 0 |  |  |  | met (one run) |
+| AGC logic slack at slow / fast, 5% derate (ns) | 0 min | 0.257 / 0.108 |  |  |  | met (one run) |
 
-The configuration signs off OPEN: every row of the specification is met, and only the AGC rows, whose top is not built yet, stand open in `signoff/pending`. Each drawn block's own configuration ends in SIGNOFF PASS (`make check` in a clean clone at revision 2380c1a, 18.5 minutes on 8 cores). Only SIGNOFF PASS is signed off.
+`signoff/pga.toml` and each drawn block's own configuration end in SIGNOFF PASS (`make check` in a clean clone at revision 6145c19, about 20 minutes on 8 cores). Only SIGNOFF PASS is signed off. The agc testbench took 169 to 191 s of CPU time per corner, against 22 to 24 s for the function testbench (cpu_s in the same run).
 
 The hp and stability testbenches apply +20 mV and -20 mV of input offset and report the worse, and the offset testbench applies both signs to every sample. The code gain error spans every code at each corner. The stability testbench breaks the loop at codes 0, 15, 16 and 31, and its loop gain at the lowest frequency is positive and real at each, so the operating points that the AC testbenches start from are the loop's right balance.
 
@@ -82,7 +88,7 @@ Under mismatch at every corner (`make spread` at revision da37c88, drawn blocks 
 
 ## Release
 
-`signoff run --release` has not been run. `signoff/pending` holds the AGC rows, which are not built yet, and three design aims of the project that three recorded attempts did not reach, each with its best figure: node_error_gain16 (gain16's high-state gain spread against the 0.5% node budget), step_15_16_tracking (the 15-to-16 step's spread over the corners) and input_cm_1v2 (the smallest step under mismatch at 1.2 V of input common mode, which meets the 0.5 dB row but not the 0.6 dB aim).
+`signoff run --release` has not been run. `signoff/pending` holds the level shifter's overshoot above VDD (a rating item found in its block testbench) and three design aims of the project that three recorded attempts did not reach, each with its best figure: node_error_gain16 (gain16's high-state gain spread against the 0.5% node budget), step_15_16_tracking (the 15-to-16 step's spread over the corners) and input_cm_1v2 (the smallest step under mismatch at 1.2 V of input common mode, which meets the 0.5 dB row but not the 0.6 dB aim).
 
 ## Model
 
@@ -148,7 +154,7 @@ The leaf cells are xschem schematics in `xschem/`, and five of them are also dra
 | `make agc-blocks`, `agc-steps`, `agc-long` | the detector and level shifter testbenches, the settling after code steps, and longer AGC sequences on transistors, recorded in `doc/runs/` |
 | `make datasheet` | redraws the datasheet's curves (`doc/plots/`) and its characteristics table from the folder that `make check` leaves |
 
-`.ci/run` installs what the project uses, runs `make check` in a clean clone and prints the CPU time of the whole run. The run at revision 2380c1a took 92.4 CPU-minutes (90.3 user, 2.1 system): 88.1 for `signoff/pga.toml` and 3.3 for the five drawn blocks' configurations together, so a 2-core machine finishes it in about 50 minutes.
+`.ci/run` installs what the project uses, runs `make check` in a clean clone and prints the CPU time of the whole run. The run at revision 6145c19 took 99.8 CPU-minutes (97.4 user, 2.5 system): 96.1 for `signoff/pga.toml` and 3.6 for the five drawn blocks' configurations together, so a 2-core machine finishes it in about 55 minutes.
 
 The project needs these tools: ngspice 45, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib, pytest and cocotb (from `requirements.txt`), and `signoff`, the sign-off command. `signoff run` holds every figure to the specification's limits at the typical, slow and fast corners, and its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints. That list holds every row not met yet and every part of the specification not built yet.
 

@@ -176,6 +176,37 @@ In the gain stages the input and load units of each side sit in common-centroid 
 
 ![Output buffer layout](pga_output_buffer_layout.png)
 
+## AGC
+
+The top cell pga_agc wraps the same core with a level detector, five level shifters and the AGC logic, and holds the output's peak differential amplitude between VLO = 0.25 V and VHI = 0.40 V. The gain pins of pga stay static, and every row above is judged on pga.
+
+| Pin | Type | Function |
+|---|---|---|
+| VDDD | supply | logic supply, 1.08 to 1.32 V |
+| CLK | digital input | 20 MHz clock, VDDD levels |
+| RST_N | digital input | asynchronous reset, low active, released on the clock; the code goes to 31 |
+| AGC_EN | digital input | high: the loop sets the code; low: the code follows MAN4 to MAN0 |
+| MAN4 to MAN0 | digital input | code in manual mode |
+| CODE4 to CODE0 | digital output | the code on the gain pins |
+
+**Modes.** With AGC_EN low the code follows MAN, three clock edges after MAN changes. With AGC_EN high the loop works in windows of W = 64 clock cycles (3.2 us), each opened by a one-cycle CLR pulse that clears the detector's hit latches. The first four cycles of a window carry hits from before the clear and are not counted. A HI hit lowers the code at once, by 4 codes if it comes within the first four counted cycles and by 1 otherwise. A window that ends without a HI or a LO raises the code by 1, and the code saturates at 0 and 31. Every code change is followed by B = 32 cycles (1.6 us) of blanking before the next window opens.
+
+**Blanking.** B comes from single-code and coarse steps at slow_cold and fast_hot at codes 1 to 2, 7 to 8, 15 to 16, 28 to 29, 31 to 27 and 17 to 13, both ways, with a 1 MHz tone near 0.3 V (`make agc-steps`, `doc/runs/agc_steps.md`, extracted blocks). Single-code steps settle inside 0.25 dB of their final peak within 0.26 us, and coarse steps stay inside 0.5 dB and reach 0.25 dB within 4.25 us.
+
+**Attack and decay.** A tone 12 dB above VHI settles from code 31 to code 19 in 10.4 us at slow_cold and at fast_hot, and one 8 dB above in 8.6 and 10.7 us (`make agc-long` at revision e89849c, transistors with the drawn blocks extracted), and within 31 us in the logic testbench around the model, against a 100 us budget. The decay is one code for every window and blanking, 4.8 us a code: after a 20 dB drop at fast_hot the loop rose from code 7 to 23 in 82 us, and after the 20 dB rise that followed it came back to code 6 in 12 us. At slow_cold the 170 mV input of that sequence compresses the chain, so the loop rested at code 19, rose to 24 after the drop in 27 us and came back to 19 in 7 us. A 127 mV blocker for 10 us at fast_hot took the code from 27 to 25, and the loop rested there, 0.23 V peak, 95 us after the blocker ended (`make agc-long`).
+
+**Detector.** Both polarities of OUTP - OUTN are compared with taps of one rppd string on each output, fed by one mirrored current from IB_DET, through matched NMOS followers and comparators, and each threshold sets a hit latch that CLR clears. The outputs reach VDDD levels through a level-down stage.
+
+OPEN_DETECTOR
+
+**Level shifters.** Each gain bit passes a cross-coupled sg13_hv latch on VDD, pulled down by hv NMOS from VDDD-level data and its complement, and 1 kohm of rppd to its gain pin. The delay is 0.5 to 2.9 ns over the corners and crossings, and no static current flows from either supply (level_up testbench, schematic).
+
+OPEN_AGC_TABLE
+
+The logic itself runs in Icarus during these runs, so its own supply current is not simulated; the VDDD current covers the standard-cell inverters at the logic's pins and the level shifters. The logic takes 188 standard cells and 3,063 um2 after the stock OpenROAD flow, with OPEN_SLACK.
+
+![Output and gain code against time with the AGC loop closed, tt](plots/agc.png)
+
 ## Changes from the published circuit
 
 The gain law and the offset loop follow "A binary-weighted 64-dB programmable gain amplifier with a DCOC and AB-class buffer" (Journal of Semiconductors, 2012), sections 2.2 and 2.3, which is a 1.8 V circuit in a 0.18 um process. The changes are these.
@@ -203,4 +234,4 @@ The gain law and the offset loop follow "A binary-weighted 64-dB programmable ga
 - Linearity: the gain rises before it compresses at code 31 (p1db testbench, linearity curve). The compression row is a stretch row.
 - Ratings: at 3.63 V the gain-pin inverters see the full supply across their gates by design. With the output clipped, the stage outputs swing to VDD and the source and bleed switches of every gain stage see up to 3.67 V, while the output followers stay under 3.0 V (`make soa`, `doc/runs/soa.md`). The inverters and switches are 0.6 um long. A check at 2.5 V across the gate was not run.
 - The 15-to-16 step spreads from 0.95 dB at slow_cold to 1.17 dB at fast_hot, gain16's high-state gain spreads by 0.040 dB (1 sigma) against the plan's 0.5 % node budget, and at 1.2 V of input common mode and slow_cold the smallest step under mismatch is 0.579 dB against the project's 0.6 dB aim. Every row of the specification is met. These items, with every other open one, are listed in `signoff/pending`.
-- The AGC top (pga_agc) is not built yet.
+- The AGC's detector and level shifters are simulated from their schematics. The level shifter's latch node overshoots VDD by up to 0.20 V for under a nanosecond at each switch, so its cross-coupled PMOS briefly see about 3.8 V across the gate at 3.63 V. The blocker sequence stopped on its time step at slow_cold (`make agc-long`). Both are listed in `signoff/pending`.
