@@ -46,7 +46,7 @@ Transistor figures are from the whole chain on transistors, with the fine stage,
 
 <!-- BEGIN characteristics (written by pga/datasheet.py) -->
 
-Made by `signoff run signoff/pga.toml` at revision 2380c1a, at the corners tt, slow_cold, slow_hot and fast_hot. Transistor figures are from the whole chain with pga_fine, pga_input_buffer, pga_gain16, pga_gain8 and pga_output_buffer extracted and every other block from its schematic; model figures are from the model fed by block simulations in the same run.
+Made by `signoff run signoff/pga.toml` at revision 6145c19, at the corners tt, slow_cold, slow_hot and fast_hot. Transistor figures are from the whole chain with pga_fine, pga_input_buffer, pga_gain16, pga_gain8 and pga_output_buffer extracted and every other block from its schematic; model figures are from the model fed by block simulations in the same run.
 
 | Parameter | Min | Typ | Max | Unit | Conditions | Source |
 |---|---|---|---|---|---|---|
@@ -81,26 +81,26 @@ Under mismatch (transistors, drawn blocks extracted):
 
 | Parameter | Corner | Mean less 3 sigma | Mean plus 3 sigma | Unit | Samples |
 |---|---|---|---|---|---|
-| Smallest gain step | tt | 0.954 | 0.992 | dB | 20 |
-| Smallest gain step | slow_cold | 0.814 | 1.08 | dB | 20 |
-| Smallest gain step | slow_hot | 0.869 | 1.03 | dB | 20 |
-| Smallest gain step | fast_hot | 0.947 | 0.975 | dB | 20 |
-| Largest gain step | tt | 0.988 | 1.2 | dB | 20 |
-| Largest gain step | slow_cold | 0.979 | 1.18 | dB | 20 |
-| Largest gain step | slow_hot | 1.03 | 1.26 | dB | 20 |
+| Smallest gain step | tt | 0.964 | 0.987 | dB | 20 |
+| Smallest gain step | slow_cold | 0.853 | 1.05 | dB | 20 |
+| Smallest gain step | slow_hot | 0.921 | 1 | dB | 20 |
+| Smallest gain step | fast_hot | 0.95 | 0.972 | dB | 20 |
+| Largest gain step | tt | 0.99 | 1.19 | dB | 20 |
+| Largest gain step | slow_cold | 0.99 | 1.18 | dB | 20 |
+| Largest gain step | slow_hot | 1.06 | 1.24 | dB | 20 |
 | Largest gain step | fast_hot | 1.06 | 1.3 | dB | 20 |
-| Least gain error | tt | -0.088 | -0.0099 | dB | 20 |
-| Least gain error | slow_cold | -0.00792 | 0.00667 | dB | 20 |
-| Least gain error | slow_hot | -0.181 | -0.0358 | dB | 20 |
-| Least gain error | fast_hot | -0.185 | -0.101 | dB | 20 |
-| Greatest gain error | tt | 0.0241 | 0.32 | dB | 20 |
-| Greatest gain error | slow_cold | 0.156 | 0.465 | dB | 20 |
-| Greatest gain error | slow_hot | -0.00865 | 0.2 | dB | 20 |
-| Greatest gain error | fast_hot | -0.0244 | 0.275 | dB | 20 |
-| Residual output offset, 20 mV input offset of either sign | tt | -7.09 | 6.69 | mV | 30 |
-| Residual output offset, 20 mV input offset of either sign | slow_cold | -9.92 | 8.99 | mV | 30 |
-| Residual output offset, 20 mV input offset of either sign | slow_hot | -7.18 | 6.63 | mV | 30 |
-| Residual output offset, 20 mV input offset of either sign | fast_hot | -5.21 | 5.15 | mV | 30 |
+| Least gain error | tt | -0.0993 | 0.000199 | dB | 20 |
+| Least gain error | slow_cold | -0.00177 | 0.00143 | dB | 20 |
+| Least gain error | slow_hot | -0.176 | -0.0372 | dB | 20 |
+| Least gain error | fast_hot | -0.203 | -0.0885 | dB | 20 |
+| Greatest gain error | tt | 0.0422 | 0.325 | dB | 20 |
+| Greatest gain error | slow_cold | 0.177 | 0.48 | dB | 20 |
+| Greatest gain error | slow_hot | -0.00568 | 0.206 | dB | 20 |
+| Greatest gain error | fast_hot | -0.00385 | 0.268 | dB | 20 |
+| Residual output offset, 20 mV input offset of either sign | tt | -8.15 | 7.24 | mV | 30 |
+| Residual output offset, 20 mV input offset of either sign | slow_cold | -11.2 | 10.3 | mV | 30 |
+| Residual output offset, 20 mV input offset of either sign | slow_hot | -8.11 | 7.14 | mV | 30 |
+| Residual output offset, 20 mV input offset of either sign | fast_hot | -6.23 | 5.33 | mV | 30 |
 
 Levels of the gain stages at slow_cold (2.97 V, -40 C), every bit high, from the model's block simulations in the same run:
 
@@ -201,9 +201,19 @@ OPEN_DETECTOR
 
 **Level shifters.** Each gain bit passes a cross-coupled sg13_hv latch on VDD, pulled down by hv NMOS from VDDD-level data and its complement, and 1 kohm of rppd to its gain pin. The delay is 0.5 to 2.9 ns over the corners and crossings, and no static current flows from either supply (level_up testbench, schematic).
 
-OPEN_AGC_TABLE
+The whole circuit, from the agc testbench of the clean-clone run at revision 6145c19 (transistors, five blocks extracted, detector and level shifters from their schematics): power-up in manual mode at code 31, then the loop enabled on a 1 MHz tone 1.5 codes above VHI.
 
-The logic itself runs in Icarus during these runs, so its own supply current is not simulated; the VDDD current covers the standard-cell inverters at the logic's pins and the level shifters. The logic takes 188 standard cells and 3,063 um2 after the stock OpenROAD flow, with OPEN_SLACK.
+| Figure | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| Settled output peak (V) | 0.302 | 0.303 | 0.277 | 0.296 |
+| Code once settled | 27 | 27 | 27 | 27 |
+| Code changes once settled | 0 | 0 | 0 | 0 |
+| Time to the first window without a change (us) | 6.72 | 6.72 | 6.72 | 6.72 |
+| Detector supply current (uA) | 261 | 258 | 257 | 263 |
+| VDDD current (uA) | 0.62 | 0.28 | 0.35 | 1.87 |
+| Whole VDD current (mA) | 2.85 | 2.81 | 2.80 | 2.89 |
+
+The logic itself runs in Icarus during these runs, so its own supply current is not simulated; the VDDD current covers the standard-cell inverters at the logic's pins and the level shifters. The logic takes 188 standard cells and 3,063 um2 after the stock OpenROAD flow, with no routing or design-rule violation and a worst slack of 0.257 ns at the slow corner (1.08 V, 125 C) and 0.108 ns at the fast corner (1.32 V, -40 C) with a 5% derate, both from hold (`bash flow/run.sh` in the same run).
 
 ![Output and gain code against time with the AGC loop closed, tt](plots/agc.png)
 
