@@ -197,7 +197,18 @@ The top cell pga_agc wraps the same core with a level detector, five level shift
 
 **Detector.** Both polarities of OUTP - OUTN are compared with taps of one rppd string on each output, fed by one mirrored current from IB_DET, through matched NMOS followers and comparators, and each threshold sets a hit latch that CLR clears. The outputs reach VDDD levels through a level-down stage.
 
-OPEN_DETECTOR
+| Figure (detector testbench, schematic, 20 samples) | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| VHI with a 10 MHz crest, mean (V) | 0.407 | 0.442 | 0.452 | 0.372 |
+| VLO with a 10 MHz crest, mean (V) | 0.257 | 0.279 | 0.285 | 0.235 |
+| Ratio VHI/VLO at 10 MHz, mean and sigma (dB) | 3.94, 0.11 | 3.93, 0.08 | 3.96, 0.10 | 3.95, 0.15 |
+| Ratio on a slow ramp, mean and sigma (dB) | 4.11, 0.15 | 4.11, 0.14 | 4.12, 0.14 | 4.11, 0.17 |
+| Level, highest and lowest from nominal, means (dB) | 0.36, -0.30 | 1.05, 0.44 | 1.25, 0.56 | -0.40, -1.13 |
+| Comparator delay at 10 MHz (ns) | 11.7 | 12.0 | 13.7 | 12.3 |
+| Load on each output pin (fF) | 81 | 81 | 83 | 81 |
+| Supply current from VDD (uA) | 254 | 254 | 253 | 254 |
+
+The figures come from `make agc-blocks` (`doc/runs/agc_blocks.md`). The level stays within 1.5 dB of nominal at 3 sigma at every corner, 1.47 dB at slow_hot being the closest. The ratio at 10 MHz stays within 0.5 dB of 4.08 dB at 3 sigma at tt, slow_cold and slow_hot, and reaches 3.50 dB at fast_hot, 0.08 dB outside, which is listed as open.
 
 **Level shifters.** Each gain bit passes a cross-coupled sg13_hv latch on VDD, pulled down by hv NMOS from VDDD-level data and its complement, and 1 kohm of rppd to its gain pin. The delay is 0.5 to 2.9 ns over the corners and crossings, and no static current flows from either supply (level_up testbench, schematic).
 
