@@ -82,7 +82,7 @@ The own-row figures come from the same run, each on the extracted block. Every m
 
 The bias block and the offset loop are not drawn yet, and the wire-load estimates between the blocks stay in `spice/pga.spice` until a top-level script places the cells.
 
-Runs too long for CI are recorded in `doc/runs/`, each with the command and revision that made it: the crossings of the ranges (fast_cold, fast_hot at 2.97 V, slow_cold at 3.63 V and the passives skewed against the transistors), mismatch at every corner and over the input common-mode range, the kit's rating check at 3.63 V in start-up, settled and clipped windows, code-step settling, the 1 MHz tone, the offset OTA's rhigh in pieces, the model over temperature and supply, and the lv headroom.
+Runs too long for CI are recorded in `doc/runs/`, each with the command and revision that made it: the crossings of the ranges (fast_cold, fast_hot at 2.97 V, slow_cold at 3.63 V and the passives skewed against the transistors), mismatch at every corner and over the input common-mode range, the kit's rating check at 3.63 V in start-up, settled and clipped windows, code-step settling, the 1 MHz tone, the offset OTA's rhigh in pieces, the model over temperature and supply, the lv headroom, the AGC blocks under mismatch, the settling after code steps from which the AGC's blanking is set, and longer AGC sequences on transistors.
 
 Under mismatch at every corner (`make spread` at revision da37c88, drawn blocks extracted) every row is met, with the least margin on the smallest step at slow_cold (0.814 dB at 3 sigma against 0.5 dB) and the largest at fast_hot (1.301 dB against 1.5 dB). Over the input common-mode range the binding cases are 1.2 V at slow_cold, where the smallest step is 0.579 dB at 3 sigma, and 0.6 V at fast_hot, where the largest is 1.449 dB. With ss MOS and bcs passives at 1.2 V the smallest step is 0.544 dB. The stated input common-mode range is 0.6 to 1.2 V. The crossings meet every row, the lowest bandwidth being 67.5 MHz with fast MOS and wcs passives (`make crossings` at revision da37c88). At 3.63 V the kit's rating check finds no device past 3.0 V between gate, drain and source after start-up and with a 0.5 V tone, other than the gain-pin inverters (`make soa` at revision da37c88).
 
