@@ -228,3 +228,5 @@ With the fine stage, both buffers, gain16 and gain8 all extracted, the chain's b
 
 - **The detector with larger pairs and followers stopped the agc testbench at slow_cold.** Its revision with the comparator pairs and followers enlarged for offset ended the agc testbench's power-up at 1.36 us with 'timestep too small' at the IBIAS node (slow_cold), while tt, slow_hot and fast_hot ran and met every AGC row. The detector is back at its previous cut, whose strings are lengthened for the string sink's drain at 3.63 V and which ran through power-up at slow_cold and fast_hot in the longer AGC sequences (`make agc-long`).
 - **The blocker sequence stopped at slow_cold.** With a 127 mV tone from 30 to 40 us at code 27, the run stopped at 123.7 us, during the recovery, with 'timestep too small' (`make agc-long`, case 4). The same sequence ran at fast_hot, where the loop came back from code 25 to the window after 95 us. It is listed as open.
+- **Each polarity has its own string.** Each output pin carries a string of 14 rppd units with 10 uA from one mirrored copy of IB_DET, VLO at unit 5 and VHI at unit 8, so both thresholds of a polarity are a ratio of identical units from one current. Comparators placed straight on the pins and taps needed 243 fF of pin load for the offset that the ratio allows (104 fF with a quarter of the pair area, at a ratio sigma of 0.2 to 0.25 dB), so six identical NMOS followers buffer the pins and taps, and PMOS-pair comparators compare each tap's follower with the other pin's (pin load 79 to 83 fF, `make agc-blocks`).
+- **The detector reads fast tones low.** At 30 MHz and tt its thresholds lie 31 to 35% above their slow values (2.1 dB of level), with a ratio of 3.90 dB (detector testbench with a wider search range, one run). The budgets hold at 10 MHz.
