@@ -220,6 +220,18 @@ def function(folder):
 AGC_MERGE_S = 5e-9
 
 
+def agc_rest(time, vout, starts, change_times, settled):
+    """The windows that open once the loop has settled, the output's peak over the last two of
+    them, and the code changes from the settling on."""
+    complete = [start for start in starts if start >= settled]
+    if len(complete) < 3:
+        raise MeasureError("fewer than two whole windows after the loop settled")
+    return complete, {
+        "settled_peak_v": measure.peak(time, vout, complete[-3], complete[-1]),
+        "code_changes_settled": float(sum(1 for moment in change_times if moment >= settled)),
+    }
+
+
 def agc(folder):
     time, (vout, code4, code3, code2, code1, code0, enable, clear, hit_high, hit_low, supply, logic_supply,
            detector_supply) = measure.read_wrdata(folder / "agc.txt", 13)
@@ -228,13 +240,11 @@ def agc(folder):
     codes = measure.code_waveform(time, [code4, code3, code2, code1, code0], level)
     changes = [change for change in measure.code_changes(time, codes, AGC_MERGE_S) if change[0] > enabled]
     starts = [start for start in measure.rising_edges(time, clear, level) if start > enabled]
-    settled = measure.first_quiet_window(starts, [moment for moment, _ in changes], enabled)
-    complete = [start for start in starts if start >= settled]
-    if len(complete) < 3:
-        raise MeasureError("fewer than two whole windows after the loop settled")
+    change_times = [moment for moment, _ in changes]
+    settled = measure.first_quiet_window(starts, change_times, enabled)
+    complete, figures = agc_rest(time, vout, starts, change_times, settled)
     return {
-        "settled_peak_v": measure.peak(time, vout, complete[-3], complete[-1]),
-        "code_changes_settled": float(sum(1 for moment, _ in changes if moment >= settled)),
+        **figures,
         "code_changes": float(len(changes)),
         "settle_time_s": settled - enabled,
         "final_code": float(codes[-1]),

@@ -43,7 +43,7 @@ def collect(spec_folder, failed=None):
     """bench -> where -> sample -> figures, from the run folders that signoff sim leaves.
 
     A run that printed no figure fails, unless FAILED is a list, which then gets the run
-    folder and the last error line of its log."""
+    folder and the first error line of its log."""
     spec_folder = Path(spec_folder)
     if not spec_folder.is_dir():
         raise MeasureError(f"{spec_folder}: no such run folder")

@@ -202,7 +202,7 @@ def agc_steps(folder):
     for time, (vout, *pins) in post.sweeps(folder / "agc_steps.txt", 6, AGC_STEP_RUNS, complex_values=False):
         codes = gain_codes(pins)
         # the first change is the pins rising with the supply
-        changes = [moment for moment, _ in measure.code_changes(time, codes, 5e-9)][1:]
+        changes = [moment for moment, _ in measure.code_changes(time, codes, post.AGC_MERGE_S)][1:]
         if len(changes) != 2:
             raise MeasureError(f"{len(changes)} code steps in a run, expected 2")
         stops = [changes[1], float(time[-1])]
@@ -236,7 +236,7 @@ def agc_long(folder):
     time, (vout, *bits, enable, clear, envelope) = measure.read_wrdata(folder / "agc_long.txt", 9)
     level = 0.5 * float(np.max(enable))
     codes = measure.code_waveform(time, bits, level)
-    changes = [moment for moment, _ in measure.code_changes(time, codes, 5e-9)]
+    changes = [moment for moment, _ in measure.code_changes(time, codes, post.AGC_MERGE_S)]
     starts = list(measure.rising_edges(time, clear, level))
     enabled = list(measure.rising_edges(time, enable, level))
     disabled = list(measure.rising_edges(time, -enable, -level))
@@ -256,11 +256,7 @@ def agc_long(folder):
         settled = measure.first_quiet_window(starts, changes, moment)
         figures[f"{name}_settle_s"] = settled - moment
         figures[f"{name}_code"] = float(codes[np.searchsorted(time, settled)])
-    complete = [start for start in starts if start >= settled]
-    if len(complete) < 3:
-        raise MeasureError("fewer than two whole windows after the last settling")
-    figures["settled_peak_v"] = measure.peak(time, vout, complete[-3], complete[-1])
-    figures["code_changes_settled"] = float(sum(1 for moment in changes if moment >= settled))
+    figures.update(post.agc_rest(time, vout, starts, changes, settled)[1])
     figures["final_code"] = float(codes[-1])
     return figures
 
