@@ -341,3 +341,9 @@ and are recorded, failures included, in ``doc/runs/``.
        open, and pga_agc wraps pga_core.
      - ``agc`` runs the detector from IB_DET in the whole circuit. LVS of a
        drawn pga_bias follows when the bias block is drawn.
+   * - 32
+     - At 0.3 V out the low codes and code 16 compress, and a MAN change
+       across a clock edge shows an intermediate code.
+     - moderate
+     - The documents say small signal and synchronous MAN.
+     - None, documents only.

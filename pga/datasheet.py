@@ -13,13 +13,15 @@ BEGIN = "<!-- BEGIN characteristics (written by pga/datasheet.py) -->"
 END = "<!-- END characteristics -->"
 CHAIN = "transistors, drawn blocks extracted"
 MODEL = "model"
+SMALL_SIGNAL = "small signal (AC at 1 MHz)"
 
 # parameter, bench.figure (or several for a least and a greatest), unit, scale, source, note
 CHARACTERISTICS = (
-    ("Gain at code 0", "gain.gain_code00_db", "dB", 1, CHAIN, "at 1 MHz"),
-    ("Gain at code 31", "gain.gain_code31_db", "dB", 1, CHAIN, "at 1 MHz"),
-    ("Gain step", ("gain.step_min_db", "gain.step_max_db"), "dB", 1, CHAIN, "31 steps"),
-    ("Gain error against code 0", ("gain.gain_error_min_db", "gain.gain_error_max_db"), "dB", 1, CHAIN, ""),
+    ("Gain at code 0", "gain.gain_code00_db", "dB", 1, CHAIN, SMALL_SIGNAL),
+    ("Gain at code 31", "gain.gain_code31_db", "dB", 1, CHAIN, SMALL_SIGNAL),
+    ("Gain step", ("gain.step_min_db", "gain.step_max_db"), "dB", 1, CHAIN, SMALL_SIGNAL + ", 31 steps"),
+    ("Gain error against code 0", ("gain.gain_error_min_db", "gain.gain_error_max_db"), "dB", 1, CHAIN,
+     SMALL_SIGNAL),
     ("-3 dB bandwidth", "bandwidth.bw_hz", "MHz", 1e-6, CHAIN, "code 31, 2 pF per side"),
     ("High-pass corner", "hp.hp_corner_hz", "kHz", 1e-3, CHAIN, "highest of the 32 codes"),
     ("Gain peaking", "hp.peaking_db", "dB", 1, CHAIN, "above the 10 MHz gain, 32 codes"),
@@ -164,7 +166,7 @@ def table(out_folder, revision):
         "",
         *characteristics(runs),
         "",
-        "Under mismatch (transistors, drawn blocks extracted):",
+        f"Under mismatch (transistors, drawn blocks extracted), the gain rows at {SMALL_SIGNAL}:",
         "",
         *mismatch(rows),
         "",

@@ -30,12 +30,12 @@ The figures come from `signoff run signoff/pga.toml` as `make check` runs it in 
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| Smallest gain step (dB) | 0.5 min | 0.978 | 0.951 | 0.972 | 0.964 | met |
-| Largest gain step (dB) | 1.5 max | 1.062 | 1.073 | 1.143 | 1.167 | met |
-| Code gain error (dB) | within 1 | -0.05 to 0.16 | 0.00 to 0.30 | -0.11 to 0.07 | -0.15 to 0.11 | met |
-| Smallest step under mismatch, 3 sigma (dB) | 0.5 min | 0.964 | 0.853 | 0.921 | 0.950 | met |
-| Largest step under mismatch, 3 sigma (dB) | 1.5 max | 1.190 | 1.181 | 1.240 | 1.299 | met |
-| Gain error under mismatch, 3 sigma (dB) | within 1 | -0.10 to 0.33 | 0.00 to 0.48 | -0.18 to 0.21 | -0.20 to 0.27 | met |
+| Smallest gain step, small-signal AC at 1 MHz (dB) | 0.5 min | 0.978 | 0.951 | 0.972 | 0.964 | met |
+| Largest gain step, small-signal AC at 1 MHz (dB) | 1.5 max | 1.062 | 1.073 | 1.143 | 1.167 | met |
+| Code gain error, small-signal AC at 1 MHz (dB) | within 1 | -0.05 to 0.16 | 0.00 to 0.30 | -0.11 to 0.07 | -0.15 to 0.11 | met |
+| Smallest step under mismatch, 3 sigma, small-signal AC at 1 MHz (dB) | 0.5 min | 0.964 | 0.853 | 0.921 | 0.950 | met |
+| Largest step under mismatch, 3 sigma, small-signal AC at 1 MHz (dB) | 1.5 max | 1.190 | 1.181 | 1.240 | 1.299 | met |
+| Gain error under mismatch, 3 sigma, small-signal AC at 1 MHz (dB) | within 1 | -0.10 to 0.33 | 0.00 to 0.48 | -0.18 to 0.21 | -0.20 to 0.27 | met |
 | Bandwidth at code 31 (MHz) | 60 min | 79.1 | 101.7 | 78.2 | 64.7 | met |
 | Residual output offset, 3 sigma (mV) | within 20 | -8.2 to 7.2 | -11.2 to 10.3 | -8.1 to 7.1 | -6.2 to 5.3 | met |
 | High-pass corner, worst code (kHz) | 200 max | 100.2 | 69.1 | 73.1 | 144.5 | met |
@@ -61,7 +61,7 @@ Other figures of the same run, from the testbenches' own prints:
 
 | Figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| Gain at code 0 (dB), aimed at 0 | +0.33 | +0.08 | -0.24 | +0.30 |
+| Gain at code 0, small-signal AC at 1 MHz (dB), aimed at 0 | +0.33 | +0.08 | -0.24 | +0.30 |
 | Gain above small signal up to 0.5 V peak diff. out, 10 MHz, code 31 (dB) | 0.21 | 0.45 | 0.00 | 0.01 |
 | HD3 at 0.5 V peak diff. out, 10 MHz, code 31 (dBc) | -40.1 | -34.1 | -46.1 | -45.8 |
 | Followers within 10% of final current after power-up, code 0 / 31 (us) | 15.8 / 3.4 | 23.7 / 5.8 | 17.8 / 4.2 | 10.3 / 1.9 |
@@ -114,7 +114,7 @@ pga_agc has the same analog pins and supplies, and takes the gain code from its 
 | CLK | input | 20 MHz clock, VDDD levels |
 | RST_N | input | asynchronous reset, low active; the code goes to 31 at once, and reset is released on the clock |
 | AGC_EN | input | high: the AGC loop sets the code; low: the code follows MAN4 to MAN0 |
-| MAN4 to MAN0 | input | code in manual mode, VDDD levels |
+| MAN4 to MAN0 | input | code in manual mode, VDDD levels. MAN must change synchronously to CLK, every bit settled between the same two edges, because an asynchronous change of several bits can show an intermediate code for one clock cycle |
 | CODE4 to CODE0 | output | the gain code on the gain pins, VDDD levels |
 
 The leaf cells are xschem schematics in `xschem/`, and five of them are also drawn in Magic by `layout/CELL.tcl`. The top level (`spice/pga.spice`) is a hand-written SPICE subcircuit that instantiates them with estimated wire loads, and the testbenches in `benches/` are plain ngspice decks that include it. `spice/pga_agc.spice` wraps pga_core with the detector, the level shifters and the logic, which runs in Icarus behind ngspice's d_cosim (`rtl/pga_agc_cosim.sv` holds it behind one input and one output vector). Every digital net passes two of the kit's standard-cell inverters at transistor level between a bridge and a pin or an analog block.

@@ -50,10 +50,10 @@ Made by `signoff run signoff/pga.toml` at revision 6145c19, at the corners tt, s
 
 | Parameter | Min | Typ | Max | Unit | Conditions | Source |
 |---|---|---|---|---|---|---|
-| Gain at code 0 | -0.243 | 0.331 | 0.331 | dB | at 1 MHz, 4 corners | transistors, drawn blocks extracted |
-| Gain at code 31 | 30.8 | 31.5 | 31.5 | dB | at 1 MHz, 4 corners | transistors, drawn blocks extracted |
-| Gain step | 0.951 |  | 1.17 | dB | 31 steps, 4 corners | transistors, drawn blocks extracted |
-| Gain error against code 0 | -0.146 |  | 0.296 | dB | 4 corners | transistors, drawn blocks extracted |
+| Gain at code 0 | -0.243 | 0.331 | 0.331 | dB | small signal (AC at 1 MHz), 4 corners | transistors, drawn blocks extracted |
+| Gain at code 31 | 30.8 | 31.5 | 31.5 | dB | small signal (AC at 1 MHz), 4 corners | transistors, drawn blocks extracted |
+| Gain step | 0.951 |  | 1.17 | dB | small signal (AC at 1 MHz), 31 steps, 4 corners | transistors, drawn blocks extracted |
+| Gain error against code 0 | -0.146 |  | 0.296 | dB | small signal (AC at 1 MHz), 4 corners | transistors, drawn blocks extracted |
 | -3 dB bandwidth | 64.7 | 79.1 | 102 | MHz | code 31, 2 pF per side, 4 corners | transistors, drawn blocks extracted |
 | High-pass corner | 69.1 | 100 | 145 | kHz | highest of the 32 codes, 4 corners | transistors, drawn blocks extracted |
 | Gain peaking | 0.207 | 0.336 | 0.523 | dB | above the 10 MHz gain, 32 codes, 4 corners | transistors, drawn blocks extracted |
@@ -77,7 +77,7 @@ Made by `signoff run signoff/pga.toml` at revision 6145c19, at the corners tt, s
 | fine k | 34 | 34 | 34 | half units | k0 + M/2 in switched half units, 4 corners | model |
 | fine beta | 2.11 | 2.19 | 2.21 |  | unit input gm over unit load gm, 4 corners | model |
 
-Under mismatch (transistors, drawn blocks extracted):
+Under mismatch (transistors, drawn blocks extracted), the gain rows at small signal (AC at 1 MHz):
 
 | Parameter | Corner | Mean less 3 sigma | Mean plus 3 sigma | Unit | Samples |
 |---|---|---|---|---|---|
@@ -178,7 +178,7 @@ In the gain stages the input and load units of each side sit in common-centroid 
 
 ## AGC
 
-The top cell pga_agc wraps the same core with a level detector, five level shifters and the AGC logic, and holds the output's peak differential amplitude between VLO = 0.25 V and VHI = 0.40 V. The gain pins of pga stay static, and every row above is judged on pga.
+The top cell pga_agc wraps the same core with a level detector, five level shifters and the AGC logic, and holds the output's peak differential amplitude between VLO = 0.25 V and VHI = 0.40 V. The gain pins of pga stay static, and every row above is judged on pga. At these output levels the low codes and code 16 compress, so the small-signal gain law above does not hold there (see Limitations).
 
 | Pin | Type | Function |
 |---|---|---|
@@ -186,10 +186,10 @@ The top cell pga_agc wraps the same core with a level detector, five level shift
 | CLK | digital input | 20 MHz clock, VDDD levels |
 | RST_N | digital input | asynchronous reset, low active, released on the clock; the code goes to 31 |
 | AGC_EN | digital input | high: the loop sets the code; low: the code follows MAN4 to MAN0 |
-| MAN4 to MAN0 | digital input | code in manual mode |
+| MAN4 to MAN0 | digital input | code in manual mode, changed synchronously to CLK (every bit settled between the same two edges). An asynchronous change of several bits can show an intermediate code for one clock cycle |
 | CODE4 to CODE0 | digital output | the code on the gain pins |
 
-**Modes.** With AGC_EN low the code follows MAN, three clock edges after MAN changes. With AGC_EN high the loop works in windows of W = 64 clock cycles (3.2 us), each opened by a one-cycle CLR pulse that clears the detector's hit latches. The first four cycles of a window carry hits from before the clear and are not counted. A HI hit lowers the code at once, by 4 codes if it comes within the first four counted cycles and by 1 otherwise. A window that ends without a HI or a LO raises the code by 1, and the code saturates at 0 and 31. Every code change is followed by B = 32 cycles (1.6 us) of blanking before the next window opens.
+**Modes.** With AGC_EN low the code follows MAN, three clock edges after MAN changes. Each MAN bit is synchronised on its own, so MAN must change synchronously to CLK, with every bit settled between the same two edges. An asynchronous change of several bits that straddles an edge can put an intermediate code on the gain pins for one clock cycle (code 0 or 31 between 15 and 16). With AGC_EN high the loop works in windows of W = 64 clock cycles (3.2 us), each opened by a one-cycle CLR pulse that clears the detector's hit latches. The first four cycles of a window carry hits from before the clear and are not counted. A HI hit lowers the code at once, by 4 codes if it comes within the first four counted cycles and by 1 otherwise. A window that ends without a HI or a LO raises the code by 1, and the code saturates at 0 and 31. Every code change is followed by B = 32 cycles (1.6 us) of blanking before the next window opens.
 
 **Blanking.** B comes from single-code and coarse steps at slow_cold and fast_hot at codes 1 to 2, 7 to 8, 15 to 16, 28 to 29, 31 to 27 and 17 to 13, both ways, with a 1 MHz tone near 0.3 V (`make agc-steps`, `doc/runs/agc_steps.md`, extracted blocks). Single-code steps settle inside 0.25 dB of their final peak within 0.26 us, and coarse steps stay inside 0.5 dB and reach 0.25 dB within 4.25 us.
 
@@ -255,4 +255,5 @@ The gain law and the offset loop follow "A binary-weighted 64-dB programmable ga
 - Linearity: the gain rises before it compresses at code 31 (p1db testbench, linearity curve). The compression row is a stretch row.
 - Ratings: at 3.63 V the gain-pin inverters see the full supply across their gates by design. With the output clipped, the stage outputs swing to VDD and the source and bleed switches of every gain stage see up to 3.67 V, while the output followers stay under 3.0 V (`make soa`, `doc/runs/soa.md`). The inverters and switches are 0.6 um long. A check at 2.5 V across the gate was not run.
 - The 15-to-16 step spreads from 0.95 dB at slow_cold to 1.17 dB at fast_hot, gain16's high-state gain spreads by 0.040 dB (1 sigma) against the plan's 0.5 % node budget, and at 1.2 V of input common mode and slow_cold the smallest step under mismatch is 0.579 dB against the project's 0.6 dB aim. Every row of the specification is met. These items, with every other open one, are listed in `signoff/pending`.
+- Gain law at signal level: the gain, gain step and gain error rows are small-signal figures. At the output levels that the AGC holds, the low codes and code 16 compress, because at the low codes the whole input swing reaches gain16's input pair in its low-gain state and at code 16 gain16's whole output swing reaches gain8 in its low-gain state. There the 1 dB steps fail at every corner, and the 15-to-16 step is negative at slow_cold. The AGC loop still holds its window, because it reads the output level.
 - The AGC's detector and level shifters are simulated from their schematics. The level shifter's latch node overshoots VDD by up to 0.20 V for under a nanosecond at each switch, so its cross-coupled PMOS briefly see about 3.8 V across the gate at 3.63 V. The blocker sequence stopped on its time step at slow_cold (`make agc-long`). Both are listed in `signoff/pending`.
