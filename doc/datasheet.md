@@ -255,5 +255,5 @@ The gain law and the offset loop follow "A binary-weighted 64-dB programmable ga
 - Linearity: the gain rises before it compresses at code 31 (p1db testbench, linearity curve). The compression row is a stretch row.
 - Ratings: at 3.63 V the gain-pin inverters see the full supply across their gates by design. With the output clipped, the stage outputs swing to VDD and the source and bleed switches of every gain stage see up to 3.67 V, while the output followers stay under 3.0 V (`make soa`, `doc/runs/soa.md`). The inverters and switches are 0.6 um long. A check at 2.5 V across the gate was not run.
 - The 15-to-16 step spreads from 0.95 dB at slow_cold to 1.17 dB at fast_hot, gain16's high-state gain spreads by 0.040 dB (1 sigma) against the plan's 0.5 % node budget, and at 1.2 V of input common mode and slow_cold the smallest step under mismatch is 0.579 dB against the project's 0.6 dB aim. Every row of the specification is met. These items, with every other open one, are listed in `signoff/pending`.
-- Gain law at signal level: the gain, gain step and gain error rows are small-signal figures. At the output levels that the AGC holds, the low codes and code 16 compress, because at the low codes the whole input swing reaches gain16's input pair in its low-gain state and at code 16 gain16's whole output swing reaches gain8 in its low-gain state. There the 1 dB steps fail at every corner, and the 15-to-16 step is negative at slow_cold. The AGC loop still holds its window, because it reads the output level.
+- Gain law at signal level: at the output levels that the AGC holds, the low codes and code 16 compress, so the small-signal 1 dB steps fail there at every corner (the 15-to-16 step is negative at slow_cold). At the low codes the whole input swing reaches gain16's input pair in its low-gain state, and at code 16 gain16's whole output swing reaches gain8 in its low-gain state. The AGC loop still holds its window, because it reads the output level.
 - The AGC's detector and level shifters are simulated from their schematics. The level shifter's latch node overshoots VDD by up to 0.20 V for under a nanosecond at each switch, so its cross-coupled PMOS briefly see about 3.8 V across the gate at 3.63 V. The blocker sequence stopped on its time step at slow_cold (`make agc-long`). Both are listed in `signoff/pending`.
